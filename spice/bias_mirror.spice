@@ -1,0 +1,59 @@
+* bias_mirror
+
+* The IREF pin is also vbn, the gate line of every NMOS copy, because the
+* input diode takes its gate from the top of its cascode.
+.subckt bias_mirror vdda vddd vss iref range vbp vbc vbnc
+
+* RANGE inverter on VDDD
+XMRN range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP range_b range vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RANGE shifter to VDDA, static
+* wide inputs against long loads, so it flips at 1.08 V and -40 C
+XMSN1 shift_b range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN2 range_h range_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSP1 shift_b range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSP2 range_h shift_b vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Input diode, 51 units of 1.96 uA
+* W/L 1 keeps the units near 0.2 V of overdrive, L 2u for output resistance
+XMN0 input_tail iref vss vss sg13_hv_nmos w=2u l=2u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN0C iref vbnc input_tail vss sg13_hv_nmos w=2u l=1u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* NMOS cascode bias vbnc
+* an uncascoded copy feeds a PMOS mirror into a diode of 1/16 the density
+XMB1 bias_p iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 bias_p bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB3 vbnc bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Master, four array units
+XMM1S master_mid1 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM1C vbp vbc master_mid1 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM2S master_mid2 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM2C vbp vbc master_mid2 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM3S master_mid3 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM3C vbp vbc master_mid3 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM4S master_mid4 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMM4C vbp vbc master_mid4 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+
+* Master legs, 8 units always and 24 more on the 4 mA range
+XML1 leg_low iref vss vss sg13_hv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1C vbp vbnc leg_low vss sg13_hv_nmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2 leg_high iref vss vss sg13_hv_nmos w=2u l=2u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=2u l=1u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Cascode gate vbc, a quarter of the master current
+* the diode's W/L sets the array sources' drain at about their saturation voltage
+XMC1 vbc_low iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 vbc_high iref vss vss sg13_hv_nmos w=2u l=2u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCD vbc vbc vdda vdda sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Estimated wire loads
+XW1 iref vss cparasitic c=100f
+XW2 vbnc vss cparasitic c=100f
+.ends bias_mirror
