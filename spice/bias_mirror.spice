@@ -44,13 +44,16 @@ XML2 leg_high iref vss vss sg13_hv_nmos w=2u l=2u m=24 as=0.68p ad=0.68p ps=4.68
 XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=2u l=1u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Cascode gate vbc, a quarter of the master current
-* the diode's W/L sets the array sources' drain at about their saturation voltage
+* Cascode gate vbc, 2 units and 2 more on the 4 mA range
+* Doubling rather than quadrupling the diode current on the 4 mA range keeps
+* 0.45 V to 0.55 V across the array sources at ss_cold on both ranges and
+* leaves the cascodes 0.35 V at 1.8 V out.
 XMC1 vbc_low iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2 vbc_high iref vss vss sg13_hv_nmos w=2u l=2u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 vbc_high iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* weak diode, W/L 1/3
 XMCD vbc vbc vdda vdda sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Estimated wire loads

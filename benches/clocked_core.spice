@@ -1,0 +1,46 @@
+* Whole DAC with its logic, clocked at 100 MS/s
+
+* Supplies and reference
+VA vdda 0 {vdd}
+VD vddd 0 {vddd}
+IREF 0 iref 100u
+RREF iref 0 100meg
+
+* Clock, rising at 5 ns and every 10 ns after, through a driver's resistance
+VCLK clk_source 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)
+RCLK clk_source clk 50
+
+* Reset released between edges
+VRST rst_n_source 0 PWL(0 0 12n 0 12.1n {vddd})
+RRST rst_n_source rst_n 100
+
+* Static controls
+VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
+RRANGE range_source range 100
+RCAL cal 0 100
+RTRIM_SET0 trim_set0 0 100
+RTRIM_SET1 trim_set1 0 100
+RTRIM_SET2 trim_set2 0 100
+RTRIM_SET3 trim_set3 0 100
+RTRIM_SET4 trim_set4 0 100
+RTRIM_LOAD trim_load 0 100
+
+XDAC vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range iref cal trim_set0 trim_set1 trim_set2 trim_set3 trim_set4 trim_load
++ trim0 trim1 trim2 trim3 trim4 trim_done cmp ioutp ioutn glassbias
+
+* Outputs into 50 ohm and 1 pF, logic outputs into a pad's load
+VSENSEP ioutp loadp 0
+RLOADP loadp 0 50
+CLOADP loadp 0 1p
+VSENSEN ioutn loadn 0
+RLOADN loadn 0 50
+CLOADN loadn 0 1p
+CTRIM0 trim0 0 20f
+CTRIM1 trim1 0 20f
+CTRIM2 trim2 0 20f
+CTRIM3 trim3 0 20f
+CTRIM4 trim4 0 20f
+CTRIM_DONE trim_done 0 20f
+CCMP cmp 0 20f
+
+.include $ROOT/spice/glassbias.spice

@@ -1,0 +1,11 @@
+power: full-scale sine codes at 100 MS/s
+.include clocked_core.spice
+.include $ROOT/build/benches/power_codes.spice
+
+.option method=gear reltol=1e-4
+
+.control
+tran 20p 675n
+wrdata power.dat i(va) i(vd) i(vsensep) i(vsensen)
+.endc
+.end

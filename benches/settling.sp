@@ -1,0 +1,11 @@
+settling: full-scale step up and down at 100 MS/s
+.include clocked_core.spice
+.include $ROOT/build/benches/settling_codes.spice
+
+.option method=gear reltol=1e-4
+
+.control
+tran 10p 155n
+wrdata settling.dat i(vsensep) i(vsensen)
+.endc
+.end

@@ -1,0 +1,30 @@
+* Analog blocks of a static sweep, switch gates driven from the node code
+
+* Supplies and reference
+VA vdda 0 {vdd}
+VD vddd 0 {vddd}
+IREF 0 iref 100u
+RREF iref 0 100meg
+
+* RANGE and trim code 16 through a logic output's resistance
+VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
+RRANGE range_source range 2k
+VTRIM4 trim4_source 0 {vddd}
+RTRIM4 trim4_source trim4 2k
+RTRIM0 trim0 0 2k
+RTRIM1 trim1 0 2k
+RTRIM2 trim2 0 2k
+RTRIM3 trim3 0 2k
+RCAL cal 0 2k
+
+XBIAS vdda vddd 0 iref range vbp vbc vbnc bias_mirror
+XTRIM vdda vddd 0 range trim0 trim1 trim2 trim3 trim4 iref vbnc vbp trim_dac
+XARRAY vdda 0 vbp vbc ioutp ioutn calbus swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 swc cell_array
+XCOMPARATOR vdda vddd 0 calbus range cal iref vbnc cmp trim_comparator
+CCMP cmp 0 5f
+
+* CAL switches off
+VSWC swc_source 0 {vdd}
+RSWC swc_source swc 1k
+
+.include $ROOT/build/spice/centroid.spice

@@ -1,0 +1,159 @@
+"""Figures of the clocked benches from their ngspice wrdata output."""
+
+import argparse
+import bisect
+import os
+import sys
+from pathlib import Path
+
+from glassbias import stimulus
+
+LSB_BAND = 0.5
+FULL_SCALE_TOLERANCE = 0.10  # of the nominal range; beyond it the DAC is not converting
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_columns(path, count):
+    """Time and count vectors of a wrdata file written as 'time v1 time v2 ...'."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+        if len(values) != 2 * count:
+            raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+        if times and values[0] <= times[-1]:
+            raise WaveformError(f"{path}:{number}: time does not rise")
+        times.append(values[0])
+        for column in range(count):
+            columns[column].append(values[2 * column + 1])
+    if len(times) < 2:
+        raise WaveformError(f"{path}: no waveform rows")
+    return times, columns
+
+
+def at(times, values, time):
+    """Linear interpolation at one time inside the record."""
+    if not times[0] <= time <= times[-1]:
+        raise WaveformError(f"{time * 1e9:.2f} ns lies outside the record, {times[0] * 1e9:.2f} to {times[-1] * 1e9:.2f} ns")
+    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def mean(times, values, start, stop):
+    """Time average over a window, trapezoidal on the simulator's own steps."""
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    samples = [at(times, values, time) for time in points]
+    area = sum((points[i + 1] - points[i]) * (samples[i + 1] + samples[i]) / 2 for i in range(len(points) - 1))
+    return area / (stop - start)
+
+
+def code_errors(times, outputs, codes, full_scale_a):
+    """Cycles whose output misses its code by more than half an LSB, on either output.
+
+    The line runs through the samples of codes 0 and 255. When that line's full
+    scale is off the nominal by more than 10%, every cycle counts as an error.
+    """
+    cycles = stimulus.schedule(codes)
+    errors, worst = 0, 0.0
+    for sign, output in zip((1, -1), outputs):
+        samples = [sign * at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in range(len(cycles))]
+        low = [value for value, code in zip(samples, cycles) if code == 0]
+        high = [value for value, code in zip(samples, cycles) if code == 255]
+        if not low or not high:
+            raise WaveformError("the sequence needs codes 0 and 255 for its end points")
+        zero, top = sum(low) / len(low), sum(high) / len(high)
+        if abs(abs(top - zero) / full_scale_a - 1) > FULL_SCALE_TOLERANCE:
+            return len(cycles) * 2, float("inf")
+        lsb = (top - zero) / 255
+        for value, code in zip(samples, cycles):
+            error = abs((value - zero) / lsb - code)
+            worst = max(worst, error)
+            errors += error > LSB_BAND
+    return errors, worst
+
+
+def settling_ns(times, outputs, codes):
+    """Worst time from the latching edge to within half an LSB of the final value."""
+    cycles = stimulus.schedule(codes)
+    steps = [cycle for cycle in range(1, len(cycles)) if cycles[cycle] != cycles[cycle - 1]]
+    if not steps:
+        raise WaveformError("the sequence has no step")
+    worst = 0.0
+    for output in outputs:
+        finals = {cycles[cycle]: at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in range(len(cycles))}
+        lsb = abs(finals[255] - finals[0]) / 255
+        for cycle in steps:
+            edge = stimulus.latching_edge_ns(cycle) * 1e-9
+            last = cycle
+            while last + 1 < len(cycles) and cycles[last + 1] == cycles[cycle]:
+                last += 1
+            stop = stimulus.sample_ns(last) * 1e-9
+            final = at(times, output, stop)
+            outside = [time for time, value in zip(times, output) if edge <= time <= stop and abs(value - final) > LSB_BAND * lsb]
+            worst = max(worst, ((outside[-1] if outside else edge) - edge) * 1e9)
+    return worst
+
+
+def power_mw(times, columns, vdd, vddd, codes):
+    """Supply power less VDDA times the output current, over the last sine period."""
+    supply_a, supply_d, output_p, output_n = columns
+    stop = stimulus.sample_ns(len(stimulus.schedule(codes)) - 1) * 1e-9
+    start = stop - 32 * stimulus.PERIOD_NS * 1e-9
+    analog = -vdd * mean(times, supply_a, start, stop) - vdd * (mean(times, output_p, start, stop) + mean(times, output_n, start, stop))
+    logic = -vddd * mean(times, supply_d, start, stop)
+    return analog * 1e3, logic * 1e3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise WaveformError(f"{name} is not set")
+    return float(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a clocked glassbias bench")
+    parser.add_argument("bench", choices=["function", "settling", "power"])
+    parser.add_argument("waveform", help="wrdata file of the bench")
+    parser.add_argument("--logic-power", help="file with the routed logic's power in mW, from the flow")
+    arguments = parser.parse_args(argv)
+    codes = stimulus.SEQUENCES[arguments.bench]()
+    try:
+        if arguments.bench == "function":
+            times, outputs = read_columns(arguments.waveform, 2)
+            errors, worst = code_errors(times, outputs, codes, environment("SIGNOFF_RANGE_MA") * 1e-3)
+            print(f"code_errors = {errors}")
+            print(f"worst_code_error_lsb = {worst:.3f}")
+        elif arguments.bench == "settling":
+            times, outputs = read_columns(arguments.waveform, 2)
+            print(f"settle_ns = {settling_ns(times, outputs, codes):.3f}")
+        else:
+            times, columns = read_columns(arguments.waveform, 4)
+            analog, driver_logic = power_mw(times, columns, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDDD"), codes)
+            print(f"analog_power_mw = {analog:.4f}")
+            print(f"vddd_latch_power_mw = {driver_logic:.4f}")
+            logic = Path(arguments.logic_power) if arguments.logic_power else None
+            if logic is None or not logic.is_file():
+                # the RTL in d_cosim draws nothing from VDDD, so power_mw waits for the flow's figure
+                print(f"power: no routed logic power ({logic}), so power_mw is not given", file=sys.stderr)
+                return 0
+            print(f"power_mw = {analog + driver_logic + float(logic.read_text().split()[0]):.4f}")
+    except WaveformError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

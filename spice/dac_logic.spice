@@ -1,0 +1,85 @@
+* dac_logic
+
+* RTL view for ngspice. Icarus runs rtl/dac_logic.sv through d_cosim, and
+* XSPICE bridges stand in for the standard cells at the pins. Build
+* build/rtl/dac_logic.vvp from rtl/dac_logic_cosim.sv before a run.
+* The deck defines .param vddd. A subckt default would hide it, so there is none.
+* The bridges read and drive against ground, so vddd and vss must be the
+* deck's supply and ground.
+
+.subckt dac_logic vddd vss clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range cal cmp trim_set0
++ trim_set1 trim_set2 trim_set3 trim_set4 trim_load therm0 therm1 therm2 therm3 therm4
++ therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 lsb0 lsb1
++ lsb2 lsb3 cal_out trim0 trim1 trim2 trim3 trim4 trim_done
+
+* Input bridges
+* in_low equals in_high so no input ever passes through X. A clock through X
+* gives the RTL two rising edges, which a counter in the search would count twice.
+Ainputs [ clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 range cal cmp trim_set4 trim_set3 trim_set2
++ trim_set1 trim_set0 trim_load
++ ] [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 event_d2 event_d1
++ event_d0 event_range event_cal event_cmp event_trim_set4 event_trim_set3 event_trim_set2
++ event_trim_set1 event_trim_set0 event_trim_load
++ ] input_bridge
+.model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
++ rise_delay=50p fall_delay=50p
+
+* RTL
+* Bracket order follows the vectors of dac_logic_cosim, MSB first.
+* 200 ps here, 50 ps in and half the 100 ps edge out make CLK to pin about 300 ps.
+Alogic [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 event_d2
++ event_d1 event_d0 event_range event_cal event_cmp event_trim_set4 event_trim_set3
++ event_trim_set2 event_trim_set1 event_trim_set0 event_trim_load
++ ] [ event_therm14 event_therm13 event_therm12 event_therm11 event_therm10 event_therm9
++ event_therm8 event_therm7 event_therm6 event_therm5 event_therm4 event_therm3
++ event_therm2 event_therm1 event_therm0 event_lsb3 event_lsb2 event_lsb1 event_lsb0
++ event_cal_out event_trim4 event_trim3 event_trim2 event_trim1 event_trim0
++ event_trim_done
++ ] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_logic.vvp"]
++ delay=200p
+
+* Output bridges
+Aoutputs [ event_therm0 event_therm1 event_therm2 event_therm3 event_therm4 event_therm5
++ event_therm6 event_therm7 event_therm8 event_therm9 event_therm10 event_therm11
++ event_therm12 event_therm13 event_therm14 event_lsb0 event_lsb1 event_lsb2 event_lsb3
++ event_cal_out event_trim0 event_trim1 event_trim2 event_trim3 event_trim4
++ event_trim_done
++ ] [ drive_therm0 drive_therm1 drive_therm2 drive_therm3 drive_therm4 drive_therm5
++ drive_therm6 drive_therm7 drive_therm8 drive_therm9 drive_therm10 drive_therm11
++ drive_therm12 drive_therm13 drive_therm14 drive_lsb0 drive_lsb1 drive_lsb2 drive_lsb3
++ drive_cal_out drive_trim0 drive_trim1 drive_trim2 drive_trim3 drive_trim4
++ drive_trim_done
++ ] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
++ t_rise=100p t_fall=100p
+
+* Output resistance of a small standard cell
+Rtherm0 drive_therm0 therm0 2k
+Rtherm1 drive_therm1 therm1 2k
+Rtherm2 drive_therm2 therm2 2k
+Rtherm3 drive_therm3 therm3 2k
+Rtherm4 drive_therm4 therm4 2k
+Rtherm5 drive_therm5 therm5 2k
+Rtherm6 drive_therm6 therm6 2k
+Rtherm7 drive_therm7 therm7 2k
+Rtherm8 drive_therm8 therm8 2k
+Rtherm9 drive_therm9 therm9 2k
+Rtherm10 drive_therm10 therm10 2k
+Rtherm11 drive_therm11 therm11 2k
+Rtherm12 drive_therm12 therm12 2k
+Rtherm13 drive_therm13 therm13 2k
+Rtherm14 drive_therm14 therm14 2k
+Rlsb0 drive_lsb0 lsb0 2k
+Rlsb1 drive_lsb1 lsb1 2k
+Rlsb2 drive_lsb2 lsb2 2k
+Rlsb3 drive_lsb3 lsb3 2k
+Rcal_out drive_cal_out cal_out 2k
+Rtrim0 drive_trim0 trim0 2k
+Rtrim1 drive_trim1 trim1 2k
+Rtrim2 drive_trim2 trim2 2k
+Rtrim3 drive_trim3 trim3 2k
+Rtrim4 drive_trim4 trim4 2k
+Rtrim_done drive_trim_done trim_done 2k
+
+.ends dac_logic
