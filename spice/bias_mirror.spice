@@ -21,11 +21,12 @@ XMN0 input_tail iref vss vss sg13_hv_nmos w=2u l=2u m=51 as=0.68p ad=0.68p ps=4.
 XMN0C iref vbnc input_tail vss sg13_hv_nmos w=2u l=1u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * NMOS cascode bias vbnc
-* an uncascoded copy feeds a PMOS mirror into a diode of 1/16 the density
+* an uncascoded copy feeds a PMOS mirror into a weak diode
+* L 5u leaves the input cascode 0.2 V more, so the input diode sees the copies' Vds
 XMB1 bias_p iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 bias_p bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB3 vbnc bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Master, four array units
 XMM1S master_mid1 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u

@@ -1,0 +1,61 @@
+powerup: VDDA first, VDDD late, RST_N low, code 255 at the pins
+
+* VDDA up in 100 ns, VDDD from 300 ns to 400 ns
+VA vdda 0 PWL(0 0 100n {vdd})
+VD vddd 0 PWL(0 0 300n 0 400n {vddd})
+IREF 0 iref 100u
+RREF iref 0 100meg
+
+* Clock and code run from the start, RST_N held low
+VCLK clk_source 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)
+RCLK clk_source clk 50
+RRST rst_n 0 100
+VCODE code_source 0 {vddd}
+RD0 code_source d0 100
+RD1 code_source d1 100
+RD2 code_source d2 100
+RD3 code_source d3 100
+RD4 code_source d4 100
+RD5 code_source d5 100
+RD6 code_source d6 100
+RD7 code_source d7 100
+
+VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
+RRANGE range_source range 100
+RCAL cal 0 100
+RTRIM_SET0 trim_set0 0 100
+RTRIM_SET1 trim_set1 0 100
+RTRIM_SET2 trim_set2 0 100
+RTRIM_SET3 trim_set3 0 100
+RTRIM_SET4 trim_set4 0 100
+RTRIM_LOAD trim_load 0 100
+
+XDAC vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range iref cal trim_set0 trim_set1 trim_set2 trim_set3 trim_set4 trim_load
++ trim0 trim1 trim2 trim3 trim4 trim_done cmp ioutp ioutn glassbias
+
+VSENSEP ioutp loadp 0
+RLOADP loadp 0 50
+CLOADP loadp 0 1p
+VSENSEN ioutn loadn 0
+RLOADN loadn 0 50
+CLOADN loadn 0 1p
+CTRIM0 trim0 0 20f
+CTRIM1 trim1 0 20f
+CTRIM2 trim2 0 20f
+CTRIM3 trim3 0 20f
+CTRIM4 trim4 0 20f
+CTRIM_DONE trim_done 0 20f
+CCMP cmp 0 20f
+
+.include $ROOT/spice/glassbias.spice
+
+.option method=gear reltol=1e-4
+
+* IOUTP peak against one LSB of the range
+.meas tran ioutp_peak max i(vsensep) from=0 to=600n
+.meas tran ioutp_peak_lsb param='abs(ioutp_peak)/(range_ma*1e-3/255)'
+
+.control
+tran 50p 600n
+.endc
+.end

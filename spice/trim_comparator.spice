@@ -1,0 +1,116 @@
+* trim_comparator
+
+.subckt trim_comparator vdda vddd vss calbus range cal vbn vbnc cmp
+
+* CAL shifter to VDDA
+* static, cal_b_h is high while CAL is low and holds the block off
+XICN cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XICP cal_b cal vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCN1 cal_b_h cal vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSCN2 cal_h cal_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSCP1 cal_b_h cal_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSCP2 cal_h cal_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* RANGE shifter to VDDA
+XIRN range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIRP range_b range vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSRN1 range_b_h range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSRN2 range_h range_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSRP1 range_b_h range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSRP2 range_h range_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* R_FS, four 800 ohm units
+* W 6u puts the rppd sheet mismatch of one unit near 0.15% sigma and its self
+* heating at 1 mA under 0.02%.
+* The force switches drop about 50 mV at 1 mA and sit outside the Kelvin taps.
+* Unit 1 keeps both its switches, always on, to match the other three.
+XFS1 fs_top1 vdda calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRF1 fs_top1 vss vss rppd w=6u l=18.23u
+XTS1 fs_sense vdda fs_top1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFS2 fs_top2 range_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRF2 fs_top2 vss vss rppd w=6u l=18.23u
+XTS2 fs_sense range_h fs_top2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFS3 fs_top3 range_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRF3 fs_top3 vss vss rppd w=6u l=18.23u
+XTS3 fs_sense range_h fs_top3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFS4 fs_top4 range_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRF4 fs_top4 vss vss rppd w=6u l=18.23u
+XTS4 fs_sense range_h fs_top4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* R_REF, ten units in series
+XRR1 ref_top ref1 vss rppd w=6u l=18.23u
+XRR2 ref1 ref2 vss rppd w=6u l=18.23u
+XRR3 ref2 ref3 vss rppd w=6u l=18.23u
+XRR4 ref3 ref4 vss rppd w=6u l=18.23u
+XRR5 ref4 ref5 vss rppd w=6u l=18.23u
+XRR6 ref5 ref6 vss rppd w=6u l=18.23u
+XRR7 ref6 ref7 vss rppd w=6u l=18.23u
+XRR8 ref7 ref8 vss rppd w=6u l=18.23u
+XRR9 ref8 ref9 vss rppd w=6u l=18.23u
+XRR10 ref9 vss vss rppd w=6u l=18.23u
+
+* IREF copy, 51 units as in the input diode
+* The copy can match no better than that diode (204 um^2, about 0.4% sigma at
+* 0.2 V overdrive), so the PMOS pair is sized to add little to it.
+XNC copy_low vbn vss vss sg13_hv_nmos w=2u l=2u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCC copy_drain vbnc copy_low vss sg13_hv_nmos w=2u l=1u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCS pgate cal_h copy_drain vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* PMOS mirror into R_REF
+* Each side is 500 um^2 at about 0.5 V overdrive, near 0.1% sigma. The estimate
+* for the 0.5% copy budget is about 800 um^2 a device, to be met at layout.
+XPA p_mid pgate vdda vdda sg13_hv_pmos w=20u l=5u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPAC pgate pcas p_mid vdda sg13_hv_pmos w=20u l=1u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPB ref_mid pgate vdda vdda sg13_hv_pmos w=20u l=5u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPBC ref_top pcas ref_mid vdda sg13_hv_pmos w=20u l=1u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPOFF1 pgate cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Cascode gate pcas, two units
+* puts about 1 V across XPA, so the 0.8 V on R_REF keeps XPBC saturated at 3.0 V
+XNB cas_low vbn vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBC cas_drain vbnc cas_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBS pcas cal_h cas_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCD pcas pcas vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPOFF2 pcas cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Input stage, 80 uA tail
+* Offset is set by the input pair (40 um^2 a side, 0.7 mV sigma) and the NMOS
+* mirror (16 um^2, 1.75 mV sigma scaled by gm_n/gm_p near 0.3), about 0.9 mV
+* sigma in all. XSN runs at the density of XLO, so the systematic part stays
+* under 0.1 mV.
+XCT tail pgate vdda vdda sg13_hv_pmos w=20u l=5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIP first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIM first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XLD first_minus first_minus vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLO first_out first_minus vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XOFF1 first_minus cal_b_h vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The shunt holds the first gain near 5, so first_out swings little and
+* recovers within 100 ns. It carries nothing at balance and adds no offset.
+XSHUNT first_out cal_h first_minus vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFF2 first_out cal_b_h vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Second stage, 40 uA
+* cal_h low pulls second_out up, so CMP rests at 0
+XSN second_out first_out vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSP second_out pgate vdda vdda sg13_hv_pmos w=20u l=5u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XOFF3 second_out cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Inverters on VDDA
+XV1N decision second_out vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XV1P decision second_out vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XV2N decision_b decision vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XV2P decision_b decision vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Shifter to VDDD
+XDN1 low_a decision vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDN2 low_b decision_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDP1 low_a low_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDP2 low_b low_a vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XON cmp low_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XOP cmp low_a vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Estimated wire loads
+XW1 fs_sense vss cparasitic c=50f
+XW2 ref_top vss cparasitic c=50f
+XW3 calbus vss cparasitic c=100f
+.ends trim_comparator

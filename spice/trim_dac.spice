@@ -1,0 +1,127 @@
+* trim_dac
+
+.subckt trim_dac vdda vddd vss range trim0 trim1 trim2 trim3 trim4 vbn vbnc vbp
+
+* The binary legs pull t trim units out of vbp and the fixed leg feeds 16 units
+* back through a cascoded PMOS mirror, so the master gains (t - 16) units and code
+* 16 leaves it where bias_mirror sets it. A trim unit is 1/25 of a bias unit
+* (0.5% of I_M), and every set gains three times its units on RANGE.
+
+* trim0 shifter to VDDA
+* static, sized like the RANGE shifter of bias_mirror
+XItrim0N trim0_b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XItrim0P trim0_b trim0 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XStrim0N1 trim0_s trim0 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim0N2 trim0_h trim0_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim0P1 trim0_s trim0_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XStrim0P2 trim0_h trim0_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim1 shifter to VDDA
+XItrim1N trim1_b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XItrim1P trim1_b trim1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XStrim1N1 trim1_s trim1 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim1N2 trim1_h trim1_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim1P1 trim1_s trim1_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XStrim1P2 trim1_h trim1_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim2 shifter to VDDA
+XItrim2N trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XItrim2P trim2_b trim2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XStrim2N1 trim2_s trim2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim2N2 trim2_h trim2_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim2P1 trim2_s trim2_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XStrim2P2 trim2_h trim2_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim3 shifter to VDDA
+XItrim3N trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XItrim3P trim3_b trim3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XStrim3N1 trim3_s trim3 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim3N2 trim3_h trim3_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim3P1 trim3_s trim3_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XStrim3P2 trim3_h trim3_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim4 shifter to VDDA
+XItrim4N trim4_b trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XItrim4P trim4_b trim4 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XStrim4N1 trim4_s trim4 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim4N2 trim4_h trim4_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XStrim4P1 trim4_s trim4_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XStrim4P2 trim4_h trim4_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* RANGE shifter to VDDA
+XIrangeN range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIrangeP range_b range vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSrangeN1 range_s range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSrangeN2 range_h range_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSrangeP1 range_s range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSrangeP2 range_h range_s vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Leg 0, 1 unit and 3 more on RANGE
+* W/L 1/24 runs at the density of a bias unit, so the shared vbnc cascodes it.
+* W 1u keeps the ratio to the bias unit within 10% over the corners (W 0.5u
+* drifts 20%), which keeps every step within 0.5% +- 0.1% of I_M.
+XT0A leg0_low vbn vss vss sg13_hv_nmos w=1u l=24u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0AC leg0_drain vbnc leg0_low vss sg13_hv_nmos w=1u l=12u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0B leg0_high vbn vss vss sg13_hv_nmos w=1u l=24u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0BC leg0_high_drain vbnc leg0_high vss sg13_hv_nmos w=1u l=12u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0R leg0_drain range_h leg0_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0S vbp trim0_h leg0_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Leg 1, 2 units and 6 more on RANGE
+XT1A leg1_low vbn vss vss sg13_hv_nmos w=1u l=24u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1AC leg1_drain vbnc leg1_low vss sg13_hv_nmos w=1u l=12u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1B leg1_high vbn vss vss sg13_hv_nmos w=1u l=24u m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1BC leg1_high_drain vbnc leg1_high vss sg13_hv_nmos w=1u l=12u m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1R leg1_drain range_h leg1_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1S vbp trim1_h leg1_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Leg 2, 4 units and 12 more on RANGE
+XT2A leg2_low vbn vss vss sg13_hv_nmos w=1u l=24u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2AC leg2_drain vbnc leg2_low vss sg13_hv_nmos w=1u l=12u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2B leg2_high vbn vss vss sg13_hv_nmos w=1u l=24u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2BC leg2_high_drain vbnc leg2_high vss sg13_hv_nmos w=1u l=12u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2R leg2_drain range_h leg2_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2S vbp trim2_h leg2_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Leg 3, 8 units and 24 more on RANGE
+XT3A leg3_low vbn vss vss sg13_hv_nmos w=1u l=24u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3AC leg3_drain vbnc leg3_low vss sg13_hv_nmos w=1u l=12u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3B leg3_high vbn vss vss sg13_hv_nmos w=1u l=24u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3BC leg3_high_drain vbnc leg3_high vss sg13_hv_nmos w=1u l=12u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3R leg3_drain range_h leg3_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3S vbp trim3_h leg3_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Leg 4, 16 units and 48 more on RANGE
+XT4A leg4_low vbn vss vss sg13_hv_nmos w=1u l=24u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4AC leg4_drain vbnc leg4_low vss sg13_hv_nmos w=1u l=12u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4B leg4_high vbn vss vss sg13_hv_nmos w=1u l=24u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4BC leg4_high_drain vbnc leg4_high vss sg13_hv_nmos w=1u l=12u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4R leg4_drain range_h leg4_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4S vbp trim4_h leg4_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Fixed leg, 16 units and 48 more on RANGE
+XFA fixed_low vbn vss vss sg13_hv_nmos w=1u l=24u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFAC fixed_gate vbnc fixed_low vss sg13_hv_nmos w=1u l=12u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFB fixed_high vbn vss vss sg13_hv_nmos w=1u l=24u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFBC fixed_high_drain vbnc fixed_high vss sg13_hv_nmos w=1u l=12u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFR fixed_gate range_h fixed_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS mirror of the fixed leg into vbp
+* A separate cascode gate keeps the source drop near 0.4 V, because vbp sits
+* only 0.8 V below VDDA on the 1 mA range at ff_hot.
+* WL 36 um^2 holds the 8% copy to about 1% sigma, 0.1% of I_M at code 16.
+XPA fixed_mid fixed_gate vdda vdda sg13_hv_pmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPAC fixed_gate vcp fixed_mid vdda sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPB inject_mid fixed_gate vdda vdda sg13_hv_pmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPBC vbp vcp inject_mid vdda sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* Cascode gate vcp, 8 trim units
+* range independent, as the cascodes run near weak inversion
+XCN vcp_low vbn vss vss sg13_hv_nmos w=1u l=24u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCNC vcp vbnc vcp_low vss sg13_hv_nmos w=1u l=12u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCD vcp vcp vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Estimated wire loads
+XW1 fixed_gate vss cparasitic c=20f
+XW2 vcp vss cparasitic c=20f
+.ends trim_dac
