@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CENTROID := design/centroid.txt
 VIEWS := build/rtl/centroid.svh build/spice/centroid.spice build/spice/cell_array.spice
-STIMULI := build/benches/function_codes.spice build/benches/settling_codes.spice build/benches/power_codes.spice
+STIMULI := build/benches/function_codes.spice build/benches/settling_codes.spice build/benches/power_codes.spice build/benches/unit_match.sp
 RTL := rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 
 .PHONY: all views rtl stimuli array test main clean
@@ -12,6 +12,9 @@ stimuli: $(STIMULI)
 
 build/benches/%_codes.spice: glassbias/stimulus.py
 	$(PYTHON) -m glassbias.stimulus $* $@
+
+build/benches/unit_match.sp: benches/make_unit_match.py
+	$(PYTHON) $< $@
 
 views: $(VIEWS)
 

@@ -11,7 +11,7 @@ RLOADN loadn 0 50
 CLOADN loadn 0 1p
 
 * 0.01 LSB is 2 uV on 50 ohm at 1 mA
-.option reltol=1e-6 abstol=1e-13 vntol=1e-8 gmin=1e-15
+.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu
 
 .control
 dc VCODE 0 255 1

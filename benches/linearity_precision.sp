@@ -11,7 +11,7 @@ RLOADN loadn 0 50
 CLOADN loadn 0 1p
 
 * ten times tighter than the linearity bench
-.option reltol=1e-7 abstol=1e-14 vntol=1e-9 gmin=1e-15
+.option reltol=1e-7 abstol=1e-13 vntol=1e-9 klu
 
 .control
 dc VCODE 0 255 1

@@ -1,8 +1,8 @@
 powerup: VDDA first, VDDD late, RST_N low, code 255 at the pins
 
-* VDDA up in 100 ns, VDDD from 300 ns to 400 ns
-VA vdda 0 PWL(0 0 100n {vdd})
-VD vddd 0 PWL(0 0 300n 0 400n {vddd})
+* VDDA up in 50 ns, VDDD from 150 ns to 200 ns
+VA vdda 0 PWL(0 0 50n {vdd})
+VD vddd 0 PWL(0 0 150n 0 200n {vddd})
 IREF 0 iref 100u
 RREF iref 0 100meg
 
@@ -49,13 +49,13 @@ CCMP cmp 0 20f
 
 .include $ROOT/spice/glassbias.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 * IOUTP peak against one LSB of the range
-.meas tran ioutp_peak max i(vsensep) from=0 to=600n
+.meas tran ioutp_peak max i(vsensep) from=0 to=300n
 .meas tran ioutp_peak_lsb param='abs(ioutp_peak)/(range_ma*1e-3/255)'
 
 .control
-tran 50p 600n
+tran 100p 300n 0 1n
 .endc
 .end

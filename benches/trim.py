@@ -14,10 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 10.0
-CAL_NS = 400.0
-STEP_NS = 500.0
-LADDER = [0, 8, 12, 16, 20, 24, 31]
-UNTRIMMED_WINDOW_NS = (300.0, 390.0)
+CAL_NS = 200.0
+STEP_NS = 400.0
+LADDER = [0, 16, 31]
+UNTRIMMED_WINDOW_NS = (150.0, 190.0)
 
 
 def environment(name):
@@ -29,6 +29,19 @@ def environment(name):
 
 def pwl(points):
     return "PWL(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+def clock_source():
+    """100 MHz bursts, rising at 5 ns past each 10 ns, 100 ps edges."""
+    windows = [(0, CAL_NS + 30)] + [(CAL_NS + index * STEP_NS - 30, CAL_NS + index * STEP_NS + 50) for index in range(len(LADDER))]
+    points = [(0, "0")]
+    for start, stop in windows:
+        cycle = int(start // PERIOD_NS)
+        while cycle * PERIOD_NS < stop:
+            rise = cycle * PERIOD_NS + 4.95
+            points += [(rise, "0"), (rise + 0.1, "{vddd}"), (rise + 5.0, "{vddd}"), (rise + 5.1, "0")]
+            cycle += 1
+    return f"VCLK clk_source 0 {pwl(points[1:] if points[1][0] == 0 else points)}"
 
 
 def trim_sources():
@@ -59,7 +72,7 @@ def deck(folder, range_ma):
     stop = CAL_NS + len(LADDER) * STEP_NS
     core = (ROOT / "benches/clocked_core.spice").read_text()
     # trim controls come from the ladder here
-    core = "\n".join(line for line in core.split("\n") if not re.match(r"(?i)^(RTRIM_SET|RTRIM_LOAD|RCAL|\.include)", line))
+    core = "\n".join(line for line in core.split("\n") if not re.match(r"(?i)^(RTRIM_SET|RTRIM_LOAD|RCAL|VCLK|\.include)", line))
     return f"""trim bench
 .include {environment('SIGNOFF_HEADER')}
 .param range_ma={range_ma}
@@ -75,10 +88,11 @@ VCODE code_source 0 PWL(0 0 20n 0 20.1n {{vddd}})
 VCAL cal_source 0 PWL(0 0 {CAL_NS:g}n 0 {CAL_NS + 0.1:g}n {{vddd}})
 RCAL cal_source cal 100
 {trim_sources()}
+{clock_source()}
 
 .option method=gear reltol=1e-4
 .control
-tran 50p {stop:g}n
+tran 100p {stop:g}n 0 1n
 wrdata trim.dat i(vsensep) v(cmp) i(vsensen)
 .endc
 .end

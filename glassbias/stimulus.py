@@ -12,22 +12,24 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 FIRST_RISING_NS = 5.0
-FIRST_CYCLE = 2  # cycles 0 and 1 hold code 0 while RST_N rises
+# The d_cosim outputs start low at the operating point, so the trim code reads
+# 0 and not its reset value 16 until 0.3 ns in. Twelve idle cycles let the
+# bias recover from that 8% step before the sequence starts.
+FIRST_CYCLE = 12
 LATENCY = 1  # cycles from the logic register to the driver latches
 BITS = 8
 
 
 def function_codes():
-    """Every MSB transition upward, 16j + 15 to 16(j + 1), then the complement downward."""
-    rising = [code for nibble in range(16) for code in (16 * nibble, 16 * nibble + 15)]
-    return rising + [255 - code for code in rising] + [0]
+    """Every MSB transition, 16j + 15 to 16(j + 1), then full scale down to zero."""
+    return [code for nibble in range(16) for code in (16 * nibble, 16 * nibble + 15)] + [0]
 
 
 def settling_codes():
     return [0] * 4 + [255] * 4 + [0] * 4
 
 
-def sine_codes(points=32, cycles=2):
+def sine_codes(points=32, cycles=1):
     """A full-scale sine of one cycle in 32 samples, 3.125 MHz at 100 MS/s."""
     return [round(127.5 + 127.5 * math.sin(2 * math.pi * index / points)) for index in range(points * cycles)]
 

@@ -61,13 +61,17 @@ def mean(times, values, start, stop):
 def code_errors(times, outputs, codes, full_scale_a):
     """Cycles whose output misses its code by more than half an LSB, on either output.
 
+    The idle cycles before the sequence are left out but for the last one.
+
     The line runs through the samples of codes 0 and 255. When that line's full
     scale is off the nominal by more than 10%, every cycle counts as an error.
     """
     cycles = stimulus.schedule(codes)
+    checked = range(stimulus.FIRST_CYCLE - 1, len(cycles))
+    cycles = [cycles[cycle] for cycle in checked]
     errors, worst = 0, 0.0
     for sign, output in zip((1, -1), outputs):
-        samples = [sign * at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in range(len(cycles))]
+        samples = [sign * at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in checked]
         low = [value for value, code in zip(samples, cycles) if code == 0]
         high = [value for value, code in zip(samples, cycles) if code == 255]
         if not low or not high:
@@ -100,8 +104,16 @@ def settling_ns(times, outputs, codes):
                 last += 1
             stop = stimulus.sample_ns(last) * 1e-9
             final = at(times, output, stop)
-            outside = [time for time, value in zip(times, output) if edge <= time <= stop and abs(value - final) > LSB_BAND * lsb]
-            worst = max(worst, ((outside[-1] if outside else edge) - edge) * 1e9)
+            band = LSB_BAND * lsb
+            outside = [index for index, time in enumerate(times) if edge <= time <= stop and abs(output[index] - final) > band]
+            entry = edge
+            if outside:
+                # interpolate where the last excursion enters the band
+                index = outside[-1]
+                before, after = abs(output[index] - final), abs(output[index + 1] - final)
+                share = (before - band) / (before - after) if before > after else 0.0
+                entry = times[index] + share * (times[index + 1] - times[index])
+            worst = max(worst, (entry - edge) * 1e9)
     return worst
 
 

@@ -44,6 +44,8 @@ XML1C vbp vbnc leg_low vss sg13_hv_nmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u
 XML2 leg_high iref vss vss sg13_hv_nmos w=2u l=2u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=2u l=1u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* idle on 1 mA, dumped into VDDA so its cascode stays biased
+XML2D vdda shift_b leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Cascode gate vbc, 2 units and 2 more on the 4 mA range
 * Doubling rather than quadrupling the diode current on the 4 mA range keeps
@@ -54,6 +56,7 @@ XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u
 XMC2 vbc_high iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2D vdda shift_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * weak diode, W/L 1/3
 XMCD vbc vbc vdda vdda sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

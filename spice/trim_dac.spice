@@ -6,6 +6,9 @@
 * back through a cascoded PMOS mirror, so the master gains (t - 16) units and code
 * 16 leaves it where bias_mirror sets it. A trim unit is 1/25 of a bias unit
 * (0.5% of I_M), and every set gains three times its units on RANGE.
+* An idle set dumps its current into VDDA instead of being cut off. A starved
+* cascode node has no operating point but leakage, and it stalled the static
+* sweep's Newton iterations and would slow the bias after a trim step.
 
 * trim0 shifter to VDDA
 * static, sized like the RANGE shifter of bias_mirror
@@ -65,7 +68,9 @@ XT0AC leg0_drain vbnc leg0_low vss sg13_hv_nmos w=1u l=12u m=1 as=0.34p ad=0.34p
 XT0B leg0_high vbn vss vss sg13_hv_nmos w=1u l=24u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT0BC leg0_high_drain vbnc leg0_high vss sg13_hv_nmos w=1u l=12u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT0R leg0_drain range_h leg0_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0RD vdda range_s leg0_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT0S vbp trim0_h leg0_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT0D vdda trim0_s leg0_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Leg 1, 2 units and 6 more on RANGE
 XT1A leg1_low vbn vss vss sg13_hv_nmos w=1u l=24u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -73,7 +78,9 @@ XT1AC leg1_drain vbnc leg1_low vss sg13_hv_nmos w=1u l=12u m=2 as=0.34p ad=0.34p
 XT1B leg1_high vbn vss vss sg13_hv_nmos w=1u l=24u m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1BC leg1_high_drain vbnc leg1_high vss sg13_hv_nmos w=1u l=12u m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1R leg1_drain range_h leg1_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1RD vdda range_s leg1_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1S vbp trim1_h leg1_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1D vdda trim1_s leg1_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Leg 2, 4 units and 12 more on RANGE
 XT2A leg2_low vbn vss vss sg13_hv_nmos w=1u l=24u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -81,7 +88,9 @@ XT2AC leg2_drain vbnc leg2_low vss sg13_hv_nmos w=1u l=12u m=4 as=0.34p ad=0.34p
 XT2B leg2_high vbn vss vss sg13_hv_nmos w=1u l=24u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2BC leg2_high_drain vbnc leg2_high vss sg13_hv_nmos w=1u l=12u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2R leg2_drain range_h leg2_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2RD vdda range_s leg2_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2S vbp trim2_h leg2_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2D vdda trim2_s leg2_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Leg 3, 8 units and 24 more on RANGE
 XT3A leg3_low vbn vss vss sg13_hv_nmos w=1u l=24u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,7 +98,9 @@ XT3AC leg3_drain vbnc leg3_low vss sg13_hv_nmos w=1u l=12u m=8 as=0.34p ad=0.34p
 XT3B leg3_high vbn vss vss sg13_hv_nmos w=1u l=24u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3BC leg3_high_drain vbnc leg3_high vss sg13_hv_nmos w=1u l=12u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3R leg3_drain range_h leg3_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3RD vdda range_s leg3_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3S vbp trim3_h leg3_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3D vdda trim3_s leg3_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Leg 4, 16 units and 48 more on RANGE
 XT4A leg4_low vbn vss vss sg13_hv_nmos w=1u l=24u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -97,7 +108,9 @@ XT4AC leg4_drain vbnc leg4_low vss sg13_hv_nmos w=1u l=12u m=16 as=0.34p ad=0.34
 XT4B leg4_high vbn vss vss sg13_hv_nmos w=1u l=24u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT4BC leg4_high_drain vbnc leg4_high vss sg13_hv_nmos w=1u l=12u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT4R leg4_drain range_h leg4_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4RD vdda range_s leg4_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT4S vbp trim4_h leg4_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4D vdda trim4_s leg4_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Fixed leg, 16 units and 48 more on RANGE
 XFA fixed_low vbn vss vss sg13_hv_nmos w=1u l=24u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -105,6 +118,7 @@ XFAC fixed_gate vbnc fixed_low vss sg13_hv_nmos w=1u l=12u m=16 as=0.34p ad=0.34
 XFB fixed_high vbn vss vss sg13_hv_nmos w=1u l=24u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFBC fixed_high_drain vbnc fixed_high vss sg13_hv_nmos w=1u l=12u m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFR fixed_gate range_h fixed_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFRD vdda range_s fixed_high_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS mirror of the fixed leg into vbp
 * A separate cascode gate keeps the source drop near 0.4 V, because vbp sits

@@ -1,0 +1,76 @@
+import pytest
+
+from glassbias import stimulus, waveform
+
+LSB = 1e-3 / 255
+
+
+def record(codes, level=lambda code: code * LSB, settle_ns=1.0, errors=None):
+    """Ideal DAC outputs that reach each code settle_ns after its latching edge."""
+    errors = errors or {}
+    cycles = stimulus.schedule(codes)
+    times, positive, negative = [0.0], [0.0], [255 * LSB]
+    for cycle, code in enumerate(cycles):
+        edge = stimulus.latching_edge_ns(cycle) * 1e-9
+        value = level(code) + errors.get(cycle, 0.0) * LSB
+        for time in (edge + 0.05e-9, edge + settle_ns * 1e-9, edge + 9.99e-9):
+            times.append(time)
+            start = positive[-1] if time < edge + settle_ns * 1e-9 else value
+            positive.append(start)
+            negative.append(255 * LSB - start)
+    return times, [positive, negative]
+
+
+def test_ideal_function_record_has_no_code_error():
+    codes = stimulus.function_codes()
+    times, outputs = record(codes)
+    assert waveform.code_errors(times, outputs, codes, 1e-3)[0] == 0
+
+
+def test_planted_code_error_is_counted_on_both_outputs():
+    codes = stimulus.function_codes()
+    times, outputs = record(codes, errors={20: 0.8})
+    errors, worst = waveform.code_errors(times, outputs, codes, 1e-3)
+    assert errors == 2
+    assert worst == pytest.approx(0.8, abs=0.01)
+
+
+def test_half_full_scale_counts_every_cycle():
+    codes = stimulus.function_codes()
+    times, outputs = record(codes, level=lambda code: code * LSB / 2)
+    outputs[1] = [value / 2 for value in outputs[1]]
+    checked = len(stimulus.schedule(codes)) - stimulus.FIRST_CYCLE + 1
+    assert waveform.code_errors(times, outputs, codes, 1e-3)[0] == 2 * checked
+
+
+def test_settling_time_of_a_known_step():
+    codes = stimulus.settling_codes()
+    times, outputs = record(codes, settle_ns=3.0)
+    assert waveform.settling_ns(times, outputs, codes) == pytest.approx(3.0 - 0.05, abs=0.06)
+
+
+def test_settling_is_measured_from_the_latching_edge_not_the_data_edge():
+    codes = stimulus.settling_codes()
+    times, outputs = record(codes, settle_ns=6.0)
+    assert waveform.settling_ns(times, outputs, codes) == pytest.approx(6.0 - 0.05, abs=0.06)
+
+
+def test_mean_of_a_ramp():
+    assert waveform.mean([0, 1, 2], [0, 1, 2], 0, 2) == pytest.approx(1.0)
+    assert waveform.mean([0, 1, 2], [2, 1, 0], 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_truncated_record_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 1e-3 0 0\n1e-9 1e-3 1e-9 0\n")
+    times, outputs = waveform.read_columns(path, 2)
+    with pytest.raises(waveform.WaveformError, match="outside the record"):
+        waveform.code_errors(times, outputs, stimulus.function_codes(), 1e-3)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 1e-3 0 0\n1e-9 nonsense 1e-9 0\n")
+    with pytest.raises(waveform.WaveformError, match="not a row of numbers"):
+        waveform.read_columns(path, 2)
+    assert waveform.main(["settling", str(tmp_path / "absent.dat")]) == 1
