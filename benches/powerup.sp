@@ -51,9 +51,10 @@ CCMP cmp 0 20f
 
 .option method=gear reltol=3e-4
 
-* IOUTP peak against one LSB of the range
-.meas tran ioutp_peak max i(vsensep) from=0 to=300n
-.meas tran ioutp_peak_lsb param='abs(ioutp_peak)/(range_ma*1e-3/255)'
+* IOUTP in LSB of the range, a measuring node outside the DAC
+BLSB ioutp_lsb 0 V={255/(range_ma*1e-3)}*abs(i(vsensep))
+RLSB ioutp_lsb 0 1meg
+.meas tran ioutp_peak_lsb max v(ioutp_lsb) from=0 to=300n
 
 .control
 tran 100p 300n 0 1n

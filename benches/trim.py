@@ -33,7 +33,7 @@ def pwl(points):
 
 def clock_source():
     """100 MHz bursts, rising at 5 ns past each 10 ns, 100 ps edges."""
-    windows = [(0, CAL_NS + 30)] + [(CAL_NS + index * STEP_NS - 30, CAL_NS + index * STEP_NS + 50) for index in range(len(LADDER))]
+    windows = [(0, 60)] + [(CAL_NS + index * STEP_NS - 30, CAL_NS + index * STEP_NS + 50) for index in range(len(LADDER))]
     points = [(0, "0")]
     for start, stop in windows:
         cycle = int(start // PERIOD_NS)
@@ -134,7 +134,7 @@ def main():
     full_scale = average(rows, 1, *UNTRIMMED_WINDOW_NS)
     print(f"fs_error_untrimmed_pct = {(full_scale / ideal - 1) * 100:.3f}")
     during_cal = average(rows, 1, CAL_NS + 50, CAL_NS + len(LADDER) * STEP_NS)
-    print(f"ioutp_during_cal_ua = {during_cal * 1e6:.3f}")
+    print(f"ioutp_during_cal_ua = {abs(during_cal) * 1e6:.3f}")
 
     decisions = []
     for index, code in enumerate(LADDER):

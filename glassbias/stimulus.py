@@ -21,8 +21,11 @@ BITS = 8
 
 
 def function_codes():
-    """Every MSB transition, 16j + 15 to 16(j + 1), then full scale down to zero."""
-    return [code for nibble in range(16) for code in (16 * nibble, 16 * nibble + 15)] + [0]
+    """Every MSB transition, from 16j + 15 to 16(j + 1) plus one binary bit, then full scale down to zero.
+
+    The lone bit walks through b1, b2, b4 and b8, so each binary cell is seen on its own.
+    """
+    return [code for nibble in range(16) for code in (16 * nibble + (1 << nibble % 4), 16 * nibble + 15)] + [0]
 
 
 def settling_codes():
