@@ -4,7 +4,7 @@ VIEWS := build/rtl/centroid.svh build/spice/centroid.spice build/spice/cell_arra
 STIMULI := build/benches/function_codes.spice build/benches/settling_codes.spice build/benches/power_codes.spice build/benches/unit_match.sp
 RTL := rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 
-.PHONY: all views rtl stimuli array test main clean
+.PHONY: all views rtl stimuli array tools test main timing clean
 
 all: views rtl stimuli
 
@@ -40,9 +40,16 @@ build/rtl/dac_logic.vvp: $(RTL) build/rtl/centroid.svh
 main: all
 	signoff sim signoff/glassbias.toml function --corner tt
 
-test: all
+tools:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0
+
+test: all tools
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/glassbias.toml
+
+# CPU time of one run of each bench at tt, for the design review
+timing: all
+	benches/time_benches.sh
 
 clean:
 	rm -rf build spec

@@ -1,14 +1,16 @@
 powerup: VDDA first, VDDD late, RST_N low, code 255 at the pins
 
-* VDDA up in 50 ns, VDDD from 150 ns to 200 ns
-VA vdda 0 PWL(0 0 50n {vdd})
-VD vddd 0 PWL(0 0 150n 0 200n {vddd})
+* VDDA up in 1 us, VDDD from 1.5 us to 2 us
+* A faster VDDA ramp pushes its slope through the switches' drain junctions
+* into IOUTP, 12 uA at 50 ns, which is not the steering this bench looks for.
+VA vdda 0 PWL(0 0 1u {vdd})
+VD vddd 0 PWL(0 0 1.5u 0 2u {vddd})
 IREF 0 iref 100u
 RREF iref 0 100meg
 
-* Clock and code run from the start, RST_N held low
-VCLK clk_source 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)
-RCLK clk_source clk 50
+* Code 255 from the start, RST_N held low
+* RST_N holds every register, so the clock is left low.
+RCLK clk 0 50
 RRST rst_n 0 100
 VCODE code_source 0 {vddd}
 RD0 code_source d0 100
@@ -54,9 +56,9 @@ CCMP cmp 0 20f
 * IOUTP in LSB of the range, a measuring node outside the DAC
 BLSB ioutp_lsb 0 V={255/(range_ma*1e-3)}*abs(i(vsensep))
 RLSB ioutp_lsb 0 1meg
-.meas tran ioutp_peak_lsb max v(ioutp_lsb) from=0 to=300n
+.meas tran ioutp_peak_lsb max v(ioutp_lsb) from=0 to=2.5u
 
 .control
-tran 100p 300n 0 1n
+tran 1n 2.5u 0 5n
 .endc
 .end

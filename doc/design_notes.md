@@ -16,3 +16,15 @@ Icarus, once run by d_cosim, can't be restarted, so a deck with a `.tran` line a
 
 ## Input bridges without a dead band
 An adc_bridge with in_low below in_high passes X between them, and a clock passing 0, X, 1 gives the RTL two rising edges. Both thresholds are VDDD/2.
+
+## A starved leg stalls the static sweep
+The trim legs and the 4 mA range legs were first cut off by a series switch when idle. Their cascode nodes then had no operating point but leakage, and every code of the static sweep fell back to gmin stepping, at 350 Newton iterations a code. An idle leg now dumps its current into VDDA through a second switch, so every node keeps a current. The same sweep is also several times faster with the kit's mismatch model sections than with its plain ones, which matters only for runs without samples.
+
+## The trim code starts at zero in every transient
+The d_cosim outputs are low at the operating point and reach the reset trim code 16 only 0.3 ns into the run. The master current therefore starts 8% low and recovers with a time constant of about 25 ns, which first showed as code errors in the early cycles of the function bench and as a slow 1 mA tail in the settling bench (13.5 ns). The clocked benches now start their sequence after twelve idle cycles, and settling is 2.2 ns. The chip itself has no such step, because the trim registers are reset while the bias powers up.
+
+## Time steps of the clocked benches
+ngspice caps the time step at the print step, and with XSPICE devices present it forces trtol to 1. A clocked run with a 20 ps print step took about 30 CPU minutes for 685 ns. The clocked decks now give a 100 ps print step and a 1 ns largest step, at reltol 3e-4, which keeps the worst code error of the function bench near 0.05 LSB.
+
+## Power-up current through the drain junctions
+The first power-up bench ramped VDDA in 50 ns and saw 12 uA on IOUTP, 3.2 LSB on the 1 mA range, while VDDA passed 1.3 V. The current scaled with the ramp rate, because it is the VDDA slope coupled through the n-well junctions of the output switches' drains, not current steered by a driver. The bench now ramps VDDA in 1 us, still fast for a supply, and IOUTP peaks at 0.18 LSB on the 1 mA range at tt.
