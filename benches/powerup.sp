@@ -51,7 +51,7 @@ CCMP cmp 0 20f
 
 .include $ROOT/spice/glassbias.spice
 
-.option method=gear reltol=3e-4
+.option method=gear reltol=3e-4 rshunt=1e12
 
 * IOUTP in LSB of the range, a measuring node outside the DAC
 BLSB ioutp_lsb 0 V={255/(range_ma*1e-3)}*abs(i(vsensep))

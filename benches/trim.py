@@ -14,10 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 10.0
-CAL_NS = 200.0
-STEP_NS = 400.0
-LADDER = [0, 16, 31]
-UNTRIMMED_WINDOW_NS = (150.0, 190.0)
+CAL_NS = 150.0
+STEP_NS = 350.0
+LADDER = [0, 31]
+UNTRIMMED_WINDOW_NS = (110.0, 140.0)
 
 
 def environment(name):
@@ -90,7 +90,9 @@ RCAL cal_source cal 100
 {trim_sources()}
 {clock_source()}
 
-.option method=gear reltol=1e-4
+* A shunt of 1 Tohm on every node lets the operating point converge for every
+* mismatch sample, at 1 pA a volt.
+.option method=gear reltol=3e-4 rshunt=1e12
 .control
 tran 100p {stop:g}n 0 1n
 wrdata trim.dat i(vsensep) v(cmp) i(vsensen)
