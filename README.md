@@ -29,7 +29,24 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, in the whole `signoff run` that CI made on 2026-12-23 on commit 4798cb1, at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. Rows with mismatch took four samples (linearity), three (trim) or two (unit spread) with the kit's fixed seeds.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| DNL | at most 0.6 LSB | 0.238 LSB | ss_cold, 1 mA, sample 4 | met (also the 0.3 LSB stretch goal) |
+| Endpoint INL | at most 1.0 LSB | 0.411 LSB | ss_cold, 1 mA, sample 4 | met |
+| Monotonic | every step rises | yes | all 24 sweeps | met |
+| Settling to 0.5 LSB | at most 8 ns | 2.56 ns | ss_cold, 1 mA | met |
+| Compliance droop, 0.5 V to 1.8 V | at most 1 LSB | 0.147 LSB | ss_cold, 4 mA | met |
+| Code errors at 100 MS/s, typical and every corner | 0 | 0 | worst sample 0.089 LSB off its code, ff_hot, 1 mA | met |
+| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 0.191 LSB | ss_cold, 1 mA | met (own row) |
+| Unit current spread | at most 2.5% | 2.11% | ss_cold, 1 mA, sample 2 | met (own row) |
+| Full-scale error before trim | reported | 2.77% (largest magnitude) | tt, 1 mA, sample 3 | no figure at ss_cold, see below |
+| Full-scale error after trim | within 3% | | | open, the search is not built |
+| Power less output current | at most 2 mW | 0.54 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
+| SFDR, model agreement, logic bench, reset and slack | | | | open, not built |
+
+The trim bench's operating point fails at ss_cold for 5 of its 6 mismatch samples, so the untrimmed error has no figure there; this stands in `signoff/pending`. The CPU time of each bench is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -47,7 +64,7 @@ This runs the Python tests and then the whole sign-off, which is the test comman
 
     make test
 
-`make test` takes about CI_TIME on 8 cores. The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
+`make test` took 26 minutes on 8 cores (159 CPU-minutes) in CI on 2026-12-23 on commit 4798cb1. The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
 
 ## Layout of the repository
 

@@ -28,3 +28,6 @@ ngspice caps the time step at the print step, and with XSPICE devices present it
 
 ## Power-up current through the drain junctions
 The first power-up bench ramped VDDA in 50 ns and saw 12 uA on IOUTP, 3.2 LSB on the 1 mA range, while VDDA passed 1.3 V. The current scaled with the ramp rate, because it is the VDDA slope coupled through the n-well junctions of the output switches' drains, not current steered by a driver. The bench now ramps VDDA in 1 us, still fast for a supply, and IOUTP peaks at 0.18 LSB on the 1 mA range at tt.
+
+## Operating point of the whole DAC at ss_cold with mismatch (open)
+The trim bench, the only clocked bench with mismatch samples, fails its operating point at ss_cold in 5 of 6 samples, and ngspice names the IREF node. At tt one sample in six failed the same way until every node got a 1 Tohm shunt. A 1 Gohm shunt does not mend ss_cold either. The static sweep with the same bias and array converges at ss_cold in every sample, so the cause lies with the drivers, the logic bridges or the comparator at the operating point, and it is not found yet.
