@@ -6,9 +6,9 @@ code's distance from the line through the end points.
 """
 
 import argparse
-import math
 import sys
-from pathlib import Path
+
+from glassbias import wrdata
 
 CODES = 256
 
@@ -23,20 +23,7 @@ def read_sweep(path):
     Each row is the sweep value followed by value pairs, so a row with two
     vectors reads 'code i1 code i2'. Returns one list of currents a vector.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no sweep file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-        if len(values) < 2 or len(values) % 2 or any(not math.isfinite(value) for value in values):
-            raise SweepError(f"{path}:{number}: expected pairs of finite numbers, got {len(values)} values")
-        rows.append(values)
+    rows = wrdata.read_rows(path, SweepError, "sweep")
     if len(rows) != CODES:
         raise SweepError(f"{path}: {len(rows)} codes, expected {CODES}")
     width = len(rows[0])

@@ -3,20 +3,15 @@
 import argparse
 import math
 import sys
-from pathlib import Path
+
+from glassbias import wrdata
 
 
 def read_point(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no file")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows = wrdata.read_rows(path, ValueError, "operating point")
     if len(rows) != 1:
         raise ValueError(f"{path}: {len(rows)} rows, expected one operating point")
-    try:
-        values = [float(word) for word in rows[0][1::2]]
-    except ValueError:
-        raise ValueError(f"{path}: not a row of numbers")
+    values = rows[0][1::2]
     if len(values) < 2:
         raise ValueError(f"{path}: fewer than two currents")
     return values

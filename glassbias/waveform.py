@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from glassbias import stimulus
+from glassbias import stimulus, wrdata
 
 LSB_BAND = 0.5
 FULL_SCALE_TOLERANCE = 0.10  # of the nominal range; beyond it the DAC is not converting
@@ -18,21 +18,12 @@ class WaveformError(ValueError):
 
 def read_columns(path, count):
     """Time and count vectors of a wrdata file written as 'time v1 time v2 ...'."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no waveform file")
     times, columns = [], [[] for _ in range(count)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+    for number, values in enumerate(wrdata.read_rows(path, WaveformError, "waveform"), 1):
         if len(values) != 2 * count:
-            raise WaveformError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+            raise WaveformError(f"{path}: row {number} has {len(values)} columns, expected {2 * count}")
         if times and values[0] <= times[-1]:
-            raise WaveformError(f"{path}:{number}: time does not rise")
+            raise WaveformError(f"{path}: row {number}: time does not rise")
         times.append(values[0])
         for column in range(count):
             columns[column].append(values[2 * column + 1])
@@ -118,10 +109,10 @@ def settling_ns(times, outputs, codes):
 
 
 def power_mw(times, columns, vdd, vddd, codes):
-    """Supply power less VDDA times the output current, over the last sine period."""
+    """Supply power less VDDA times the output current, over the cycles of the sequence."""
     supply_a, supply_d, output_p, output_n = columns
     stop = stimulus.sample_ns(len(stimulus.schedule(codes)) - 1) * 1e-9
-    start = stop - 32 * stimulus.PERIOD_NS * 1e-9
+    start = stop - len(codes) * stimulus.PERIOD_NS * 1e-9
     analog = -vdd * mean(times, supply_a, start, stop) - vdd * (mean(times, output_p, start, stop) + mean(times, output_n, start, stop))
     logic = -vddd * mean(times, supply_d, start, stop)
     return analog * 1e3, logic * 1e3
