@@ -35,12 +35,7 @@ RTRIM_LOAD trim_load 0 100
 XDAC vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range iref cal trim_set0 trim_set1 trim_set2 trim_set3 trim_set4 trim_load
 + trim0 trim1 trim2 trim3 trim4 trim_done cmp ioutp ioutn glassbias
 
-VSENSEP ioutp loadp 0
-RLOADP loadp 0 50
-CLOADP loadp 0 1p
-VSENSEN ioutn loadn 0
-RLOADN loadn 0 50
-CLOADN loadn 0 1p
+.include output_loads.spice
 CTRIM0 trim0 0 20f
 CTRIM1 trim1 0 20f
 CTRIM2 trim2 0 20f

@@ -71,6 +71,7 @@ def deck(folder, range_ma):
     (folder / "glassbias.spice").write_text(top)
     stop = CAL_NS + len(LADDER) * STEP_NS
     core = (ROOT / "benches/clocked_core.spice").read_text()
+    core = core.replace(".include output_loads.spice", (ROOT / "benches/output_loads.spice").read_text())
     # trim controls come from the ladder here
     core = "\n".join(line for line in core.split("\n") if not re.match(r"(?i)^(RTRIM_SET|RTRIM_LOAD|RCAL|VCLK|\.include)", line))
     return f"""trim bench
