@@ -18,9 +18,6 @@ BINARY = {"b1": 1, "b2": 2, "b4": 4, "b8": 8}
 # switch widths follow the cell current, so every cell switches alike
 SWITCH_WIDTH_UM = {**{f"u{index:02d}": 12.0 for index in range(UNARY)}, "b8": 6.0, "b4": 3.0, "b2": 1.5, "b1": 0.75}
 
-# estimated wire load on each cell's common drain, spread over its quadrants
-DRAIN_WIRE_FF = {**{f"u{index:02d}": 60 for index in range(UNARY)}, "b8": 40, "b4": 30, "b2": 20, "b1": 10}
-
 
 class CentroidError(ValueError):
     pass
@@ -140,10 +137,7 @@ def array_netlist(centroid):
         lines.append(_mos(f"XP_{cell}", "ioutp", f"swp{number}", f"d_{cell}", width, 0.45))
         lines.append(_mos(f"XN_{cell}", "ioutn", f"swn{number}", f"d_{cell}", width, 0.45))
         lines.append(_mos(f"XC_{cell}", "calbus", "swc", f"d_{cell}", width, 0.45))
-    lines += ["", "* Estimated wire loads"]
-    lines += [f"XW_{cell} d_{cell} vss cparasitic c={DRAIN_WIRE_FF[cell]}f" for cell in cells]
-    lines += [f"XW_{net} {net} vss cparasitic c=300f" for net in ("vbp", "vbc")]
-    lines += [f"XW_{net} {net} vss cparasitic c=200f" for net in ("ioutp", "ioutn", "calbus")]
+    # no estimated wire loads: the drawn array's extraction carries them
     lines += [".ends cell_array", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,308 @@
+"""Draws cell_array: the 16 by 16 current units in the centroid placement of
+design/centroid.txt inside a ring of dummies, each cell's drain line, its three
+switches, the bias lines and the substrate ties, into build/gds/cell_array.gds.
+
+Units sit in one orientation. Each unit's internal node carries a label
+unit_rRRcCC and each drain track a label d_CELL, which the gradient bench reads.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from glassbias import centroid  # noqa: E402
+
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+
+# unit pitch, um
+PITCH_X = 3.0
+PITCH_Y = 4.4  # room for an n-well tie between rows
+SIZE = centroid.SIZE
+GRID = SIZE + 2  # with the dummy ring
+
+# unit, relative to the lower left of its active area
+ACTIVE_W, ACTIVE_H = 2.46, 2.7
+SOURCE_X, MID_X, DRAIN_X = 0.15, 1.43, 2.31  # contact columns
+SOURCE_GATE = (0.34, 1.24)  # L 0.9
+CASCODE_GATE = (1.62, 2.12)  # L 0.5
+VBP_LINE = (-0.55, -0.29)  # M1 line under each row
+VBC_LINE = (2.99, 3.25)  # M1 line over each row
+TIE = (3.40, 3.70)  # n-well tie between rows, within 20 um of every unit (LU.a)
+STRIP = (-0.06, 2.76)  # M1 over the contact columns
+TRACK_Y = [0.09 + 0.42 * slot for slot in range(7)]  # M2 centres, slot 0 is vdda
+
+# switches, drawn with their width along x
+SWITCH_L = 0.45
+ROW = 0.42  # contacted diffusion row
+BUS_PITCH = 0.6
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("cell_array")
+        self.well_ties = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, level, name, x, y, pin=False):
+        self.top.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        if pin:
+            self.box(PIN[level], x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def contacts(self, x1, y1, x2, y2):
+        """Contacts of 0.16 um at 0.34 um pitch, 0.07 um inside the box"""
+        def centres(low, high):
+            count = max(1, int((high - low - 0.14 + 0.18) / 0.34 + 1e-6))
+            start = round(((low + high) / 2 - (count - 1) * 0.17) / 0.005) * 0.005
+            return [start + 0.34 * index for index in range(count)]
+        for x in centres(x1, x2):
+            for y in centres(y1, y2):
+                self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def via(self, level, x, y, pad=0.0):
+        """One via from metal level to level + 1, with square pads where asked"""
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if pad:
+            self.box(METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+            self.box(METAL[level + 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def unit_origin(grid_column, grid_row):
+    """Lower left of a unit's active area; grid row 0 is the bottom dummy row"""
+    return grid_column * PITCH_X, grid_row * PITCH_Y
+
+
+def unit(drawing, x, y, kind):
+    """Source and cascode in one active strip; kind is unit, spare or dummy"""
+    drawing.box(ACTIV, x, y, x + ACTIVE_W, y + ACTIVE_H)
+    drawing.box(GATPOLY, x + SOURCE_GATE[0], y - 0.57, x + SOURCE_GATE[1], y + ACTIVE_H + 0.18)
+    drawing.box(GATPOLY, x + CASCODE_GATE[0], y - 0.18, x + CASCODE_GATE[1], y + 3.27)
+    for column in (SOURCE_X, MID_X, DRAIN_X):
+        drawing.contacts(x + column - 0.15, y, x + column + 0.15, y + ACTIVE_H)
+        drawing.box(METAL[1], x + column - 0.11, y + STRIP[0], x + column + 0.11, y + STRIP[1])
+    gate_x = sum(SOURCE_GATE) / 2
+    drawing.box(CONT, x + gate_x - 0.08, y - 0.50, x + gate_x + 0.08, y - 0.34)
+    cascode_x = sum(CASCODE_GATE) / 2
+    drawing.box(CONT, x + cascode_x - 0.08, y + 3.04, x + cascode_x + 0.08, y + 3.20)
+    # every terminal of a dummy at vdda
+    if kind == "dummy":
+        drawing.box(METAL[1], x + 0.04, y + VBP_LINE[0], x + ACTIVE_W - 0.04, y + VBP_LINE[1])
+        drawing.box(METAL[1], x + 0.04, y + VBC_LINE[0], x + ACTIVE_W - 0.04, y + VBC_LINE[1])
+        for column in (SOURCE_X, MID_X, DRAIN_X):
+            drawing.box(METAL[1], x + column - 0.11, y + VBP_LINE[0], x + column + 0.11, y + STRIP[1])
+        drawing.box(METAL[1], x + SOURCE_X - 0.11, y + STRIP[0], x + SOURCE_X + 0.11, y + VBC_LINE[1])
+    # source to the vdda track, and the drain too on a dummy or the spare
+    drawing.via(1, x + SOURCE_X, y + TRACK_Y[0])
+    if kind in ("dummy", "spare"):
+        drawing.via(1, x + DRAIN_X, y + TRACK_Y[0])
+
+
+def bias_lines(drawing, grid_row, bus_x, spares):
+    """VBP and VBC M1 lines across the 16 units of a row, each taken to its bus over the dummy
+
+    The VBP line breaks around a spare unit, whose source gate is at vdda, and
+    an M2 bridge joins its two pieces.
+    """
+    x_start, y = unit_origin(1, grid_row)
+    x_stop = unit_origin(SIZE, grid_row)[0] + ACTIVE_W
+    for line, bus in zip((VBP_LINE, VBC_LINE), bus_x):
+        centre = y + sum(line) / 2
+        pieces = [(x_start, x_stop)]
+        if line == VBP_LINE:
+            for x in spares:
+                low, high = pieces.pop()
+                pieces += [(low, x - 0.2), (x + 1.2, high)]
+                drawing.via(1, x - 0.35, centre)
+                drawing.via(1, x + 1.4, centre)
+                drawing.box(METAL[2], x - 0.5, centre - 0.1, x + 1.55, centre + 0.1)
+        for low, high in pieces:
+            drawing.box(METAL[1], low, y + line[0], high, y + line[1])
+        drawing.via(1, x_start + 0.2, centre)
+        drawing.box(METAL[2], bus - 0.15, centre - 0.1, x_start + 0.35, centre + 0.1)
+        drawing.via(2, bus, centre)
+
+
+def spare_gate(drawing, x, y):
+    """The spare's source gate pad joins its source strip, clear of the VBP line"""
+    gate_x = x + sum(SOURCE_GATE) / 2
+    drawing.box(METAL[1], x + SOURCE_X - 0.11, y + VBP_LINE[0], gate_x + 0.13, y + VBP_LINE[1])
+    drawing.box(METAL[1], x + SOURCE_X - 0.11, y + VBP_LINE[0], x + SOURCE_X + 0.11, y + STRIP[1])
+
+
+def drain_tracks(drawing, grid_row, cells, bus_x, x_left):
+    """One M2 track a cell in this row, from the row's start to the cell's bus"""
+    y = unit_origin(0, grid_row)[1]
+    for slot, cell in enumerate(cells, 1):
+        centre = y + TRACK_Y[slot]
+        bus = bus_x[centroid.channel(cell)]
+        drawing.box(METAL[2], x_left, centre - 0.1, bus + 0.15, centre + 0.1)
+        drawing.via(2, bus, centre)
+        drawing.label(2, f"d_{cell}", x_left + 0.2, centre)
+
+
+def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines):
+    """Switches to ioutp and ioutn in one strip around the cell's drain, the CAL switch above"""
+    width = centroid.SWITCH_WIDTH_UM[cell]
+    number = centroid.channel(cell)
+    x_left = x_right - width
+    # rows from the bottom: ioutp, swp, drain, swn, ioutn; then drain, swc, calbus
+    rows = []
+    position = y
+    for strip in (["ioutp", f"swp{number}", "drain", f"swn{number}", "ioutn"], ["drain", "swc", "calbus"]):
+        start = position
+        for name in strip:
+            height = SWITCH_L if name.startswith("sw") else ROW
+            rows.append((name, position, position + height))
+            position += height
+        drawing.box(ACTIV, x_left, start, x_right, position)
+        position += 0.5
+    drains = []
+    for name, low, high in rows:
+        centre = (low + high) / 2
+        if name.startswith("sw"):
+            drawing.box(GATPOLY, x_left - 0.18, low, x_right + 0.37, high)
+            drawing.box(CONT, x_right + 0.14, centre - 0.08, x_right + 0.30, centre + 0.08)
+            pad_right = lines["swc"] + 0.15 if name == "swc" else x_right + 0.69
+            drawing.box(METAL[1], x_right + 0.09, centre - 0.105, pad_right, centre + 0.105)
+            if name == "swc":
+                drawing.via(1, lines["swc"], centre)
+            else:
+                drawing.label(1, name, x_right + 0.4, centre, pin=True)
+            continue
+        drawing.contacts(x_left, low, x_right, high)
+        if name == "drain":
+            drawing.box(METAL[1], stack_x - 0.11, centre - 0.11, x_right - 0.04, centre + 0.11)
+            drains.append(centre)
+        else:
+            drawing.box(METAL[1], x_left + 0.04, centre - 0.11, lines[name] + 0.15, centre + 0.11)
+            drawing.via(1, lines[name], centre)
+    # drain rows joined at the stack, then up to the M4 stub from the bus
+    drawing.box(METAL[1], stack_x - 0.11, drains[0] - 0.11, stack_x + 0.11, drains[1] + 0.11)
+    stack_y = round(sum(drains) / 2 / 0.005) * 0.005
+    for level in (1, 2, 3):
+        drawing.via(level, stack_x, stack_y, pad=0.38)
+    drawing.box(METAL[4], stub_bus - 0.15, stack_y - 0.15, stack_x + 0.19, stack_y + 0.15)
+    drawing.via(3, stub_bus, stack_y)
+    return position
+
+
+def well_tie(drawing, x1, y1, x2, y2):
+    """Contacted n+ active at vdda, kept clear of the p+ implant"""
+    drawing.box(ACTIV, x1, y1, x2, y2)
+    drawing.contacts(x1, y1, x2, y2)
+    drawing.box(METAL[1], x1, y1 + 0.05, x2, y2 - 0.05)
+    drawing.well_ties.append(db.DBox(x1, y1, x2, y2))
+
+
+def tie_ring(drawing, x1, y1, x2, y2, width, implant):
+    """Contacted active ring with its M1; p+ outside the n-well is the substrate tie"""
+    for (a, b, c, d) in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        drawing.box(ACTIV, a, b, c, d)
+        drawing.box(METAL[1], a + 0.04, b + 0.04, c - 0.04, d - 0.04)
+        if implant:
+            drawing.box(PSD, a - 0.2, b - 0.2, c + 0.2, d + 0.2)
+        else:
+            drawing.well_ties.append(db.DBox(a, b, c, d))
+    for (a, b, c, d) in ((x1 + width, y1, x2 - width, y1 + width), (x1 + width, y2 - width, x2 - width, y2),
+                         (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        drawing.contacts(a, b, c, d)
+
+
+def draw(grid):
+    drawing = Drawing()
+    cells = [f"u{index:02d}" for index in range(centroid.UNARY)] + list(centroid.BINARY)
+    array_right = unit_origin(GRID - 1, 0)[0] + ACTIVE_W
+    array_top = unit_origin(0, GRID - 1)[1] + VBC_LINE[1]
+    left_bus = {"vbp": -2.0, "vbc": -1.4}
+    bus_x = {number: array_right + 1.0 + BUS_PITCH * number for number in range(len(cells))}
+    stack_x = bus_x[len(cells) - 1] + 1.2
+    switch_right = stack_x + max(centroid.SWITCH_WIDTH_UM.values()) + 0.6
+    lines = {name: switch_right + 1.2 + BUS_PITCH * index for index, name in enumerate(("swc", "ioutp", "ioutn", "calbus"))}
+
+    # units, dummies and their rows
+    for grid_row in range(GRID):
+        row_cells = []
+        for grid_column in range(GRID):
+            x, y = unit_origin(grid_column, grid_row)
+            inside = 0 < grid_row < GRID - 1 and 0 < grid_column < GRID - 1
+            cell = grid[SIZE - grid_row][grid_column - 1] if inside else None
+            kind = "dummy" if cell is None else "spare" if cell == "sp" else "unit"
+            unit(drawing, x, y, kind)
+            if kind == "spare":
+                spare_gate(drawing, x, y)
+            if kind == "unit":
+                row_cells += [cell] if cell not in row_cells else []
+                slot = 1 + row_cells.index(cell)
+                drawing.via(1, x + DRAIN_X, y + TRACK_Y[slot])
+                drawing.label(1, f"unit_r{SIZE - grid_row:02d}c{grid_column - 1:02d}", x + MID_X, y + ACTIVE_H / 2)
+        y = unit_origin(0, grid_row)[1]
+        drawing.box(METAL[2], -4.0, y + TRACK_Y[0] - 0.1, array_right, y + TRACK_Y[0] + 0.1)
+        drawing.via(1, -3.6, y + TRACK_Y[0])
+        if grid_row < GRID - 1:
+            well_tie(drawing, -3.4, y + TIE[0], array_right + 0.5, y + TIE[1])
+        if 0 < grid_row < GRID - 1:
+            spares = [unit_origin(column + 1, 0)[0] for column, cell in enumerate(grid[SIZE - grid_row]) if cell == "sp"]
+            bias_lines(drawing, grid_row, (left_bus["vbp"], left_bus["vbc"]), spares)
+            drain_tracks(drawing, grid_row, row_cells, bus_x, unit_origin(1, 0)[0])
+
+    # switches, one group a cell, in channel order from the bottom
+    y = 0.0
+    for number in range(len(cells)):
+        cell = next(name for name in cells if centroid.channel(name) == number)
+        y = switch_group(drawing, cell, switch_right, y, stack_x, bus_x[number], lines)
+    switch_top = y
+
+    # vertical buses and lines
+    bottom = VBP_LINE[0] - 0.6
+    top = max(array_top, switch_top) + 0.3
+    for x in list(left_bus.values()) + list(bus_x.values()):
+        drawing.box(METAL[3], x - 0.15, bottom, x + 0.15, top)
+    for x in lines.values():
+        drawing.box(METAL[2], x - 0.15, bottom, x + 0.15, top)
+    drawing.label(3, "vbp", left_bus["vbp"], bottom + 0.3, pin=True)
+    drawing.label(3, "vbc", left_bus["vbc"], bottom + 0.3, pin=True)
+    for name, x in lines.items():
+        drawing.label(2, name, x, bottom + 0.3, pin=True)
+
+    # n-well ties at vdda inside the well, substrate ties at vss outside it
+    inner = (-4.0, bottom - 1.2, lines["calbus"] + 1.2, top + 1.2)
+    tie_ring(drawing, *inner, 0.6, implant=False)
+    drawing.box(METAL[1], -4.0, bottom - 1.2, -3.4, top + 1.2)
+    drawing.label(1, "vdda", inner[0] + 0.3, inner[1] + 0.3, pin=True)
+    well = (inner[0] - 1.0, inner[1] - 1.0, inner[2] + 1.0, inner[3] + 1.0)
+    drawing.box(NWELL, *well)
+    drawing.box(THICKOX, well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
+    implant = db.Region(db.Box(db.DBox(inner[0] + 1.1, inner[1] + 1.1, inner[2] - 1.1, inner[3] - 1.1).to_itype(0.001)))
+    for tie in drawing.well_ties:
+        implant -= db.Region(tie.enlarged(0.3, 0.3).to_itype(0.001))
+    drawing.top.shapes(drawing.layout.layer(*PSD)).insert(implant)
+    outer = (well[0] - 1.5, well[1] - 1.5, well[2] + 1.5, well[3] + 1.5)
+    tie_ring(drawing, *outer, 0.6, implant=True)
+    drawing.label(1, "vss", outer[0] + 0.3, outer[1] + 0.3, pin=True)
+    return drawing
+
+
+def main():
+    grid = centroid.read(ROOT / "design/centroid.txt").grid
+    drawing = draw(grid)
+    output = ROOT / "build/gds/cell_array.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(output))
+    box = drawing.top.dbbox()
+    print(f"cell_array: {box.width():.2f} um by {box.height():.2f} um, {output.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
