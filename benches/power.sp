@@ -2,10 +2,13 @@ power: full-scale sine codes at 100 MS/s
 .include clocked_core.spice
 .include $ROOT/build/benches/power_codes.spice
 
-.option method=gear reltol=3e-4 rshunt=1e12
+* reltol 1e-3 costs a third less CPU than 3e-4 and moves the power by 0.1 uW at tt
+.option method=gear reltol=1e-3 rshunt=1e12 klu
 
+* stop at the end of the last cycle, stop_ns in glassbias/stimulus.py
 .control
-tran 100p 455n 0 1n
+save i(va) i(vd) i(vsensep) i(vsensen)
+tran 100p 355n 0 1n
 wrdata power.dat i(va) i(vd) i(vsensep) i(vsensen)
 .endc
 .end

@@ -46,7 +46,7 @@ CCMP cmp 0 20f
 
 .include $ROOT/spice/glassbias.spice
 
-.option method=gear reltol=3e-4 rshunt=1e12
+.option method=gear reltol=3e-4 rshunt=1e12 klu
 
 * IOUTP in LSB of the range, a measuring node outside the DAC
 BLSB ioutp_lsb 0 V={255/(range_ma*1e-3)}*abs(i(vsensep))
@@ -54,6 +54,7 @@ RLSB ioutp_lsb 0 1meg
 .meas tran ioutp_peak_lsb max v(ioutp_lsb) from=0 to=2.5u
 
 .control
+save v(ioutp_lsb)
 tran 1n 2.5u 0 5n
 .endc
 .end

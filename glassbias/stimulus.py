@@ -12,10 +12,9 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 FIRST_RISING_NS = 5.0
-# The d_cosim outputs start low at the operating point, so the trim code reads
-# 0 and not its reset value 16 until 0.3 ns in. Twelve idle cycles let the
-# bias recover from that 8% step before the sequence starts.
-FIRST_CYCLE = 12
+# Two idle cycles, the first taken in reset and the second the zero of the
+# code error line. The operating point already holds the reset trim code.
+FIRST_CYCLE = 2
 LATENCY = 1  # cycles from the logic register to the driver latches
 BITS = 8
 

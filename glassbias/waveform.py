@@ -108,6 +108,54 @@ def settling_ns(times, outputs, codes):
     return worst
 
 
+def reversed_charge(times, values, start, stop):
+    """Area of the positive part of a record between two times, on the simulator's own steps."""
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    samples = [at(times, values, time) for time in points]
+    area = 0.0
+    for index in range(len(points) - 1):
+        width = points[index + 1] - points[index]
+        first, second = samples[index], samples[index + 1]
+        if first >= 0 and second >= 0:
+            area += width * (first + second) / 2
+        elif first > 0 or second > 0:
+            # only the part above zero, a triangle up to the crossing
+            high, low = max(first, second), min(first, second)
+            area += width * high / (high - low) * high / 2
+    return area
+
+
+def glitch(times, outputs, codes):
+    """Worst excursion against the direction of a full-scale step, on either output.
+
+    Each output is taken against its settled value before the step, from the
+    latching edge to the end of the step's last cycle. Returns the charge of
+    that excursion in coulombs, its peak in amperes and a label of where the
+    worst charge lies.
+    """
+    cycles = stimulus.schedule(codes)
+    steps = [cycle for cycle in range(1, len(cycles)) if {cycles[cycle - 1], cycles[cycle]} == {0, 255}]
+    if not steps:
+        raise WaveformError("the sequence has no full-scale step")
+    charge, peak, where = 0.0, 0.0, "neither output"
+    for name, output in zip(("ioutp", "ioutn"), outputs):
+        for cycle in steps:
+            edge = stimulus.latching_edge_ns(cycle) * 1e-9
+            last = cycle
+            while last + 1 < len(cycles) and cycles[last + 1] == cycles[cycle]:
+                last += 1
+            stop = stimulus.sample_ns(last) * 1e-9
+            before = at(times, output, stimulus.sample_ns(cycle - 1) * 1e-9)
+            direction = 1.0 if at(times, output, stop) > before else -1.0
+            against = [direction * (before - value) for value in output]
+            area = reversed_charge(times, against, edge, stop)
+            top = max([0.0] + [value for time, value in zip(times, against) if edge <= time <= stop])
+            if area > charge:
+                charge, where = area, f"{name}, code {cycles[cycle - 1]} to {cycles[cycle]}"
+            peak = max(peak, top)
+    return charge, peak, where
+
+
 def power_mw(times, columns, vdd, vddd, codes):
     """Supply power less VDDA times the output current, over the cycles of the sequence."""
     supply_a, supply_d, output_p, output_n = columns
@@ -141,6 +189,10 @@ def main(argv=None):
         elif arguments.bench == "settling":
             times, outputs = read_columns(arguments.waveform, 2)
             print(f"settle_ns = {settling_ns(times, outputs, codes):.3f}")
+            charge, peak, where = glitch(times, outputs, codes)
+            print(f"settling: largest glitch charge on {where}", file=sys.stderr)
+            print(f"glitch_charge_pc = {charge * 1e12:.4f}")
+            print(f"glitch_peak_ma = {peak * 1e3:.4f}")
         else:
             times, columns = read_columns(arguments.waveform, 4)
             analog, driver_logic = power_mw(times, columns, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDDD"), codes)

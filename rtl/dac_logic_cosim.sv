@@ -27,7 +27,10 @@ module dac_logic_cosim (
   wire        trim_done;
 
   assign {clk, rst_n, d, range, cal, cmp, trim_set, trim_load} = pins_in;
-  assign pins_out = {therm, lsb, cal_out, trim, trim_done};
+  // TRIM[4] leaves inverted and spice/dac_logic.spice inverts it back. d_cosim
+  // outputs start at 0 in the operating point, and so the pins hold the reset
+  // trim code 16 there, not 0.
+  assign pins_out = {therm, lsb, cal_out, ~trim[4], trim[3:0], trim_done};
 
   dac_logic logic_core (
       .clk,

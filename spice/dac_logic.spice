@@ -33,11 +33,18 @@ Alogic [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 even
 + ] [ event_therm14 event_therm13 event_therm12 event_therm11 event_therm10 event_therm9
 + event_therm8 event_therm7 event_therm6 event_therm5 event_therm4 event_therm3
 + event_therm2 event_therm1 event_therm0 event_lsb3 event_lsb2 event_lsb1 event_lsb0
-+ event_cal_out event_trim4 event_trim3 event_trim2 event_trim1 event_trim0
++ event_cal_out event_trim4_n event_trim3 event_trim2 event_trim1 event_trim0
 + event_trim_done
 + ] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_logic.vvp"]
 + delay=200p
+
+* TRIM[4] back to its true sense
+* d_cosim outputs are 0 in the operating point, so the RTL sends TRIM[4]
+* inverted and this gate restores it. The operating point then has the reset
+* trim code 16 and no bias step follows at the start of a transient.
+Atrim4 event_trim4_n event_trim4 trim4_inverter
+.model trim4_inverter d_inverter rise_delay=1p fall_delay=1p
 
 * Output bridges
 Aoutputs [ event_therm0 event_therm1 event_therm2 event_therm3 event_therm4 event_therm5

@@ -57,7 +57,11 @@ XMNA high_n vddd_absent vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2
 XM1P mid in vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1N mid in vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * NAND with off_n, strong pull-down for 60 fF
-XM2N1 gate mid stack vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 3 kohm slows the fall, since the falling gate's overlap charge reaches the
+* output before the switch conducts. It halves the reversed current at turn-on.
+* Narrower pull-downs would do the same but hold the gate too weakly while VDDA ramps.
+XRFALL gate fall vss rppd w=0.5u l=5.6u
+XM2N1 fall mid stack vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2N2 stack off_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pull-ups, 10 to 90 % rise about 0.3 ns at ss_cold
 XM2P1 gate mid vdda vdda sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -74,3 +74,71 @@ def test_garbled_record_fails(tmp_path):
     with pytest.raises(waveform.WaveformError, match="not a row of numbers"):
         waveform.read_columns(path, 2)
     assert waveform.main(["settling", str(tmp_path / "absent.dat")]) == 1
+
+
+def step_record(codes, glitches, base_ns=0.4):
+    """Ideal outputs that take 1 ns to reach each code, with a pulse against the step.
+
+    glitches maps (output, cycle) to the peak of a trapezoid in amperes. It
+    rises over a quarter of base_ns and holds for half of it.
+    """
+    cycles = stimulus.schedule(codes)
+    times, outputs = [0.0], [[0.0], [255 * LSB]]
+    for cycle, code in enumerate(cycles):
+        edge = stimulus.latching_edge_ns(cycle) * 1e-9
+        base = base_ns * 1e-9
+        times += [edge, edge + base / 4, edge + base * 3 / 4, edge + base, edge + base + 1e-9, edge + 9.99e-9]
+        for index, level in enumerate((code * LSB, (255 - code) * LSB)):
+            start = outputs[index][-1]
+            top = start - (1 if level > start else -1) * glitches.get((index, cycle), 0.0)
+            outputs[index] += [start, top, top, start, level, level]
+    return times, outputs
+
+
+def test_reversed_charge_counts_only_the_part_above_zero():
+    assert waveform.reversed_charge([0, 1, 2], [-1, 1, -1], 0, 2) == pytest.approx(0.5)
+    assert waveform.reversed_charge([0, 1, 2], [1, -3, 1], 0, 2) == pytest.approx(0.25)
+
+
+UP = stimulus.FIRST_CYCLE + 4
+DOWN = stimulus.FIRST_CYCLE + 8
+
+
+def test_glitch_of_a_known_trapezoid():
+    codes = stimulus.settling_codes()
+    times, outputs = step_record(codes, {(0, UP): 0.75e-3})
+    charge, peak, where = waveform.glitch(times, outputs, codes)
+    assert charge * 1e12 == pytest.approx(0.225, rel=0.02)
+    assert peak * 1e3 == pytest.approx(0.75, rel=0.01)
+    assert where == "ioutp, code 0 to 255"
+
+
+def test_excursion_along_the_step_is_no_glitch():
+    codes = stimulus.settling_codes()
+    times, outputs = step_record(codes, {(0, UP): -0.75e-3, (1, DOWN): -0.5e-3})
+    charge, peak, _ = waveform.glitch(times, outputs, codes)
+    assert charge < 1e-18
+    assert peak < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [((0, UP), (1, DOWN)), ((1, DOWN), (0, UP))])
+def test_worst_glitch_in_both_orders(first, second):
+    codes = stimulus.settling_codes()
+    times, outputs = step_record(codes, {first: 0.3e-3, second: 0.6e-3})
+    charge, peak, where = waveform.glitch(times, outputs, codes)
+    assert charge * 1e12 == pytest.approx(0.18, rel=0.02)
+    assert peak * 1e3 == pytest.approx(0.6, rel=0.01)
+    assert where == ("ioutn, code 255 to 0" if second == (1, DOWN) else "ioutp, code 0 to 255")
+
+
+def test_sequence_without_a_full_scale_step_fails():
+    codes = [0] * 4 + [128] * 4
+    times, outputs = step_record(codes, {})
+    with pytest.raises(waveform.WaveformError, match="no full-scale step"):
+        waveform.glitch(times, outputs, codes)
+
+
+def test_garbled_settling_record_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 0 0 1e-3\n1e-9 0 1e-9\n")
+    assert waveform.main(["settling", str(path)]) == 1
