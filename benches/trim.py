@@ -14,10 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 10.0
-CAL_NS = 150.0
+# the ladder's clock burst starts 30 ns before CAL, after the first burst ends at 60 ns
+CAL_NS = 90.0
 STEP_NS = 350.0
 LADDER = [0, 31]
-UNTRIMMED_WINDOW_NS = (110.0, 140.0)
+UNTRIMMED_WINDOW_NS = (50.0, 85.0)
 
 
 def environment(name):
@@ -91,10 +92,14 @@ RCAL cal_source cal 100
 {trim_sources()}
 {clock_source()}
 
-* A shunt of 1 Tohm on every node lets the operating point converge for every
-* mismatch sample, at 1 pA a volt.
-.option method=gear reltol=3e-4 rshunt=1e12
+* Operating point by a power-on transient
+* A DC solution from zero gives NaN at ss_cold with mismatch in most
+* samples, whatever the shunt. optran instead starts every node at zero with the sources on and
+* runs 2 us, which the bias needs to settle from a power-on at -40 C.
+* Its own supply ramp is left off, since it carries into the transient.
+.option method=gear reltol=3e-4 klu
 .control
+optran 0 0 0 1n 2u 0
 tran 100p {stop:g}n 0 1n
 wrdata trim.dat i(vsensep) v(cmp) i(vsensen)
 .endc
