@@ -94,8 +94,9 @@ RCAL cal_source cal 100
 
 * Operating point by a power-on transient
 * A DC solution from zero gives NaN at ss_cold with mismatch in most
-* samples, whatever the shunt. optran instead starts every node at zero with the sources on and
-* runs 2 us, which the bias needs to settle from a power-on at -40 C.
+* samples, whatever the shunt. optran instead starts every node at zero
+* with the sources on and runs 2 us, which the bias needs to settle from a
+* power-on at -40 C.
 * Its own supply ramp is left off, since it carries into the transient.
 .option method=gear reltol=3e-4 klu
 .control
