@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CENTROID := design/centroid.txt
 VIEWS := build/rtl/centroid.svh build/spice/centroid.spice build/spice/cell_array.spice
-STIMULI := build/benches/function_codes.spice build/benches/settling_codes.spice build/benches/power_codes.spice build/benches/unit_match.sp
+STIMULI := build/benches/function_codes.spice build/benches/settling_codes.spice build/benches/power_codes.spice build/benches/unit_match.sp build/benches/copy_match.sp
 RTL := rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 
-.PHONY: all views rtl stimuli array tools test main timing clean
+.PHONY: all views rtl stimuli array layout picture tools test main timing clean
 
-all: views rtl stimuli
+all: views rtl stimuli layout
 
 stimuli: $(STIMULI)
 
@@ -14,6 +14,9 @@ build/benches/%_codes.spice: glassbias/stimulus.py
 	$(PYTHON) -m glassbias.stimulus $* $@
 
 build/benches/unit_match.sp: benches/make_unit_match.py
+	$(PYTHON) $< $@
+
+build/benches/copy_match.sp: benches/make_copy_match.py
 	$(PYTHON) $< $@
 
 views: $(VIEWS)
@@ -32,6 +35,16 @@ build/spice/cell_array.spice: $(CENTROID) glassbias/centroid.py
 array: build/spice/cell_array.spice
 	cp $< spice/cell_array.spice
 
+# drawn cell_array, for DRC, LVS, extraction and the gradient bench
+layout: build/gds/cell_array.gds
+
+build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py
+	$(PYTHON) layout/cell_array.py
+
+# picture of the drawn array for the documents
+picture: build/gds/cell_array.gds
+	$(PYTHON) layout/picture.py $< doc/cell_array.png
+
 rtl: build/rtl/dac_logic.vvp
 
 build/rtl/dac_logic.vvp: $(RTL) build/rtl/centroid.svh
@@ -43,13 +56,49 @@ main: all
 tools:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0
 
+# The drawn array's run is mostly serial DRC and LVS, so it runs beside the
+# whole DAC's and its report follows.
 test: all tools
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/glassbias.toml
+	signoff run signoff/cell_array.toml > build/cell_array_signoff.log 2>&1 & array=$$!; \
+	signoff run signoff/glassbias.toml; glassbias=$$?; \
+	wait $$array; array_status=$$?; \
+	echo; cat build/cell_array_signoff.log; \
+	test $$glassbias -eq 0 && test $$array_status -eq 0
 
-# CPU time of one run of each bench at tt, for the design review
+# CPU time of one run of each bench at one corner, for the design review
+# make timing CORNER=ss_cold JOBS=3
+CORNER ?= tt
 timing: all
-	benches/time_benches.sh
+	JOBS=$(JOBS) benches/time_benches.sh $(CORNER)
+
+# static sweep against the clocked DAC's settled currents, tt, both ranges
+STATIC_CHECK := build/static_check
+.PHONY: static-check
+static-check: views rtl stimuli
+	signoff sim -j 2 --out $(STATIC_CHECK)/linearity benches/plain_check.toml linearity --corner tt --samples 0
+	signoff sim -j 2 --out $(STATIC_CHECK)/function signoff/glassbias.toml function --corner tt
+	$(PYTHON) -m glassbias.static_check \
+	  --range 1 $(STATIC_CHECK)/linearity/spec/linearity/tt_range_ma_1/linearity.dat $(STATIC_CHECK)/function/spec/function/tt_range_ma_1/function.dat \
+	  --range 4 $(STATIC_CHECK)/linearity/spec/linearity/tt_range_ma_4/linearity.dat $(STATIC_CHECK)/function/spec/function/tt_range_ma_4/function.dat
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI, and a table of the figures. Its results are recorded.
+# make crossings CROSSINGS=ff_hot_low_supply JOBS=2
+CROSSINGS ?= ss_cold_high_supply,ff_hot_low_supply,ss_hot_passives_bcs,ff_cold_passives_wcs
+CROSSING_BENCHES ?= compliance settling trim
+.PHONY: crossings
+crossings: views rtl stimuli
+	signoff sim -j $(or $(JOBS),2) --out build/crossings benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); \
+	status=$$?; $(PYTHON) -m glassbias.crossings build/crossings/spec/values.csv $(CROSSINGS) && exit $$status
+
+# Static sweep with 32 fixed-seed samples at ss_cold on the 1 mA range, and the
+# mean, spread and worst of DNL and INL. Its results are recorded.
+MISMATCH_SAMPLES ?= 32
+.PHONY: mismatch
+mismatch: views rtl stimuli
+	signoff sim -j $(or $(JOBS),2) --out build/mismatch signoff/glassbias.toml linearity --corner ss_cold --at range_ma=1 --samples $(MISMATCH_SAMPLES); \
+	status=$$?; $(PYTHON) -m glassbias.mismatch build/mismatch/spec/values.csv --samples $(MISMATCH_SAMPLES) && exit $$status
 
 clean:
 	rm -rf build spec

@@ -6,15 +6,21 @@ VD vddd 0 {vddd}
 IREF 0 iref 100u
 RREF iref 0 100meg
 
-* RANGE and trim code 16 through a logic output's resistance
+* RANGE and the trim code through a logic output's resistance
+* trim_code 16 leaves the master where bias_mirror sets it
+.param trim_code = 16
 VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
 RRANGE range_source range 2k
-VTRIM4 trim4_source 0 {vddd}
+VTRIM0 trim0_source 0 {vddd * (floor(trim_code) - 2 * floor(trim_code / 2))}
+RTRIM0 trim0_source trim0 2k
+VTRIM1 trim1_source 0 {vddd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+RTRIM1 trim1_source trim1 2k
+VTRIM2 trim2_source 0 {vddd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+RTRIM2 trim2_source trim2 2k
+VTRIM3 trim3_source 0 {vddd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+RTRIM3 trim3_source trim3 2k
+VTRIM4 trim4_source 0 {vddd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
 RTRIM4 trim4_source trim4 2k
-RTRIM0 trim0 0 2k
-RTRIM1 trim1 0 2k
-RTRIM2 trim2 0 2k
-RTRIM3 trim3 0 2k
 RCAL cal 0 2k
 
 XBIAS vdda vddd 0 iref range vbp vbc vbnc bias_mirror

@@ -16,17 +16,21 @@ XMSP1 shift_b range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.
 XMSP2 range_h shift_b vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Input diode, 51 units of 1.96 uA
-* W/L 1 keeps the units near 0.2 V of overdrive, L 2u for output resistance
-XMN0 input_tail iref vss vss sg13_hv_nmos w=2u l=2u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN0C iref vbnc input_tail vss sg13_hv_nmos w=2u l=1u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 1 keeps the units near 0.2 V of overdrive. 4u by 4u puts the copy of
+* IREF in trim_comparator within 0.5% sigma at ss_cold (816 um^2 a side, gm/Id
+* near 9 per volt). Every NMOS bias unit and its W 4u L 2u cascode share this
+* geometry, in trim_comparator too, so that their ratios hold.
+XMN0 input_tail iref vss vss sg13_hv_nmos w=4u l=4u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN0C iref vbnc input_tail vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * NMOS cascode bias vbnc
 * an uncascoded copy feeds a PMOS mirror into a weak diode
-* L 5u leaves the input cascode 0.2 V more, so the input diode sees the copies' Vds
-XMB1 bias_p iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The diode XMB4 at L 4u leaves the input cascode 0.1 V in saturation at ff_hot and the units
+* 0.15 V at ss_cold, so the input diode sees the copies' Vds
+XMB1 bias_p iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2 bias_p bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB3 vbnc bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Master, four array units
 XMM1S master_mid1 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
@@ -39,10 +43,10 @@ XMM4S master_mid4 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p p
 XMM4C vbp vbc master_mid4 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 
 * Master legs, 8 units always and 24 more on the 4 mA range
-XML1 leg_low iref vss vss sg13_hv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1C vbp vbnc leg_low vss sg13_hv_nmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2 leg_high iref vss vss sg13_hv_nmos w=2u l=2u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=2u l=1u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1 leg_low iref vss vss sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML1C vbp vbnc leg_low vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2 leg_high iref vss vss sg13_hv_nmos w=4u l=4u m=24 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=4u l=2u m=24 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * idle on 1 mA, dumped into VDDA so its cascode stays biased
 XML2D vdda shift_b leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -51,10 +55,10 @@ XML2D vdda shift_b leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36
 * Doubling rather than quadrupling the diode current on the 4 mA range keeps
 * 0.45 V to 0.55 V across the array sources at ss_cold on both ranges and
 * leaves the cascodes 0.35 V at 1.8 V out.
-XMC1 vbc_low iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2 vbc_high iref vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC1 vbc_low iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 vbc_high iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2D vdda shift_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * weak diode, W/L 1/3

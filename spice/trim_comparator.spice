@@ -50,15 +50,15 @@ XRR9 ref8 ref9 vss rppd w=6u l=18.23u
 XRR10 ref9 vss vss rppd w=6u l=18.23u
 
 * IREF copy, 51 units as in the input diode
-* The copy can match no better than that diode (204 um^2, about 0.4% sigma at
-* 0.2 V overdrive), so the PMOS pair is sized to add little to it.
-XNC copy_low vbn vss vss sg13_hv_nmos w=2u l=2u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNCC copy_drain vbnc copy_low vss sg13_hv_nmos w=2u l=1u m=51 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The pair of 816 um^2 a side holds the copy's ratio to IREF near 0.4% sigma
+* at ss_cold, against 0.5% in the trim budget.
+XNC copy_low vbn vss vss sg13_hv_nmos w=4u l=4u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCC copy_drain vbnc copy_low vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNCS pgate cal_h copy_drain vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS mirror into R_REF
-* Each side is 500 um^2 at about 0.5 V overdrive, near 0.1% sigma. The estimate
-* for the 0.5% copy budget is about 800 um^2 a device, to be met at layout.
+* 500 um^2 a side at gm/Id near 3.6 per volt adds under 0.05% to the copy's
+* sigma, so it keeps its size.
 XPA p_mid pgate vdda vdda sg13_hv_pmos w=20u l=5u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XPAC pgate pcas p_mid vdda sg13_hv_pmos w=20u l=1u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XPB ref_mid pgate vdda vdda sg13_hv_pmos w=20u l=5u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -66,11 +66,13 @@ XPBC ref_top pcas ref_mid vdda sg13_hv_pmos w=20u l=1u m=5 as=6.8p ad=6.8p ps=40
 XPOFF1 pgate cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cascode gate pcas, two units
-* puts about 1 V across XPA, so the 0.8 V on R_REF keeps XPBC saturated at 3.0 V
-XNB cas_low vbn vss vss sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBC cas_drain vbnc cas_low vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The diode's L sets XPA's Vds, 0.58 V at ss_cold and 0.74 V at ff_hot. L 10u
+* left XPAC in triode at ff_hot, so XPA and XPB saw 84 mV apart. L 5u keeps
+* both PMOS pairs 0.2 V in saturation at either corner.
+XNB cas_low vbn vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNBC cas_drain vbnc cas_low vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNBS pcas cal_h cas_drain vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPCD pcas pcas vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCD pcas pcas vdda vdda sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPOFF2 pcas cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Input stage, 80 uA tail

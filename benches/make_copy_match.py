@@ -1,0 +1,43 @@
+"""Writes the IREF copy matching deck: independent pairs of bias_mirror and
+trim_comparator, each fed its own IREF with CAL high, so that every input diode
+and every copy draws its own mismatch.
+
+The copy's current is read in the last R_REF unit as its voltage over its own
+resistance, both operating-point values of the kit's resistor model, so the
+resistors' mismatch stays out of the ratio.
+"""
+
+import sys
+from pathlib import Path
+
+PAIRS = 64
+IREF = 100e-6
+
+
+def deck(pairs=PAIRS):
+    lines = [
+        f"copy_match: copy of IREF into R_REF against IREF, {pairs} independent pairs",
+        "VA vdda 0 {vdd}",
+        "VD vddd 0 {vddd}",
+        "VRANGE range 0 {range_ma > 2 ? vddd : 0}",
+        "VCAL cal 0 {vddd}",
+    ]
+    for pair in range(pairs):
+        lines += [
+            f"IREF{pair} 0 iref{pair} {IREF:g}",
+            f"XB{pair} vdda vddd 0 iref{pair} range vbp{pair} vbc{pair} vbnc{pair} bias_mirror",
+            f"XC{pair} vdda vddd 0 calbus{pair} range cal iref{pair} vbnc{pair} cmp{pair} trim_comparator",
+        ]
+    lines += [".option klu", ".control", "op"]
+    # current of the grounded R_REF unit over IREF
+    for pair in range(pairs):
+        device = f"@n.xc{pair}.xrr10.nr1"
+        lines.append(f"let ratio{pair} = abs({device}[v]) / {device}[r_dc] / {IREF:g}")
+    lines.append("wrdata copy_match.dat " + " ".join(f"ratio{pair}" for pair in range(pairs)))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    Path(sys.argv[1]).write_text(deck())
