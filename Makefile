@@ -41,6 +41,11 @@ layout: build/gds/cell_array.gds
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py
 	$(PYTHON) layout/cell_array.py
 
+# LU.b and wide-line spacing on the drawn array, by the project's own script
+.PHONY: rules
+rules: build/gds/cell_array.gds
+	$(PYTHON) layout/rules.py --check $<
+
 # picture of the drawn array for the documents
 picture: build/gds/cell_array.gds
 	$(PYTHON) layout/picture.py $< doc/cell_array.png
@@ -60,6 +65,7 @@ tools:
 # whole DAC's and its report follows.
 test: all tools
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	signoff run signoff/cell_array.toml > build/cell_array_signoff.log 2>&1 & array=$$!; \
 	signoff run signoff/glassbias.toml; glassbias=$$?; \
 	wait $$array; array_status=$$?; \

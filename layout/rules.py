@@ -162,7 +162,7 @@ def measure(layout, cell):
     worst = MARGIN_WINDOW_UM
     for name, wide_um, run_um, space_um in WIDE_SPACE_RULES:
         margin = wide_space_margin(metals[name], wide_um, run_um, space_um, dbu, name, ind)
-        key = f"{name}_wide{wide_um:g}_space_margin_um"
+        key = f"{name}_{'wide' if wide_um < 10 else 'very_wide'}_space_margin_um"
         figures[key] = margin
         worst = min(worst, margin)
     figures["wide_space_margin_um"] = worst
@@ -173,6 +173,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure, where the GDS has several top cells")
+    parser.add_argument("--check", action="store_true", help="exit 2 when either rule is broken")
     arguments = parser.parse_args(argv)
     try:
         layout, cell = load(arguments.gds, arguments.cell)
@@ -182,6 +183,10 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    broken = [name for name in ("nplus_tie_margin_um", "wide_space_margin_um") if figures[name] < 0]
+    if arguments.check and broken:
+        print(f"rules: broken in {arguments.gds}: {', '.join(broken)}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -43,7 +43,7 @@ def test_broken_and_kept_rules_differ_in_sign(cases):
     assert run(cases["tie_far"][0])[1]["nplus_tie_margin_um"] < 0
     assert run(cases["tie_near"][0])[1]["nplus_tie_margin_um"] > 0
     assert run(cases["tie_strip"][0])[1]["nplus_tie_margin_um"] < 0
-    assert run(cases["metal1_very_wide"][0])[1]["metal1_wide0.3_space_margin_um"] > 0
+    assert run(cases["metal1_very_wide"][0])[1]["metal1_wide_space_margin_um"] > 0
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -53,3 +53,9 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_bytes(b"not a stream file\n")
     code, figures = run(garbled)
     assert code != 0 and not figures
+
+
+def test_check_fails_on_a_broken_rule_only(cases):
+    for name, broken in (("tie_far", True), ("tie_near", False)):
+        result = subprocess.run([sys.executable, str(SCRIPT), "--check", str(cases[name][0])], capture_output=True, text=True)
+        assert result.returncode == (2 if broken else 0), name
