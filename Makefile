@@ -38,7 +38,7 @@ array: build/spice/cell_array.spice
 # drawn cell_array, for DRC, LVS, extraction and the gradient bench
 layout: build/gds/cell_array.gds
 
-build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py
+build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
 # LU.b and wide-line spacing on the drawn array, by the project's own script
@@ -59,7 +59,7 @@ main: all
 	signoff sim signoff/glassbias.toml function --corner tt
 
 tools:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12
 
 # The drawn array's run is mostly serial DRC and LVS, so it runs beside the
 # whole DAC's and its report follows.
