@@ -78,6 +78,14 @@ def code_errors(times, outputs, codes, full_scale_a):
     return errors, worst
 
 
+def step_window(cycles, cycle):
+    """From the latching edge of a step to the sample of the last cycle that holds its code, in seconds."""
+    last = cycle
+    while last + 1 < len(cycles) and cycles[last + 1] == cycles[cycle]:
+        last += 1
+    return stimulus.latching_edge_ns(cycle) * 1e-9, stimulus.sample_ns(last) * 1e-9
+
+
 def settling_ns(times, outputs, codes):
     """Worst time from the latching edge to within half an LSB of the final value."""
     cycles = stimulus.schedule(codes)
@@ -89,11 +97,7 @@ def settling_ns(times, outputs, codes):
         finals = {cycles[cycle]: at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in range(len(cycles))}
         lsb = abs(finals[255] - finals[0]) / 255
         for cycle in steps:
-            edge = stimulus.latching_edge_ns(cycle) * 1e-9
-            last = cycle
-            while last + 1 < len(cycles) and cycles[last + 1] == cycles[cycle]:
-                last += 1
-            stop = stimulus.sample_ns(last) * 1e-9
+            edge, stop = step_window(cycles, cycle)
             final = at(times, output, stop)
             band = LSB_BAND * lsb
             outside = [index for index, time in enumerate(times) if edge <= time <= stop and abs(output[index] - final) > band]
@@ -140,11 +144,7 @@ def glitch(times, outputs, codes):
     charge, peak, where = 0.0, 0.0, "neither output"
     for name, output in zip(("ioutp", "ioutn"), outputs):
         for cycle in steps:
-            edge = stimulus.latching_edge_ns(cycle) * 1e-9
-            last = cycle
-            while last + 1 < len(cycles) and cycles[last + 1] == cycles[cycle]:
-                last += 1
-            stop = stimulus.sample_ns(last) * 1e-9
+            edge, stop = step_window(cycles, cycle)
             before = at(times, output, stimulus.sample_ns(cycle - 1) * 1e-9)
             direction = 1.0 if at(times, output, stop) > before else -1.0
             against = [direction * (before - value) for value in output]
