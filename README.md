@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist and the static benches all take it.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 92.7 um by 93.8 um, and every row of the whole DAC simulates its extraction.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -29,30 +29,33 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-Every figure below comes from the schematic, in the whole `signoff run` that CI made on 2026-12-23 on commit 4798cb1, at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. Rows with mismatch took four samples (linearity), three (trim) or two (unit spread) with the kit's fixed seeds.
+The figures below come from the whole `signoff run` of `make test` on commit da7eab3 (2026-12-24, a clean clone with an empty HOME), at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. In every row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics with estimated wire loads. Rows with mismatch took four samples (linearity), three (trim) or two (unit and copy spread) with the kit's fixed seeds. The gradient rows come from `signoff run signoff/cell_array.toml` on commit 438a604, on the extracted array alone with the schematic bias around it and no mismatch.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| DNL | at most 0.6 LSB | 0.238 LSB | ss_cold, 1 mA, sample 4 | met (also the 0.3 LSB stretch goal) |
-| Endpoint INL | at most 1.0 LSB | 0.411 LSB | ss_cold, 1 mA, sample 4 | met |
+| DNL | at most 0.6 LSB | 0.260 LSB | ss_cold, 1 mA, sample 2 | met (also the 0.3 LSB stretch goal) |
+| Endpoint INL | at most 1.0 LSB | 0.474 LSB | ss_cold, 1 mA, sample 2 | met |
 | Monotonic | every step rises | yes | all 24 sweeps | met |
-| Settling to 0.5 LSB | at most 8 ns | 2.56 ns | ss_cold, 1 mA | met |
-| Compliance droop, 0.5 V to 1.8 V | at most 1 LSB | 0.147 LSB | ss_cold, 4 mA | met |
-| Code errors at 100 MS/s, typical and every corner | 0 | 0 | worst sample 0.089 LSB off its code, ff_hot, 1 mA | met |
-| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 0.191 LSB | ss_cold, 1 mA | met (own row) |
-| Unit current spread | at most 2.5% | 2.11% | ss_cold, 1 mA, sample 2 | met (own row) |
-| Full-scale error before trim | reported | 2.77% (largest magnitude) | tt, 1 mA, sample 3 | no figure at ss_cold, see below |
+| DNL under the threshold gradient | at most 0.6 LSB | 0.160 LSB | ss_cold, 1 mA | met |
+| INL under the threshold gradient | at most 1.0 LSB | 0.111 LSB | ss_cold, 1 mA | met |
+| Settling to 0.5 LSB | at most 8 ns | 2.18 ns | ss_cold, 1 mA | met |
+| Compliance droop, 0.5 V to 1.8 V, trim codes 0, 16 and 31 | at most 1 LSB | 0.198 LSB | ss_cold, 4 mA, code 31 | met |
+| Code errors at 100 MS/s, typical and every corner | 0 | 0 | worst sample 0.023 LSB off its code, ss_cold, 1 mA | met |
+| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 0.481 LSB | tt, 1 mA | met (own row) |
+| Unit current spread | at most 2.5% | 2.10% | ss_cold, 1 mA, sample 2 | met (own row) |
+| Spread of the IREF copy into R_REF | at most 0.5% | 0.41% | ss_cold, sample 1 | met (own row) |
+| Full-scale error before trim | reported | -2.20% to +0.56% | all 18 samples | every sample converges |
 | Full-scale error after trim | within 3% | | | open, the search is not built |
-| Power less output current | at most 2 mW | 0.54 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
+| Power less output current | at most 2 mW | 0.52 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
 | SFDR, model agreement, logic bench, reset and slack | | | | open, not built |
 
-The trim bench's operating point fails at ss_cold for 5 of its 6 mismatch samples, so the untrimmed error has no figure there; this stands in `signoff/pending`. The CPU time of each bench is in `doc/design_review.rst`.
+The glitch of the full-scale step is at most 0.056 pC with a reversed peak of 0.28 mA (ff_hot). The CPU time of each bench is in `doc/design_review.rst`, and `signoff/pending` lists every open item with its reason.
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tested command that must be installed on the machine (it is not part of this repository). Its configuration is `signoff/glassbias.toml`, which includes the locked limits of the specification in `signoff/glassbias.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
+The project's sign-off is `signoff`, a tested command that must be installed on the machine (it is not part of this repository). Its configurations are `signoff/glassbias.toml` (kind models, the whole DAC), which includes the locked limits of the specification in `signoff/glassbias.limits.toml`, and `signoff/cell_array.toml` (kind analog, the drawn array with its DRC, LVS, extraction and gradient rows), which includes `signoff/cell_array.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
 
-The tools are ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, Yosys, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The tools are ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Running it
 
@@ -60,11 +63,23 @@ On a fresh machine with those tools, this builds everything and runs the main jo
 
     make main
 
-This runs the Python tests and then the whole sign-off, which is the test command that CI runs:
+This runs the Python tests, the project's own check of two layout rules on the drawn array (LU.b and wide-line spacing, `make rules`), and then both sign-off runs, which is the test command that CI runs:
 
     make test
 
-`make test` took 26 minutes on 8 cores (159 CPU-minutes) in CI on 2026-12-23 on commit 4798cb1. The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
+`make test` took 35.8 minutes on 8 cores (235 CPU-minutes) on commit da7eab3, over the 30-minute aim. That run failed only because the gradient bench at ss_cold passed its 10-minute limit on the busy machine, and commit 438a604 raised the limit.
+
+These targets run outside CI and their results are recorded in `doc/design_review.rst`:
+
+| Target | What it runs |
+|---|---|
+| `make mismatch` | the static sweep with 32 fixed-seed samples at ss_cold on the 1 mA range, with the mean, spread and worst of DNL and INL |
+| `make crossings` | compliance, settling and trim at the four crossings of the specification's ranges (`benches/crossings.toml`) |
+| `make static-check` | the static sweep against the clocked DAC's settled currents at tt on both ranges |
+| `make timing CORNER=ss_cold` | one run of each bench, with its CPU time |
+| `make picture` | `doc/cell_array.png` from the drawn array |
+
+The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
 
 ## Layout of the repository
 
@@ -74,6 +89,7 @@ This runs the Python tests and then the whole sign-off, which is the test comman
 | `rtl/` | dac_logic in SystemVerilog and its wrapper for ngspice |
 | `design/centroid.txt` | the unary placement and switching sequence |
 | `glassbias/` | the centroid generator, stimulus, and the measurement code (DNL, INL, code errors, settling, power) |
-| `benches/` | the ngspice decks and the trim bench |
-| `tests/` | the Python tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `layout/` | the klayout.db script of cell_array, its picture, and the project's own check of LU.b and wide-line spacing |
+| `benches/` | the ngspice decks, the trim and gradient benches, and the configurations of the checks outside CI |
+| `tests/` | the Python tests, their inputs and the generator of the rule layouts in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |

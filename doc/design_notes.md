@@ -51,3 +51,9 @@ The first slower fall came from pull-down transistors of 1.5 um instead of 4 um.
 The copy of IREF that feeds R_REF in trim_comparator matched the input diode of bias_mirror with 0.64% and 0.80% sigma in two runs of 64 independent pairs at ss_cold, against 0.5% in the trim budget. The diode's gm/Id there is 9.5 per volt. Every NMOS bias unit is now 4 um by 4 um with a cascode of 4 um by 2 um, the same density and ratios, and the same two runs give 0.41% and 0.33%. A PMOS mirror four times larger moved the sigma by under 0.001%, so it keeps its size. The copy_sigma row runs such pairs at ss_cold.
 
 Hand operating points of the bias with the array at 1.8 V out and trim code 31 then showed two cascodes out of saturation at ff_hot, both present before the resize. The diode-side PMOS cascode of the copy mirror was in triode (0.10 V across it), so the two mirror devices saw 84 mV apart. Its gate diode is now 5 um long instead of 10 um, which leaves both PMOS pairs at least 0.2 V in saturation at ss_cold and ff_hot. The input cascode of bias_mirror had 49 mV of margin at ff_hot, and 33 mV with the larger units. The VBNC diode is now 4 um long instead of 5 um, which leaves it 96 mV and every unit's bottom device 0.15 V at ss_cold.
+
+## The static sweep at ss_cold falls back to gmin stepping (open)
+With mismatch at ss_cold, the static sweep's Newton iterations fail at most codes and ngspice falls back to gmin stepping, 63 to 130 codes of 256 with the schematic array and up to 196 with the extracted one, against one code or none at ff_hot. A sweep then takes 5 to 14 minutes instead of under one, which passed the 10-minute limits of the linearity and gradient benches on a busy machine. A sweep with a larger iteration limit (itl2 of 300) was still running when the same sweep with the default limit had finished, and was stopped. The limits are now 30 minutes, and the cause is not found yet.
+
+## Compliance at the slow and hot crossing (open)
+make crossings found the 4 mA range drooping 1.43 LSB at trim code 31 and 1.06 LSB at code 16 between 0.5 V and 1.8 V out, with ss MOS, bcs resistors and capacitors, 95 C and VDDA 3.0 V. The slow and cold corner of the compliance row gives 0.20 LSB, and the fast and hot crossing at 3.0 V gives 0.67 LSB, so heat at the low supply takes the headroom of the array's cascodes or switches. Which device leaves saturation is not analysed yet, and the case stays listed until the bias is mended.
