@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, and a second reading of the plan later added two cases. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the schematic runs named in the last column. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan of glassbias was reviewed before design work began, and a second readin
      - A clocked sweep of the whole DAC with standard-cell logic costs far more than the 30-minute CI aim.
      - major
      - The static rows come from an operating point at each code of the analog blocks, and the logic runs as RTL through d_cosim. Each bench's time limit is set from its runs.
-     - CPU time of one run of every bench at tt, in the table below, and the CI time in the README
+     - CPU time of the runs of every bench at tt and ss_cold, in the table below, and the CI time in the README
    * - 4
      - On the 1 mA range the joined sense taps put the idle R_FS units in parallel with the active one, so the comparator sees 0.2 V.
      - major
      - Each R_FS unit has a force switch and a Kelvin tap switch set by RANGE, with unit 1's always on.
-     - Trim bench on both ranges. In the CI run on commit 4798cb1, CMP reads 0 at trim code 0 and 1 at code 31 on both ranges in all 13 mismatch samples whose operating point converged. The other 5, at ss_cold, stand open in the pending list.
+     - Trim bench on both ranges. In the CI run on commit da7eab3, CMP reads 0 at trim code 0 and 1 at code 31 on both ranges in all 18 mismatch samples at the three corners.
    * - 5
      - One trim register for both ranges, no state in which a tester owns the code while CMP is valid, and stale bits after a RANGE change mid-search.
      - major
@@ -46,7 +46,7 @@ The plan of glassbias was reviewed before design work began, and a second readin
      - Slow and cold raise gm/Id, so a unit sized for 2.5% at typical is 3.0% at ss_cold on the 1 mA range.
      - minor
      - The unit is 2.7 um by 0.9 um (2.43 um^2), sized for 2.5% at ss_cold. The hand calculation is in the cell_array netlist.
-     - unit_sigma row, linearity at ss_cold. unit_match at ss_cold on the 1 mA range gives 1.97% and 2.11% over 128 units in each of two samples, against 2.1% by hand. The worst linearity sample at ss_cold is 0.24 LSB DNL and 0.41 LSB INL (CI run on commit 4798cb1).
+     - unit_sigma row, linearity at ss_cold. unit_match at ss_cold on the 1 mA range gives 1.99% and 2.10% over 128 units in each of two samples, against 2.1% by hand. With the extracted array, the worst sample of the CI run on commit da7eab3 is 0.260 LSB DNL and 0.474 LSB INL, and the 32 samples of make mismatch at ss_cold on the 1 mA range are in the section below.
    * - 8
      - RST_N reaches only dac_logic, so the driver latches start in any state and IOUTP can carry full scale at power-up.
      - minor
@@ -72,32 +72,145 @@ The plan of glassbias was reviewed before design work began, and a second readin
      - major
      - power_mw is printed only with the routed logic's power from the OpenROAD flow added, and the bench gives no power_mw while that figure is missing. The analog share is printed as analog_power_mw.
      - power row (pending until the flow exists). At tt the analog blocks take 0.53 mW less the output current and the driver latches 0.07 mW from VDDD, on both ranges (CI run on commit 4798cb1).
+   * - 13
+     - The trim bench's operating point failed at ss_cold in 5 of 6 samples, so the untrimmed error had no figure there and the trimmed row could not be judged.
+     - major
+     - The DC solution from zero gives NaN on every node at ss_cold with mismatch, whatever the node shunt, and the failure follows the solver's path rather than a second state of the circuit (design notes). The trim bench now finds its operating point with ngspice's optran, a 2 us power-on transient from zero with every source on, and the 1 Tohm shunt is gone.
+     - Trim bench. Every one of its 18 samples converges at the three corners in the CI run on commit da7eab3, with the untrimmed error from -2.20% to 0.56%.
+   * - 14
+     - The static sweep drives the switch gates from B sources through 1 kohm, so switch_drivers never takes part in the linearity rows.
+     - minor
+     - Shown equal once. ``make static-check`` compares the static sweep with the clocked DAC's settled currents at every code of the function bench, both with nominal devices.
+     - make static-check at tt, 2026-12-24, on the circuits of commit 55c3ef5 with the array as a schematic without wire loads: the worst difference is 0.040 LSB on the 1 mA range and 0.038 LSB on the 4 mA range, both on IOUTN at code 0 just after the step from 255, where the clocked output is still settling. Elsewhere it is at most 0.013 LSB.
+   * - 15
+     - The clocked benches cost 9.7 CPU-seconds a clock cycle on Sparse 1.3, 12 of their 46 cycles were idle lead-in, and CI took 25.8 of its 30 minutes before the layout was added.
+     - major
+     - The clocked decks use KLU. The RTL view sends TRIM[4] inverted and an XSPICE inverter turns it back, so the operating point already holds the reset trim code 16, and two idle cycles replace twelve. The function and power benches run at reltol 1e-3. With the circuit unchanged, the speed-up moved the settling time by at most 0.002 ns and the power-up peak by 0.0003 LSB at tt. The function bench's worst code error fell from 0.049 LSB to 0.001 LSB, because the old figure was the tail of the trim step that the lead-in hid.
+     - signoff sim of each clocked bench at tt before and after, on a copy of commit 7d27386. CPU time of every bench in the table below.
+   * - 16
+     - The switch gates swing the full VDDA, so at the full-scale step IOUTP first carried about -0.75 mA on the 1 mA range through the switches' gate overlap.
+     - minor
+     - The settling bench prints the glitch charge and the peak reversed current of both full-scale steps. A higher low level on the switch gates costs the compliance row (droop 0.31, 0.58 and 1.12 LSB at 0.4, 0.6 and 0.8 V at ss_cold on the 4 mA range, against 0.15 LSB at 0 V), and narrower switches drop more voltage still, so neither was used. Each gate driver's pull-down now returns through 3 kohm of rppd, which slows the fall. The peak reversed current fell from 0.73 to 0.44 mA at tt and from 0.59 to 0.36 mA at ss_cold on the 1 mA range, and from 0.99 to 0.44 mA and 0.97 to 0.36 mA on the 4 mA range. The charge stays near 0.1 pC, and the settling time grew by at most 0.64 ns.
+     - Settling bench at tt and ss_cold on both ranges before and after, schematic array, on a copy of commit 7d27386. In the CI run on commit da7eab3 the glitch is 0.056 pC and 0.28 mA at most, and settling 2.18 ns.
+   * - 17
+     - The copy of IREF in trim_comparator against the input diode of bias_mirror, 204 um^2 each, gave the copy's ratio about 0.83% sigma at ss_cold against 0.5% in the trim budget.
+     - major
+     - Every NMOS bias unit is now 4 um by 4 um with a 4 um by 2 um cascode, so every density and ratio stays and each device of the pair is 816 um^2. The vbnc diode and the pcas diode were shortened to keep every cascode in saturation at ss_cold and ff_hot. The copy_sigma row of the project holds the copy's spread at 0.5% at ss_cold, over 64 independent pairs a sample.
+     - copy_sigma row. Two samples at ss_cold gave 0.80% and 0.64% before the change, and 0.41% and 0.33% in the CI run on commit da7eab3.
+   * - 18
+     - The compliance bench ran only at trim code 16, while the trim adds up to 7.5% of current that VBC does not follow.
+     - minor
+     - The compliance bench prints the droop at trim codes 0, 16 and 31 and the worst of the three.
+     - compliance row. At ss_cold on the 4 mA range the droop is 0.106, 0.147 and 0.198 LSB at codes 0, 16 and 31 (CI run on commit da7eab3).
 
-CPU time at tt
---------------
+CPU time
+--------
 
-One run of each bench at tt on the 1 mA range, all eight at once on 8 cores, made with ``make timing``. Linearity is the mean of its four mismatch samples, the others ran with the plain models. The trim figure is for a ladder of three codes, before the ladder was cut to two. Runs at ss_cold take two to three times as long (settling took 17 CPU-minutes there).
+Each run is one ngspice thread, so its time from deck to result is its CPU time where the machine is not oversubscribed. The table gives the mean time of a run in the CI run on commit da7eab3, where the whole DAC's runs shared 8 cores with the drawn array's run, so the figures are upper bounds. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU-minutes a run
+     - Runs at tt
+     - Minutes a run at tt
+     - Runs at ss_cold
+     - Minutes a run at ss_cold
    * - linearity
-     - 2.3
+     - 8
+     - 3.4
+     - 8
+     - 5.6 (longest 13.8)
    * - compliance
-     - 0.1
+     - 
+     - 
+     - 1
+     - 3.4
    * - unit_match
+     - 
+     - 
+     - 2
      - under 0.1
+   * - copy_match
+     - 
+     - 
+     - 2
+     - 1.9
    * - function
-     - 7.1
+     - 2
+     - 4.6
+     - 2
+     - 4.9
    * - settling
-     - 2.7
+     - 2
+     - 2.2
+     - 2
+     - 2.3
    * - power
-     - 6.8
+     - 2
+     - 4.6
+     - 
+     - 
    * - powerup
-     - 0.7
+     - 2
+     - 1.0
+     - 2
+     - 1.0
    * - trim
-     - 5.2
+     - 6
+     - 5.3
+     - 6
+     - 5.4
 
-The function and power benches cost about 9 s of CPU a clock cycle at tt, for the 1,550 PSP transistors of the analog blocks and drivers. The clocked benches are therefore kept short, the trim bench clocks only around its loads, and the whole search will be simulated on the model.
+The linearity runs at ss_cold fall back to gmin stepping at most of their 256 codes, and take the longest. The trim bench's operating point by optran costs little beside its 790 ns transient.
+
+Mismatch and crossings
+----------------------
+
+``make mismatch`` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples, on 2026-12-24 on commit da7eab3, with the extracted array. All 32 samples converged and met the DNL and INL rows, in 241 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Standard deviation
+     - Worst
+   * - DNL (LSB)
+     - 0.220
+     - 0.064
+     - 0.344 (sample 14)
+   * - INL (LSB)
+     - 0.308
+     - 0.091
+     - 0.522 (sample 17)
+
+Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Six of the 32 samples are above the 0.3 LSB stretch goal for DNL, which the CI run's four samples met.
+
+``make crossings`` ran compliance and settling once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on commit 1280969, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim bench was not run there, for want of time, and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Droop at 1.8 V, 1 mA, worst trim code (LSB)
+     - Droop at 1.8 V, 4 mA, worst trim code (LSB)
+     - Settling, 1 mA and 4 mA (ns)
+   * - ss, -40 C, VDDA 3.6 V, VDDD 1.32 V
+     - 0.008
+     - 0.024
+     - 1.82 and 1.59
+   * - ff, 95 C, VDDA 3.0 V, VDDD 1.08 V
+     - 0.022
+     - 0.671
+     - 1.86 and 1.66
+   * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
+     - 0.019
+     - 1.431 (1.057 at code 16), missed
+     - 2.40 and 2.24
+   * - ff MOS, wcs resistors and capacitors, -40 C, VDDA 3.6 V
+     - 0.012
+     - 0.026
+     - 1.58 and 1.36
+
+The slow and hot crossing misses the 1 LSB of the compliance row on the 4 mA range. It is not mended yet and stands in the pending list and the design notes. The glitch at the crossings is at most 0.11 pC with a reversed peak of 0.81 mA (fast MOS with wcs passives, cold, 4 mA).
