@@ -81,7 +81,7 @@ timing: all
 # static sweep against the clocked DAC's settled currents, tt, both ranges
 STATIC_CHECK := build/static_check
 .PHONY: static-check
-static-check: views rtl stimuli
+static-check: all
 	signoff sim -j 2 --out $(STATIC_CHECK)/linearity benches/plain_check.toml linearity --corner tt --samples 0
 	signoff sim -j 2 --out $(STATIC_CHECK)/function signoff/glassbias.toml function --corner tt
 	$(PYTHON) -m glassbias.static_check \
@@ -102,7 +102,7 @@ crossings: views rtl stimuli
 # mean, spread and worst of DNL and INL. Its results are recorded.
 MISMATCH_SAMPLES ?= 32
 .PHONY: mismatch
-mismatch: views rtl stimuli
+mismatch: all
 	signoff sim -j $(or $(JOBS),2) --out build/mismatch signoff/glassbias.toml linearity --corner ss_cold --at range_ma=1 --samples $(MISMATCH_SAMPLES); \
 	status=$$?; $(PYTHON) -m glassbias.mismatch build/mismatch/spec/values.csv --samples $(MISMATCH_SAMPLES) && exit $$status
 
