@@ -38,9 +38,10 @@ def deck(folder, netlist):
 VCODE code 0 0
 
 * 0.01 LSB is 2 uV on 50 ohm at 1 mA
+* quarter-code steps, as in the static sweep
 .option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu
 .control
-dc VCODE 0 255 1
+dc VCODE 0 255 0.25
 wrdata {folder / 'gradient.dat'} i(vsensep) i(vsensen)
 .endc
 .end

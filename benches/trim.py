@@ -1,9 +1,20 @@
-"""Trim bench: untrimmed full scale at IOUTP, then CMP against a ladder of trim codes.
+"""Trim bench: full scale before trim, the successive-approximation search on CMP,
+and full scale at the code it ends on.
 
 Runs once for each corner and sample from signoff, on the netlist that signoff
-writes, with both output loads fitted. The search itself is not built yet, so
-CAL stays high while the bench loads each code of the ladder through TRIM_SET
-and TRIM_LOAD and reads CMP after the bias has settled.
+writes, in one ngspice run so that every step shares the sample's mismatch. The
+array's gates come from the static drivers of the linearity sweep. CAL high
+turns every cell onto the CAL bus and the comparator on. The search takes the
+bits MSB first and keeps a bit where CMP is low with the trial code applied, the
+rule of dac_logic, and full scale is read with CAL low at the code it ends on.
+
+Each analysis of ngspice starts from nothing, and an operating point with CAL
+high at -40 C failed so in some samples and trial codes. Every trial code
+therefore starts with CAL low, which always converged, and a short DC sweep
+turns the switches to the CAL bus over eight steps, closing the CAL switches
+before the output switches open. The CAL pin steps at the
+first of them, because its level shifter holds one of two states and has no
+operating point to walk through between them.
 """
 
 import os
@@ -13,12 +24,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD_NS = 10.0
-# the ladder's clock burst starts 30 ns before CAL, after the first burst ends at 60 ns
-CAL_NS = 90.0
-STEP_NS = 350.0
-LADDER = [0, 31]
-UNTRIMMED_WINDOW_NS = (50.0, 85.0)
+BITS = 5
+MIDDLE_CODE = 16
+STEER_STEP = 0.125
+# comparator inputs, Kelvin tap of R_FS against the top of R_REF
+SENSE = "v(xcomparator.fs_sense)"
+REFERENCE = "v(xcomparator.ref_top)"
 
 
 def environment(name):
@@ -28,135 +39,113 @@ def environment(name):
     return value
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+def static_core():
+    """The linearity sweep's analog core with the trim bits as sources and CAL on the steer sweep"""
+    core = (ROOT / "benches/static_core.spice").read_text()
+    kept = [line for line in core.splitlines()
+            if not re.match(r"(?i)^(\.param trim_code|VTRIM\d|RCAL|VSWC|\.include)", line)]
+    gates = (ROOT / "build/spice/centroid.spice").read_text()
+    # The CAL switches close over the first half of the steer sweep and the output
+    # switches open over the second, so every cell keeps one switch fully on. With
+    # all three half on at -40 C, the cascode's middle node had no operating point.
+    gates = re.sub(r"(?m)^(Bgate_[pn]\d+ \S+ 0) V=\{vdd\}\*(.*)$", r"\1 V={vdd}*max(2*v(steer)-1, \2)", gates)
+    if gates.count("max(2*v(steer)-1") != 38:
+        sys.exit("trim: build/spice/centroid.spice does not have the 38 switch gates the bench expects")
+    sources = [f"VTRIM{bit} trim{bit}_source 0 0" for bit in range(BITS)]
+    sources += ["VSTEER steer 0 0", f"BCAL cal_source 0 V={{vddd}}*(v(steer) > {STEER_STEP / 2} ? 1 : 0)",
+                "RCAL cal_source cal 2k", "BSWC swc_source 0 V={vdd}*max(1-2*v(steer), 0)"]
+    return "\n".join(kept + sources) + "\n" + gates
 
 
-def clock_source():
-    """100 MHz bursts, rising at 5 ns past each 10 ns, 100 ps edges."""
-    windows = [(0, 60)] + [(CAL_NS + index * STEP_NS - 30, CAL_NS + index * STEP_NS + 50) for index in range(len(LADDER))]
-    points = [(0, "0")]
-    for start, stop in windows:
-        cycle = int(start // PERIOD_NS)
-        while cycle * PERIOD_NS < stop:
-            rise = cycle * PERIOD_NS + 4.95
-            points += [(rise, "0"), (rise + 0.1, "{vddd}"), (rise + 5.0, "{vddd}"), (rise + 5.1, "0")]
-            cycle += 1
-    return f"VCLK clk_source 0 {pwl(points[1:] if points[1][0] == 0 else points)}"
+def set_code(variable, vddd):
+    """Control lines that put the code held in a shell variable on the trim sources
 
-
-def trim_sources():
-    """TRIM_SET bits and a two-cycle TRIM_LOAD pulse for each code of the ladder."""
+    The search keeps its codes in shell variables, which the if blocks of the
+    control language can set.
+    """
     lines = []
-    for bit in range(5):
-        points, level = [(0, "0")], "0"
-        for index, code in enumerate(LADDER):
-            change = CAL_NS + index * STEP_NS - 20
-            new = "{vddd}" if code >> bit & 1 else "0"
-            if new != level:
-                points += [(change, level), (change + 0.1, new)]
-                level = new
-        lines += [f"VTRIM_SET{bit} trim_set{bit}_source 0 {pwl(points)}", f"RTRIM_SET{bit} trim_set{bit}_source trim_set{bit} 100"]
-    points = [(0, "0")]
-    for index in range(len(LADDER)):
-        start = CAL_NS + index * STEP_NS
-        points += [(start, "0"), (start + 0.1, "{vddd}"), (start + 20, "{vddd}"), (start + 20.1, "0")]
-    lines += [f"VTRIM_LOAD trim_load_source 0 {pwl(points)}", "RTRIM_LOAD trim_load_source trim_load 100"]
+    for bit in range(BITS):
+        lines.append(f"let level = {vddd} * (floor(${variable} / {2 ** bit}) - 2 * floor(${variable} / {2 ** (bit + 1)}))")
+        lines.append(f"alter VTRIM{bit} dc = $&level")
+    return lines
+
+
+def control(vddd):
+    calibrate = [f"dc VSTEER 0 1 {STEER_STEP:g}", "let last = length(v(cmp)) - 1"]
+    lines = [f"set search_code = {MIDDLE_CODE}"] + set_code("search_code", vddd)
+    lines += ["op", "let value = abs(i(vsensep))", "echo full_scale_untrimmed = $&value", "set search_code = 0"]
+    for bit in reversed(range(BITS)):
+        lines += [f"let trial_vector = $search_code + {2 ** bit}", "set trial_code = $&trial_vector"]
+        lines += set_code("trial_code", vddd) + calibrate
+        lines += ["let decision = v(cmp)[last]", f"echo cmp_trial_{bit} = $trial_code $&decision",
+                  f"if decision < {vddd / 2}", "  set search_code = $trial_code", "end"]
+    lines += set_code("search_code", vddd) + calibrate
+    lines += [f"let difference = ({SENSE}[last] - {REFERENCE}[last]) * 1000", "let leak = abs(i(vsensep)[last])",
+              "let value = abs(i(vsensep)[0])", "echo comparator_input_mv = $&difference", "echo ioutp_during_cal = $&leak",
+              "echo final_code = $search_code", "echo full_scale_trimmed = $&value"]
     return "\n".join(lines)
 
 
-def deck(folder, range_ma):
-    logic = (ROOT / "spice/dac_logic.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "dac_logic.spice").write_text(logic)
-    top = (ROOT / "spice/glassbias.spice").read_text()
-    (folder / "glassbias.spice").write_text(top)
-    stop = CAL_NS + len(LADDER) * STEP_NS
-    core = (ROOT / "benches/clocked_core.spice").read_text()
-    core = core.replace(".include output_loads.spice", (ROOT / "benches/output_loads.spice").read_text())
-    # trim controls come from the ladder here
-    core = "\n".join(line for line in core.split("\n") if not re.match(r"(?i)^(RTRIM_SET|RTRIM_LOAD|RCAL|VCLK|\.include)", line))
+def deck(range_ma, vddd):
     return f"""trim bench
 .include {environment('SIGNOFF_HEADER')}
 .param range_ma={range_ma}
 .include {environment('SIGNOFF_NETLIST')}
-.include {folder / 'glassbias.spice'}
-{core}
+{static_core()}
+.include {ROOT / 'benches/output_loads.spice'}
 
-* Code 255 from the third cycle
-VCODE code_source 0 PWL(0 0 20n 0 20.1n {{vddd}})
-{chr(10).join(f"RD{bit} code_source d{bit} 100" for bit in range(8))}
+* Code 255 at the pins
+VCODE code 0 255
 
-* CAL high after the untrimmed full scale is read
-VCAL cal_source 0 PWL(0 0 {CAL_NS:g}n 0 {CAL_NS + 0.1:g}n {{vddd}})
-RCAL cal_source cal 100
-{trim_sources()}
-{clock_source()}
-
-* Operating point by a power-on transient
-* A DC solution from zero gives NaN at ss_cold with mismatch in most
-* samples, whatever the shunt. optran instead starts every node at zero
-* with the sources on and runs 2 us, which the bias needs to settle from a
-* power-on at -40 C.
-* Its own supply ramp is left off, since it carries into the transient.
-.option method=gear reltol=3e-4 klu
+.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu
 .control
-optran 0 0 0 1n 2u 0
-tran 100p {stop:g}n 0 1n
-wrdata trim.dat i(vsensep) v(cmp) i(vsensen)
+{control(vddd)}
 .endc
 .end
 """
 
 
-def read(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        if line.strip():
-            values = [float(word) for word in line.split()]
-            if len(values) != 6:
-                sys.exit(f"trim: {path}: a row of {len(values)} columns, expected 6")
-            rows.append(values)
-    if not rows:
-        sys.exit(f"trim: {path} is empty")
-    return rows
-
-
-def average(rows, column, start_ns, stop_ns):
-    picked = [row[column] for row in rows if start_ns * 1e-9 <= row[0] <= stop_ns * 1e-9]
-    if not picked:
-        sys.exit(f"trim: no samples from {start_ns} to {stop_ns} ns")
-    return sum(picked) / len(picked)
+def read(text):
+    """Named values from the echo lines; the search's trial lines carry the trial code and CMP"""
+    values, trials = {}, []
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (\S+)(?: (\S+))?\s*$", line)
+        if not match:
+            continue
+        name, first, second = match.groups()
+        if name.startswith("cmp_trial_"):
+            trials.append((int(round(float(first))), float(second)))
+        else:
+            values[name] = float(first)
+    needed = ("full_scale_untrimmed", "comparator_input_mv", "ioutp_during_cal", "final_code", "full_scale_trimmed")
+    missing = [name for name in needed if name not in values]
+    if missing or len(trials) != BITS:
+        sys.exit(f"trim: ngspice printed no {', '.join(missing) or 'five search steps'}")
+    return values, trials
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     range_ma = float(environment("SIGNOFF_RANGE_MA"))
     vddd = float(environment("SIGNOFF_VDDD"))
-    (folder / "trim.sp").write_text(deck(folder, range_ma))
+    (folder / "trim.sp").write_text(deck(range_ma, vddd))
     run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(run.stdout + run.stderr)
-    if run.returncode or re.search(r"(?m)^(Error|.*simulation interrupted)", run.stdout + run.stderr, re.I):
+    if run.returncode or re.search(r"(?mi)^(error|.*simulation interrupted|dc solution failed)", run.stdout + run.stderr):
         sys.exit(f"trim: ngspice failed, see {folder / 'trim.log'}")
-    rows = read(folder / "trim.dat")
+    values, trials = read(run.stdout)
 
     ideal = range_ma * 1e-3
-    full_scale = average(rows, 1, *UNTRIMMED_WINDOW_NS)
-    print(f"fs_error_untrimmed_pct = {(full_scale / ideal - 1) * 100:.3f}")
-    during_cal = average(rows, 1, CAL_NS + 50, CAL_NS + len(LADDER) * STEP_NS)
-    print(f"ioutp_during_cal_ua = {abs(during_cal) * 1e6:.3f}")
-
-    decisions = []
-    for index, code in enumerate(LADDER):
-        read_ns = CAL_NS + (index + 1) * STEP_NS - 10
-        level = average(rows, 3, read_ns - 5, read_ns)
-        decisions.append(int(level > vddd / 2))
-        print(f"cmp_at_trim_{code} = {decisions[-1]}")
-    flips = sum(decisions[index] != decisions[index - 1] for index in range(1, len(decisions)))
-    print(f"cmp_flips = {flips}")
-    if flips == 1 and decisions[0] == 0:
-        upper = decisions.index(1)
-        print(f"cmp_flip_low_code = {LADDER[upper - 1]}")
-        print(f"cmp_flip_high_code = {LADDER[upper]}")
+    for trial, level in trials:
+        print(f"cmp_at_trim_{trial} = {int(level > vddd / 2)}")
+    print(f"fs_error_untrimmed_pct = {(values['full_scale_untrimmed'] / ideal - 1) * 100:.3f}")
+    print(f"final_code = {int(round(values['final_code']))}")
+    # the row bounds the size of the error, of either sign
+    error = (values["full_scale_trimmed"] / ideal - 1) * 100
+    print(f"fs_error_signed_pct = {error:.3f}")
+    print(f"fs_error_pct = {abs(error):.3f}")
+    print(f"comparator_input_mv = {values['comparator_input_mv']:.3f}")
+    print(f"ioutp_during_cal_ua = {values['ioutp_during_cal'] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

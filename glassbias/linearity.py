@@ -21,18 +21,26 @@ def read_sweep(path):
     """Codes and currents of an ngspice wrdata file, one row a code from 0 to 255.
 
     Each row is the sweep value followed by value pairs, so a row with two
-    vectors reads 'code i1 code i2'. Returns one list of currents a vector.
+    vectors reads 'code i1 code i2'. A sweep in fractions of a code has rows
+    between the whole codes, and these are left out. Returns one list of
+    currents a vector.
     """
     rows = wrdata.read_rows(path, SweepError, "sweep")
-    if len(rows) != CODES:
-        raise SweepError(f"{path}: {len(rows)} codes, expected {CODES}")
-    width = len(rows[0])
-    for code, values in enumerate(rows):
+    width = len(rows[0]) if rows else 0
+    whole = []
+    for number, values in enumerate(rows, 1):
         if len(values) != width:
-            raise SweepError(f"{path}: code {code} has {len(values)} columns, the first row {width}")
-        if any(abs(values[column] - code) > 1e-6 for column in range(0, width, 2)):
-            raise SweepError(f"{path}: row {code + 1} is code {values[0]:g}, expected {code}")
-    return [[values[column] for values in rows] for column in range(1, width, 2)]
+            raise SweepError(f"{path}: row {number} has {len(values)} columns, the first row {width}")
+        if any(abs(values[column] - values[0]) > 1e-6 for column in range(2, width, 2)):
+            raise SweepError(f"{path}: row {number} has unequal sweep values")
+        if abs(values[0] - round(values[0])) <= 1e-6:
+            code = len(whole)
+            if abs(values[0] - code) > 1e-6:
+                raise SweepError(f"{path}: row {number} is code {values[0]:g}, expected {code}")
+            whole.append(values)
+    if len(whole) != CODES:
+        raise SweepError(f"{path}: {len(whole)} codes, expected {CODES}")
+    return [[values[column] for values in whole] for column in range(1, width, 2)]
 
 
 def dnl_inl(currents):

@@ -250,8 +250,9 @@ def draw(grid):
         y = unit_origin(0, grid_row)[1]
         drawing.box(METAL[2], -4.0, y + TRACK_Y[0] - 0.1, array_right, y + TRACK_Y[0] + 0.1)
         drawing.via(1, -3.6, y + TRACK_Y[0])
+        # row ties run on under the buses, so the wide switches lie within 20 um of one
         if grid_row < GRID - 1:
-            well_tie(drawing, -3.4, y + TIE[0], array_right + 0.5, y + TIE[1])
+            well_tie(drawing, -3.4, y + TIE[0], stack_x - 0.8, y + TIE[1])
         if 0 < grid_row < GRID - 1:
             spares = [unit_origin(column + 1, 0)[0] for column, cell in enumerate(grid[SIZE - grid_row]) if cell == "sp"]
             bias_lines(drawing, grid_row, (left_bus["vbp"], left_bus["vbc"]), spares)

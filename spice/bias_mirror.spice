@@ -51,14 +51,15 @@ XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p
 * idle on 1 mA, dumped into VDDA so its cascode stays biased
 XML2D vdda shift_b leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Cascode gate vbc, 2 units and 2 more on the 4 mA range
-* Doubling rather than quadrupling the diode current on the 4 mA range keeps
-* 0.45 V to 0.55 V across the array sources at ss_cold on both ranges and
-* leaves the cascodes 0.35 V at 1.8 V out.
+* Cascode gate vbc, 2 units and 1 more on the 4 mA range
+* One more unit rather than three on the 4 mA range splits the headroom at
+* 1.8 V out between the array's sources and cascodes. Slow and hot at 3.0 V
+* with bcs passives, 2 more units starved the sources (1.43 LSB droop at
+* trim code 31) and none starved the cascodes (1.43 LSB too).
 XMC1 vbc_low iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2 vbc_high iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 vbc_high iref vss vss sg13_hv_nmos w=4u l=4u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=4u l=2u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2D vdda shift_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * weak diode, W/L 1/3

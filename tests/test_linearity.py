@@ -69,3 +69,22 @@ def test_missing_sweep_fails(tmp_path):
     with pytest.raises(linearity.SweepError, match="no sweep file"):
         linearity.read_sweep(tmp_path / "absent.txt")
     assert linearity.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_quarter_code_rows_are_left_out(tmp_path):
+    rows = []
+    for step in range(4 * 255 + 1):
+        code = step / 4
+        current = (code + (0.3 if step % 4 else 0)) * LSB
+        rows.append(f"{code:g} {current:.9e} {code:g} {-current:.9e}")
+    (tmp_path / "quarter.txt").write_text("\n".join(rows) + "\n")
+    outputs = linearity.read_sweep(tmp_path / "quarter.txt")
+    assert len(outputs[0]) == 256
+    assert linearity.figures(outputs)["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_skipped_whole_code_fails(tmp_path):
+    rows = [f"{step / 4:g} {step / 4 * LSB:.9e}" for step in range(4 * 255 + 1) if step != 400]
+    (tmp_path / "skipped.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(linearity.SweepError, match="expected 100"):
+        linearity.read_sweep(tmp_path / "skipped.txt")
