@@ -59,7 +59,7 @@ main: all
 	signoff sim signoff/glassbias.toml function --corner tt
 
 tools:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12 matplotlib==3.10.0
 
 # The drawn array's run is mostly serial DRC and LVS, so it runs beside the
 # whole DAC's and its report follows.
@@ -105,6 +105,20 @@ MISMATCH_SAMPLES ?= 32
 mismatch: all
 	signoff sim -j $(or $(JOBS),2) --out build/mismatch signoff/glassbias.toml linearity --corner ss_cold --at range_ma=1 --samples $(MISMATCH_SAMPLES); \
 	status=$$?; $(PYTHON) -m glassbias.mismatch build/mismatch/spec/values.csv --samples $(MISMATCH_SAMPLES) && exit $$status
+
+# Full scale at each trim code at tt, for the datasheet, outside CI
+.PHONY: trim-steps
+trim-steps: all
+	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,4
+
+# The datasheet's plots, from the last whole sign-off run and make trim-steps
+SIGNOFF_RUN := build/signoff/glassbias/spec
+.PHONY: plots
+plots: tools
+	$(PYTHON) -m glassbias.plots \
+	  --linearity $(SIGNOFF_RUN)/linearity/$(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_2)/linearity.dat "DNL and INL, $(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_2), extracted array" \
+	  --settling $(SIGNOFF_RUN)/settling/tt_range_ma_1/settling.dat "Full-scale steps at 100 MS/s, tt, 1 mA, extracted array" \
+	  --trim-steps build/trim_steps/spec/values.csv "Full scale against trim code, tt, schematic bias, extracted array"
 
 clean:
 	rm -rf build spec

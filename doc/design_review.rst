@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,21 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - minor
      - The compliance bench prints the droop at trim codes 0, 16 and 31 and the worst of the three.
      - compliance row. At ss_cold on the 4 mA range the droop is 0.106, 0.147 and 0.198 LSB at codes 0, 16 and 31 (CI run on commit da7eab3).
+   * - 19
+     - At ss MOS with bcs passives, 95 C and VDDA 3.0 V, the 4 mA range droops 1.43 LSB from 0.5 V to 1.8 V out at trim code 31. The unit cascode is in triode at 1.8 V out and the 12 um output switch drops 0.36 V, its body at VDDA.
+     - major
+     - Output switches twice as wide (24 um on a unary cell down to 1.5 um on b1) and one VBC diode unit instead of two added on the 4 mA range. The drawn array's row ties run on under the buses so the wider switch column keeps LU.a.
+     - make crossings on 2026-12-24 on the circuits of commit 045d30e: 0.43 LSB at that crossing (table below). compliance row at ss_cold on the extracted array, 0.168 LSB.
+   * - 20
+     - The static sweeps at ss_cold fell back to gmin stepping at most codes, 5 to 14 minutes a sweep, and the trim bench's clocked transient took about 5 CPU-minutes a run, so CI took 35.8 minutes.
+     - major
+     - The static sweep's gates ramp between whole codes and the sweep steps in quarter codes, so Newton starts near each solution. The trim bench is static (row 21). Figures unchanged to four decimals on the sweep that was compared.
+     - linearity at ss_cold, 1 mA, two samples, before and after on commit 045d30e: 5.6 and 0.7 CPU-minutes a run, DNL 0.2016 and 0.2121, INL 0.2721 and 0.4345 LSB both times. gradient at ss_cold, 0.9 CPU-minutes, 0.1599 and 0.1107 LSB as before.
+   * - 21
+     - The trim bench ran no search, so the trimmed full-scale row had no figure.
+     - major
+     - The trim bench applies the search's rule of dac_logic to CMP at each trial code, MSB first, each code solved from CAL low with a short DC sweep onto the CAL bus (design notes), and reads full scale with CAL low at the final code.
+     - fs_error_trimmed row. At ss_cold and ff_hot with three samples on both ranges (signoff sim on commit 045d30e) the trimmed error is at most 0.46%, and all 12 runs converge.
 
 CPU time
 --------
@@ -167,7 +182,7 @@ The linearity runs at ss_cold fall back to gmin stepping at most of their 256 co
 Mismatch and crossings
 ----------------------
 
-``make mismatch`` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples, on 2026-12-24 on commit da7eab3, with the extracted array. All 32 samples converged and met the DNL and INL rows, in 241 CPU-minutes.
+``make mismatch`` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples, on 2026-12-24 on commit 045d30e, with the extracted array. All 32 samples converged and met the DNL and INL rows, in about 23 CPU-minutes. The first run of it, on commit da7eab3 before the wider switches and the quarter-code sweep, gave a mean DNL of 0.220 LSB and a mean INL of 0.308 LSB in 241 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -177,40 +192,40 @@ Mismatch and crossings
      - Standard deviation
      - Worst
    * - DNL (LSB)
-     - 0.220
-     - 0.064
-     - 0.344 (sample 14)
+     - 0.217
+     - 0.069
+     - 0.399 (sample 11)
    * - INL (LSB)
-     - 0.308
-     - 0.091
-     - 0.522 (sample 17)
+     - 0.297
+     - 0.102
+     - 0.534 (sample 10)
 
-Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Six of the 32 samples are above the 0.3 LSB stretch goal for DNL, which the CI run's four samples met.
+Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-``make crossings`` ran compliance and settling once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on commit 1280969, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim bench was not run there, for want of time, and stands in the pending list.
+``make crossings`` ran compliance, settling and trim once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit 045d30e, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim runs of the two cold crossings and of the two others ran separately with the same bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Droop at 1.8 V, 1 mA, worst trim code (LSB)
-     - Droop at 1.8 V, 4 mA, worst trim code (LSB)
+     - Droop at 1.8 V, worst trim code, 1 mA and 4 mA (LSB)
      - Settling, 1 mA and 4 mA (ns)
+     - Trimmed full-scale error, 1 mA and 4 mA (%)
    * - ss, -40 C, VDDA 3.6 V, VDDD 1.32 V
-     - 0.008
-     - 0.024
-     - 1.82 and 1.59
+     - 0.009 and 0.051
+     - 2.44 and 1.78
+     - 0.37 and no figure
    * - ff, 95 C, VDDA 3.0 V, VDDD 1.08 V
-     - 0.022
-     - 0.671
-     - 1.86 and 1.66
+     - 0.023 and 0.309
+     - 2.49 and 1.78
+     - no figure and 0.43
    * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
-     - 0.019
-     - 1.431 (1.057 at code 16), missed
-     - 2.40 and 2.24
+     - 0.020 and 0.434
+     - 3.02 and 2.32
+     - 0.46 and 0.02
    * - ff MOS, wcs resistors and capacitors, -40 C, VDDA 3.6 V
-     - 0.012
-     - 0.026
-     - 1.58 and 1.36
+     - 0.014 and 0.063
+     - 2.17 and 1.55
+     - 0.33 and 0.33
 
-The slow and hot crossing misses the 1 LSB of the compliance row on the 4 mA range. It is not mended yet and stands in the pending list and the design notes. The glitch at the crossings is at most 0.11 pC with a reversed peak of 0.81 mA (fast MOS with wcs passives, cold, 4 mA).
+Every droop and settling time meets its row. The trim bench has no figure at two crossings: at the slow, cold and high-supply one on the 4 mA range its first operating point fails, and at the fast, hot and low-supply one on the 1 mA range it passed its 10-minute limit. Both stand in the pending list. The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), against 0.11 pC and 0.81 mA with the 12 um switches.

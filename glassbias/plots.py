@@ -1,0 +1,111 @@
+"""Plots of the datasheet, drawn from the folders of a sign-off run.
+
+    python3 -m glassbias.plots --linearity RUN/linearity.dat --settling RUN/settling.dat
+        --trim-steps VALUES.csv --spectrum RECORD --output doc
+
+Each plot names the run that it was drawn from in its title.
+"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from glassbias import linearity, waveform  # noqa: E402
+
+SIZE = (6.4, 3.6)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"plots: {path}")
+
+
+def linearity_plot(sweep, title, path):
+    outputs = linearity.read_sweep(sweep)
+    rising = [current if current[-1] > current[0] else [-value for value in current] for current in outputs]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.8), sharex=True)
+    for currents, name in zip(rising, ("IOUTP", "IOUTN")):
+        dnl, inl = linearity.dnl_inl(currents)
+        upper.plot(range(1, 256), dnl, linewidth=0.8, label=name)
+        lower.plot(range(256), inl, linewidth=0.8, label=name)
+    upper.set_ylabel("DNL (LSB)")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    upper.legend(fontsize=8)
+    upper.set_title(title, fontsize=9)
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+def settling_plot(record, title, path):
+    times, (ioutp, ioutn) = waveform.read_columns(record, 2)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot([time * 1e9 for time in times], [abs(value) * 1e3 for value in ioutp], linewidth=0.8, label="IOUTP")
+    axis.plot([time * 1e9 for time in times], [abs(value) * 1e3 for value in ioutn], linewidth=0.8, label="IOUTN")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("current (mA)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+def trim_steps(values):
+    """Full scale in mA at each trim code from the values.csv of a trim_steps run"""
+    codes = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            match = re.fullmatch(r"full_scale_ma_trim(\d+)", row.get("row", ""))
+            if match:
+                codes.setdefault(row["where"], {})[int(match.group(1))] = float(row["value"])
+    if not codes or any(len(found) != 32 for found in codes.values()):
+        raise ValueError(f"{values}: no run with all 32 trim codes")
+    return codes
+
+
+def trim_plot(values, title, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for where, found in sorted(trim_steps(values).items()):
+        middle = found[16]
+        axis.plot(range(32), [(found[code] / middle - 1) * 100 for code in range(32)], marker=".", linewidth=0.8, label=where)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("full scale against code 16 (%)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plots of the datasheet")
+    parser.add_argument("--linearity", nargs=2, metavar=("SWEEP", "TITLE"))
+    parser.add_argument("--settling", nargs=2, metavar=("RECORD", "TITLE"))
+    parser.add_argument("--trim-steps", nargs=2, metavar=("VALUES", "TITLE"))
+    parser.add_argument("--output", default="doc")
+    arguments = parser.parse_args(argv)
+    output = Path(arguments.output)
+    try:
+        if arguments.linearity:
+            linearity_plot(arguments.linearity[0], arguments.linearity[1], output / "linearity.png")
+        if arguments.settling:
+            settling_plot(arguments.settling[0], arguments.settling[1], output / "settling.png")
+        if arguments.trim_steps:
+            trim_plot(arguments.trim_steps[0], arguments.trim_steps[1], output / "trim_steps.png")
+    except (ValueError, OSError, linearity.SweepError, waveform.WaveformError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

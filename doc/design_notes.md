@@ -30,7 +30,7 @@ ngspice caps the time step at the print step, and with XSPICE devices present it
 The first power-up bench ramped VDDA in 50 ns and saw 12 uA on IOUTP, 3.2 LSB on the 1 mA range, while VDDA passed 1.3 V. The current scaled with the ramp rate, because it is the VDDA slope coupled through the n-well junctions of the output switches' drains, not current steered by a driver. The bench now ramps VDDA in 1 us, still fast for a supply, and IOUTP peaks at 0.18 LSB on the 1 mA range at tt.
 
 ## Operating point of the whole DAC at ss_cold with mismatch
-The trim bench, the only clocked bench with mismatch samples, failed its operating point at ss_cold in 5 of 6 samples, and ngspice named the IREF node. A 1 Tohm or 1 Gohm shunt on every node did not mend it. With gmin and source stepping turned off, the direct Newton solution from zero gave NaN on every node already for bias_mirror and trim_dac together, with the mismatch model sections, and converged with the plain ones or for either block alone. The same netlist converged when flattened and failed inside the top cell, so the failure followed the solver's path and not a second state of the circuit. The likely cause is the first Newton steps on nodes that only a cascode or a latch holds, such as IREF behind the input cascode, but the device that first gave NaN was not found. KLU and the reset trim code at the operating point saved one sample in three, and a supply ramp inside ngspice's transient operating point carried into the transient and stalled the bias. The trim bench now finds its operating point with optran, which starts every node at zero with the sources on and runs 2 us, like a power-on. It converged in all six samples at ss_cold on both ranges, and the shunt is gone.
+The trim bench, the only clocked bench with mismatch samples, failed its operating point at ss_cold in 5 of 6 samples, and ngspice named the IREF node. A 1 Tohm or 1 Gohm shunt on every node did not mend it. With gmin and source stepping turned off, the direct Newton solution from zero gave NaN on every node already for bias_mirror and trim_dac together, with the mismatch model sections, and converged with the plain ones or for either block alone. The same netlist converged when flattened and failed inside the top cell, so the failure followed the solver's path and not a second state of the circuit. The likely cause is the first Newton steps on nodes that only a cascode or a latch holds, such as IREF behind the input cascode, but the device that first gave NaN was not found. KLU and the reset trim code at the operating point saved one sample in three, and a supply ramp inside ngspice's transient operating point carried into the transient and stalled the bias. The trim bench then found its operating point with optran, which starts every node at zero with the sources on and runs 2 us, like a power-on, and converged in all six samples at ss_cold on both ranges without the shunt. It has since become a static bench (see the trim search below).
 
 ## Latch-up spacing in the drawn array
 The first drawing of cell_array had its n-well ties only in the ring around the dummies, and the kit's deck found 156 places of p+ active in the middle of the array more than 20 um from a tie (LU.a). Every gap between two unit rows now holds a contacted n+ tie line at VDDA, with the p+ implant cut back 0.3 um around it, so every unit has the same tie beside it. The row pitch grew from 4.2 um to 4.4 um.
@@ -52,8 +52,14 @@ The copy of IREF that feeds R_REF in trim_comparator matched the input diode of 
 
 Hand operating points of the bias with the array at 1.8 V out and trim code 31 then showed two cascodes out of saturation at ff_hot, both present before the resize. The diode-side PMOS cascode of the copy mirror was in triode (0.10 V across it), so the two mirror devices saw 84 mV apart. Its gate diode is now 5 um long instead of 10 um, which leaves both PMOS pairs at least 0.2 V in saturation at ss_cold and ff_hot. The input cascode of bias_mirror had 49 mV of margin at ff_hot, and 33 mV with the larger units. The VBNC diode is now 4 um long instead of 5 um, which leaves it 96 mV and every unit's bottom device 0.15 V at ss_cold.
 
-## The static sweep at ss_cold falls back to gmin stepping (open)
-With mismatch at ss_cold, the static sweep's Newton iterations fail at most codes and ngspice falls back to gmin stepping, 63 to 130 codes of 256 with the schematic array and up to 196 with the extracted one, against one code or none at ff_hot. A sweep then takes 5 to 14 minutes instead of under one, which passed the 10-minute limits of the linearity and gradient benches on a busy machine. A sweep with a larger iteration limit (itl2 of 300) was still running when the same sweep with the default limit had finished, and was stopped. The limits are now 30 minutes, and the cause is not found yet.
+## The static sweep at ss_cold fell back to gmin stepping
+With mismatch at ss_cold, the static sweep's Newton iterations failed at most codes and ngspice fell back to gmin stepping, 63 to 130 codes of 256 with the schematic array and up to 196 with the extracted one. A sweep then took 5 to 14 minutes instead of under one. Tighter or looser tolerances, a larger iteration limit (itl2 of 400) and other gmin settings did not help, and the count of iterations followed the mismatch sample rather than any one device. At 27 C the same step converged in a few iterations, and at -40 C the step from code 0 to code 1, where only the 1-unit cell turns over, took 465 iterations. The switch gates of the sweep jumped by the whole VDDA from one code to the next, and Newton from the last code's solution did not survive it in the cold. The gates in build/spice/centroid.spice now ramp in proportion to the fraction between two whole codes, the sweep steps in quarter codes, and glassbias.linearity keeps the whole codes. At ss_cold on the 1 mA range a sweep with two samples then took 42 CPU-seconds a run instead of about 5.6 minutes, with DNL and INL equal to four decimals (0.2016 and 0.2121, 0.2721 and 0.4345 LSB). The gradient bench steps the same way.
 
-## Compliance at the slow and hot crossing (open)
-make crossings found the 4 mA range drooping 1.43 LSB at trim code 31 and 1.06 LSB at code 16 between 0.5 V and 1.8 V out, with ss MOS, bcs resistors and capacitors, 95 C and VDDA 3.0 V. The slow and cold corner of the compliance row gives 0.20 LSB, and the fast and hot crossing at 3.0 V gives 0.67 LSB, so heat at the low supply takes the headroom of the array's cascodes or switches. Which device leaves saturation is not analysed yet, and the case stays listed until the bias is mended.
+## Compliance at the slow and hot crossing
+make crossings found the 4 mA range drooping 1.43 LSB at trim code 31 between 0.5 V and 1.8 V out, with ss MOS, bcs resistors and capacitors, 95 C and VDDA 3.0 V. A hand operating point at 1.8 V out showed the unit cascode with 0.20 V across it, in triode, while the source kept 0.64 V, and the 12 um output switch dropped 0.36 V with its gate at 0 V, since its body sits at VDDA. Moving VBC could only trade the two devices' headroom, and one VBC diode unit more or fewer on the 4 mA range gave 1.43, 1.21 (one unit instead of two) and 1.43 LSB (none). The output switches are now twice as wide (24 um for a unary cell, down to 1.5 um for b1), with one added VBC unit on the 4 mA range, and the crossing droops 0.43 LSB (0.59 LSB with 18 um switches). The drawn switch column grew by 12 um, and its left edge then lay 20.35 um from the nearest n-well tie, so the tie lines between unit rows now run on under the buses to within 0.8 um of the drain stack. The glitch of the full-scale step grew from 0.056 to 0.088 pC and its reversed peak from 0.28 to 0.38 mA at tt, and settling at tt is 2.28 ns on the 1 mA range.
+
+## Trim search from operating points
+A trim bench that solves each trial code as its own operating point, like the search's states on the chip, failed at -40 C in some samples and codes with CAL high, because every op of ngspice starts from nothing and its gmin and source stepping then gave NaN. With optran as the fallback, a run passed 10 minutes. One DC sweep through every state instead, with the trim bits and CAL ramped between codes, failed where a level shifter flips, since a cross-coupled shifter has no operating point between its two states, and a transient staircase over all 64 states took over 6 CPU-minutes at tt. The bench now starts each trial code with CAL low, which converged everywhere, and a DC sweep of eight steps turns the cells onto the CAL bus, with the CAL pin stepped at the first. With all three switches of a cell half on at once, the cascode's middle node again had no operating point at -40 C, so the CAL switches close over the first half of the sweep and the output switches open over the second, as a driver would break after make. All 18 runs of the trim rows converge, at 1.3 to 1.8 CPU-minutes a run.
+
+## Trim at two crossings (open)
+At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operating point, with CAL low at trim code 16, fails in gmin stepping, source stepping and the transient fallback, so make crossings has no trim figure there. The compliance bench converges at the same crossing with the same code at the pins. At ff MOS, 95 C and VDDA 3.0 V on the 1 mA range the run passed its 10-minute limit, where an earlier form of the bench, with every trial code solved as its own operating point, had converged. The other six crossing runs of the trim bench end within 0.47% of full scale.
