@@ -67,7 +67,7 @@ This runs the Python tests, the project's own check of two layout rules on the d
 
     make test
 
-`make test` took 35.8 minutes on 8 cores (235 CPU-minutes) on commit da7eab3, over the 30-minute aim. That run failed only because the gradient bench at ss_cold passed its 10-minute limit on the busy machine, and commit 438a604 raised the limit.
+`make test` took 28.1 minutes on 8 cores (143 CPU-minutes) in a clean clone of commit 2bf93e8, on a machine shared with other runs. That run ended SIGNOFF FAIL on three items: one trim run at tt without a figure, the compliance run at ss_cold past its 5-minute limit (raised to 15 since), and the power-up row at 1.087 LSB. The first and last stand in `signoff/pending`. The drawn array's configuration passed.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
