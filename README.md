@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 92.7 um by 93.8 um, and every row of the whole DAC simulates its extraction.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 104.7 um by 93.8 um, and every row of the whole DAC simulates its extraction.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -29,27 +29,27 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit da7eab3 (2026-12-24, a clean clone with an empty HOME), at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. In every row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics with estimated wire loads. Rows with mismatch took four samples (linearity), three (trim) or two (unit and copy spread) with the kit's fixed seeds. The gradient rows come from `signoff run signoff/cell_array.toml` on commit 438a604, on the extracted array alone with the schematic bias around it and no mismatch.
+The figures below come from the whole `signoff run` of `make test` on commit 2bf93e8 (2026-12-24, a clean clone with an empty HOME), at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. In every row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics with estimated wire loads. Rows with mismatch took four samples (linearity), three (trim) or two (unit and copy spread) with the kit's fixed seeds. The gradient rows come from `signoff run signoff/cell_array.toml` in the same CI run, on the extracted array alone with the schematic bias around it and no mismatch.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| DNL | at most 0.6 LSB | 0.260 LSB | ss_cold, 1 mA, sample 2 | met (also the 0.3 LSB stretch goal) |
-| Endpoint INL | at most 1.0 LSB | 0.474 LSB | ss_cold, 1 mA, sample 2 | met |
+| DNL | at most 0.6 LSB | 0.271 LSB | ss_cold, 1 mA, sample 3 | met (also the 0.3 LSB stretch goal) |
+| Endpoint INL | at most 1.0 LSB | 0.435 LSB | ss_cold, 1 mA, sample 2 | met |
 | Monotonic | every step rises | yes | all 24 sweeps | met |
 | DNL under the threshold gradient | at most 0.6 LSB | 0.160 LSB | ss_cold, 1 mA | met |
 | INL under the threshold gradient | at most 1.0 LSB | 0.111 LSB | ss_cold, 1 mA | met |
-| Settling to 0.5 LSB | at most 8 ns | 2.18 ns | ss_cold, 1 mA | met |
-| Compliance droop, 0.5 V to 1.8 V, trim codes 0, 16 and 31 | at most 1 LSB | 0.198 LSB | ss_cold, 4 mA, code 31 | met |
-| Code errors at 100 MS/s, typical and every corner | 0 | 0 | worst sample 0.023 LSB off its code, ss_cold, 1 mA | met |
-| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 0.481 LSB | tt, 1 mA | met (own row) |
+| Settling to 0.5 LSB | at most 8 ns | 2.68 ns | ss_cold, 1 mA | met |
+| Compliance droop, 0.5 V to 1.8 V, trim codes 0, 16 and 31 | at most 1 LSB | 0.168 LSB | ss_cold, 4 mA, code 31 | met in `signoff sim` on the circuits of commit 045d30e; the CI run passed its 5-minute limit, since raised to 15 |
+| Code errors at 100 MS/s, typical and every corner | 0 | 0 | | met |
+| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 1.087 LSB | ss_cold, 1 mA | missed (own row), pending |
 | Unit current spread | at most 2.5% | 2.10% | ss_cold, 1 mA, sample 2 | met (own row) |
 | Spread of the IREF copy into R_REF | at most 0.5% | 0.41% | ss_cold, sample 1 | met (own row) |
-| Full-scale error before trim | reported | -2.20% to +0.56% | all 18 samples | every sample converges |
-| Full-scale error after trim | within 3% | | | open, the search is not built |
-| Power less output current | at most 2 mW | 0.52 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
-| SFDR, model agreement, logic bench, reset and slack | | | | open, not built |
+| Full-scale error before trim | reported | +0.08% to +1.79% | 17 of 18 samples | reported |
+| Full-scale error after the trim bench's search | within 3% | 0.48% | 17 of 18 samples | one run at tt, 1 mA, sample 1, did not converge, pending |
+| Power less output current | at most 2 mW | 0.53 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
+| SFDR, model agreement, logic bench, reset and slack | | | | open, not on this branch |
 
-The glitch of the full-scale step is at most 0.056 pC with a reversed peak of 0.28 mA (ff_hot). The CPU time of each bench is in `doc/design_review.rst`, and `signoff/pending` lists every open item with its reason.
+The glitch of the full-scale step is at most 0.099 pC with a reversed peak of 0.45 mA. The CPU time of each bench is in `doc/design_review.rst`, and `signoff/pending` lists every open item with its reason.
 
 ## Sign-off
 
