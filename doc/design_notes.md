@@ -63,3 +63,6 @@ A trim bench that solves each trial code as its own operating point, like the se
 
 ## Trim at two crossings (open)
 At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operating point, with CAL low at trim code 16, fails in gmin stepping, source stepping and the transient fallback, so make crossings has no trim figure there. The compliance bench converges at the same crossing with the same code at the pins. At ff MOS, 95 C and VDDA 3.0 V on the 1 mA range the run passed its 10-minute limit, where an earlier form of the bench, with every trial code solved as its own operating point, had converged. The other six crossing runs of the trim bench end within 0.47% of full scale.
+
+## IOUTP at power-up with the wider switches (open)
+Doubling the output switches for the slow and hot crossing doubled their drain junctions on IOUTP, and the VDDA ramp of the power-up bench couples through those n-well junctions into the pin. In the CI run on commit 2bf93e8 IOUTP peaks at 1.087 LSB at ss_cold on the 1 mA range, against the 1 LSB row and 0.48 LSB at tt before the change. No mend is tried yet. Ways to look at are a smaller IOUTP drain in the drawn switch (the shared diffusion of its strip) or narrower switches with a lower cascode bias, both of which must keep the crossing's compliance.
