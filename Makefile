@@ -6,7 +6,7 @@ RTL := rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 
 .PHONY: all views rtl stimuli array layout picture tools test main timing clean
 
-all: views rtl stimuli layout
+all: views rtl stimuli layout logic-flow
 
 stimuli: $(STIMULI)
 
@@ -54,6 +54,16 @@ rtl: build/rtl/dac_logic.vvp
 
 build/rtl/dac_logic.vvp: $(RTL) build/rtl/centroid.svh
 	iverilog -g2012 -I build/rtl -o $@ $(RTL)
+
+# dac_logic on the kit's OpenROAD flow, its slack reports and its routed power
+# at typical for the power bench. It runs here because signoff runs its benches
+# in parallel.
+LOGIC_FLOW := build/logic_flow/power_mw.txt
+.PHONY: logic-flow
+logic-flow: $(LOGIC_FLOW)
+
+$(LOGIC_FLOW): rtl/dac_logic.sv build/rtl/centroid.svh glassbias/stimulus.py flow/logic_flow.py $(wildcard flow/dac_logic/*)
+	$(PYTHON) flow/logic_flow.py -j 2
 
 main: all
 	signoff sim signoff/glassbias.toml function --corner tt
@@ -110,6 +120,13 @@ mismatch: all
 .PHONY: trim-steps
 trim-steps: all
 	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,4
+
+# The RTL search through d_cosim on the clocked whole DAC at tt, both ranges at
+# once, outside CI. It prints each range's final_code, which must equal the
+# trim bench's. Its results are recorded.
+.PHONY: trim-rtl
+trim-rtl: views rtl layout
+	signoff sim -j 2 --out build/trim_rtl benches/trim_rtl.toml trim_rtl --corner tt
 
 # The datasheet's plots, from the last whole sign-off run and make trim-steps
 SIGNOFF_RUN := build/signoff/glassbias/spec

@@ -1,8 +1,9 @@
 // Logic of the glassbias DAC on VDDD. It registers the code, decodes its four
 // MSBs into the 15 unary cell lines in the centroid order of cell_array and
 // passes the four LSBs on, so the driver latches take the code one CLK later.
-// It holds one full-scale trim code for each range and drives TRIM from the
-// one that RANGE selects.
+// It holds one full-scale trim code for each range, drives TRIM from the one
+// that RANGE selects, and finds that code by a successive-approximation search
+// on the comparator.
 
 module dac_logic (
     input  logic        clk,
@@ -49,36 +50,125 @@ module dac_logic (
     else cal_out <= cal;
   end
 
-  // Trim registers, one a range
+  // Full-scale search
+  //
+  // A CAL rising edge starts the search on the selected range and clears
+  // TRIM_DONE. Each bit, MSB first, drives its trial code for BIT_CYCLES
+  // cycles, and the bit is kept where the synchronised CMP is low on the last
+  // of them, since CMP high means the array's full scale is above IREF times
+  // the range ratio. The two synchroniser flops take two of those cycles, so
+  // CMP is read from the comparator as it was two cycles before the end.
+  // Trial codes live in the search's own register and drive TRIM while it
+  // runs. A range's trim register is written only when its search completes,
+  // so an aborted search leaves the stored code intact. CAL falling aborts the
+  // search, so CAL must stay high until TRIM_DONE rises. A RANGE edge restarts
+  // it on the new range. TRIM_LOAD stops it, the loaded code stands and
+  // TRIM_DONE stays low. TRIM_DONE belongs to the range whose search completed
+  // and follows RANGE. While CAL stays high after TRIM_DONE the comparator
+  // stays on, so a tester can load codes and read CMP.
+  localparam int BIT_CYCLES = 64;
+  localparam int CYCLE_WIDTH = $clog2(BIT_CYCLES);
+  localparam logic [CYCLE_WIDTH-1:0] LAST_CYCLE = CYCLE_WIDTH'(BIT_CYCLES - 1);
+
+  // CMP synchroniser
+  logic cmp_meta;
+  logic cmp_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmp_meta <= 1'b0;
+      cmp_sync <= 1'b0;
+    end else begin
+      cmp_meta <= cmp;
+      cmp_sync <= cmp_meta;
+    end
+  end
+
+  // RANGE of the last cycle, for its edges
+  logic range_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) range_last <= 1'b0;
+    else range_last <= range;
+  end
+
+  logic                            searching;
+  logic [2:0]                      search_bit;
+  logic [CYCLE_WIDTH-1:0]          bit_cycle;
+  logic [4:0]                      search_code;
+  logic                            search_start;
+  logic                            bit_end;
+  logic                            search_end;
+  logic [4:0]                      decided_code;
+
+  // cal_out holds CAL of the last cycle
+  assign search_start = (cal && !cal_out) || (searching && range != range_last);
+  assign bit_end      = searching && bit_cycle == LAST_CYCLE;
+  assign search_end   = bit_end && search_bit == 3'd0;
+
+  // Trial bit cleared where the full scale is above the reference
+  always_comb begin
+    decided_code = search_code;
+    if (cmp_sync) decided_code[search_bit] = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      searching   <= 1'b0;
+      search_bit  <= 3'd4;
+      bit_cycle   <= '0;
+      search_code <= TRIM_RESET;
+    end else if (trim_load || !cal) begin
+      searching <= 1'b0;
+    end else if (search_start) begin
+      searching   <= 1'b1;
+      search_bit  <= 3'd4;
+      bit_cycle   <= '0;
+      search_code <= 5'b10000;
+    end else if (searching) begin
+      bit_cycle <= bit_cycle + 1'b1;
+      if (bit_end) begin
+        if (search_bit == 3'd0) begin
+          searching   <= 1'b0;
+          search_code <= decided_code;
+        end else begin
+          search_bit  <= search_bit - 1'b1;
+          search_code <= decided_code | (5'b00001 << (search_bit - 1'b1));
+        end
+      end
+    end
+  end
+
+  // Trim registers and done flags, one a range
   logic [4:0] trim_1ma;
   logic [4:0] trim_4ma;
+  logic       done_1ma;
+  logic       done_4ma;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_1ma <= TRIM_RESET;
       trim_4ma <= TRIM_RESET;
+      done_1ma <= 1'b0;
+      done_4ma <= 1'b0;
     end else if (trim_load) begin
       if (range) trim_4ma <= trim_set;
       else trim_1ma <= trim_set;
+    end else if (cal && search_start) begin
+      if (range) done_4ma <= 1'b0;
+      else done_1ma <= 1'b0;
+    end else if (cal && search_end) begin
+      if (range) begin
+        trim_4ma <= decided_code;
+        done_4ma <= 1'b1;
+      end else begin
+        trim_1ma <= decided_code;
+        done_1ma <= 1'b1;
+      end
     end
   end
 
-  assign trim = range ? trim_4ma : trim_1ma;
-
-  // Full-scale search, not built yet
-  //
-  // A CAL rising edge starts the search on the selected range, MSB first
-  // from CMP, and clears TRIM_DONE. Trial codes live in a register of the
-  // search's own and drive TRIM while it runs. A range's trim register is
-  // written only when its search completes, so an aborted search leaves the
-  // stored code intact. CAL falling aborts the search, so CAL must stay high
-  // until TRIM_DONE rises. A RANGE edge restarts it on the new range.
-  // TRIM_LOAD stops it and the loaded code stands. While CAL stays high after
-  // TRIM_DONE the comparator stays on, so a tester can load codes and read CMP.
-  assign trim_done = 1'b0;
-
-  // CMP waits for the search. Lint skips nets named *unused*.
-  logic compare_unused;
-  assign compare_unused = cmp;
+  assign trim      = searching ? search_code : range ? trim_4ma : trim_1ma;
+  assign trim_done = !searching && (range ? done_4ma : done_1ma);
 
 endmodule

@@ -64,5 +64,11 @@ A trim bench that solves each trial code as its own operating point, like the se
 ## Trim at two crossings (open)
 At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operating point, with CAL low at trim code 16, fails in gmin stepping, source stepping and the transient fallback, so make crossings has no trim figure there. The compliance bench converges at the same crossing with the same code at the pins. At ff MOS, 95 C and VDDA 3.0 V on the 1 mA range the run passed its 10-minute limit, where an earlier form of the bench, with every trial code solved as its own operating point, had converged. The other six crossing runs of the trim bench end within 0.47% of full scale.
 
+## Hold delay at the logic's pins
+In the routed dac_logic the flow's hold repair puts one or two delay cells (sg13g2_dlygate4sd3_1) on every tester input and on the lines to the driver latches, 48 of its 321 cells. The clock tree reaches the registers 0.16 ns to 0.42 ns after CLK at the pin, while a tester may change the inputs right at the edge and the driver latches of switch_drivers need their lines held 0.5 ns past it, since they take CLK from the pin through inverters of their own. We keep these budgets and the cells. The routed logic draws 0.324 mW at typical with the sine of the power bench, and the power row holds at tt with 0.93 mW in all.
+
+## The first bit of the search reads an unsettled reference
+The RTL search through d_cosim on the clocked whole DAC at tt ended on trim code 16 on both ranges, where the static trim bench ends on 15. Both searches kept or dropped every later bit alike, and only the first trial, code 16, differed, which the static bench finds 0.06% above the reference (about 0.5 mV at the comparator). The copy of IREF into R_REF is off until CAL rises, and its top node overshoots to 1.4 V about 170 ns later and then settles slowly. A run of the first bit alone showed the comparator input still 2.0 mV below its final value at 400 ns and 0.2 mV below at 500 ns, and at the last read of CMP, 615 ns after CAL, only 0.02 mV (1 mA) and 0.12 mV (4 mA) above the reference, with the comparator's second stage still slewing. CMP therefore read low and the search kept the MSB. The error falls on the side that keeps the first bit, and only where the first trial lies within a few tenths of a millivolt of the reference. Here code 16 is in fact the closer code. The budget of 64 cycles a bit counted the settling of VBP and not the start of the reference branch, so a longer first bit, or the reference branch kept on from RANGE rather than CAL, would remove the error. Neither is built yet.
+
 ## IOUTP at power-up with the wider switches (open)
 Doubling the output switches for the slow and hot crossing doubled their drain junctions on IOUTP, and the VDDA ramp of the power-up bench couples through those n-well junctions into the pin. In the CI run on commit 2bf93e8 IOUTP peaks at 1.087 LSB at ss_cold on the 1 mA range, against the 1 LSB row and 0.48 LSB at tt before the change. No mend is tried yet. Ways to look at are a smaller IOUTP drain in the drawn switch (the shared diffusion of its strip) or narrower switches with a lower cascode bias, both of which must keep the crossing's compliance.
