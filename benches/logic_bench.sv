@@ -34,21 +34,7 @@ module logic_bench;
   logic        trim_done;
   logic        cmp;
 
-  dac_logic logic_core (
-      .clk,
-      .rst_n,
-      .d,
-      .range,
-      .cal,
-      .cmp,
-      .trim_set,
-      .trim_load,
-      .therm,
-      .lsb,
-      .cal_out,
-      .trim,
-      .trim_done
-  );
+  dac_logic logic_core (.*);
 
   glassbias_model dac (
       .clk,

@@ -25,21 +25,7 @@ module logic_reset;
   logic [4:0]  trim;
   logic        trim_done;
 
-  dac_logic logic_core (
-      .clk,
-      .rst_n,
-      .d,
-      .range,
-      .cal,
-      .cmp,
-      .trim_set,
-      .trim_load,
-      .therm,
-      .lsb,
-      .cal_out,
-      .trim,
-      .trim_done
-  );
+  dac_logic logic_core (.*);
 
   // Bits seen unknown at any sample, therm first as in the cosim vector
   logic [OUTPUT_BITS-1:0] unknown = '0;

@@ -152,11 +152,20 @@ def drain_tracks(drawing, grid_row, cells, bus_x, x_left):
         drawing.label(2, f"d_{cell}", x_left + 0.2, centre)
 
 
-def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines):
-    """Switches to ioutp and ioutn in one strip around the cell's drain, the CAL switch above"""
+def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines, substrate_x):
+    """Switches to ioutp and ioutn in one strip around the cell's drain, the CAL switch above
+
+    An M1 shield at vss lies over each output switch's gate, between the
+    drain's M1 and the output's. Without it the two lines coupled 1.25 fF a
+    unary cell, which carried the drain's fall into IOUTP when the switches
+    first steer at power-up. A shield tied to the gate would triple the glitch
+    charge of a full-scale step, and one at vdda couples the supply's ramp.
+    """
     width = centroid.SWITCH_WIDTH_UM[cell]
     number = centroid.channel(cell)
     x_left = x_right - width
+    shield_x = x_right - 0.45
+    shields = []
     # rows from the bottom: ioutp, swp, drain, swn, ioutn; then drain, swc, calbus
     rows = []
     position = y
@@ -176,6 +185,10 @@ def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines):
             drawing.box(CONT, x_right + 0.14, centre - 0.08, x_right + 0.30, centre + 0.08)
             pad_right = lines["swc"] + 0.15 if name == "swc" else x_right + 0.69
             drawing.box(METAL[1], x_right + 0.09, centre - 0.105, pad_right, centre + 0.105)
+            if name != "swc":
+                drawing.box(METAL[1], x_left - 0.1, centre - 0.105, x_right - 0.1, centre + 0.105)
+                drawing.box(VIA[1], shield_x - 0.095, centre - 0.095, shield_x + 0.095, centre + 0.095)
+                shields.append(centre)
             if name == "swc":
                 drawing.via(1, lines["swc"], centre)
             else:
@@ -188,6 +201,12 @@ def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines):
         else:
             drawing.box(METAL[1], x_left + 0.04, centre - 0.11, lines[name] + 0.15, centre + 0.11)
             drawing.via(1, lines[name], centre)
+    # both shields joined on M2 and taken to the substrate ring on M3
+    drawing.box(METAL[2], shield_x - 0.15, shields[0] - 0.15, shield_x + 0.15, shields[1] + 0.15)
+    drawing.via(2, shield_x, drains[0])
+    drawing.box(METAL[3], shield_x - 0.15, drains[0] - 0.15, substrate_x + 0.19, drains[0] + 0.15)
+    drawing.via(2, substrate_x, drains[0], pad=0.38)
+    drawing.via(1, substrate_x, drains[0], pad=0.38)
     # drain rows joined at the stack, then up to the M4 stub from the bus
     drawing.box(METAL[1], stack_x - 0.11, drains[0] - 0.11, stack_x + 0.11, drains[1] + 0.11)
     stack_y = round(sum(drains) / 2 / 0.005) * 0.005
@@ -230,6 +249,8 @@ def draw(grid):
     stack_x = bus_x[len(cells) - 1] + 1.2
     switch_right = stack_x + max(centroid.SWITCH_WIDTH_UM.values()) + 0.6
     lines = {name: switch_right + 1.2 + BUS_PITCH * index for index, name in enumerate(("swc", "ioutp", "ioutn", "calbus"))}
+    # centre of the substrate ring's right side, from the ring and well margins below
+    substrate_x = lines["calbus"] + 1.2 + 1.0 + 1.5 - 0.3
 
     # units, dummies and their rows
     for grid_row in range(GRID):
@@ -262,7 +283,7 @@ def draw(grid):
     y = 0.0
     for number in range(len(cells)):
         cell = next(name for name in cells if centroid.channel(name) == number)
-        y = switch_group(drawing, cell, switch_right, y, stack_x, bus_x[number], lines)
+        y = switch_group(drawing, cell, switch_right, y, stack_x, bus_x[number], lines, substrate_x)
     switch_top = y
 
     # vertical buses and lines

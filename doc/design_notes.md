@@ -70,5 +70,33 @@ In the routed dac_logic the flow's hold repair puts one or two delay cells (sg13
 ## The first bit of the search reads an unsettled reference
 The RTL search through d_cosim on the clocked whole DAC at tt ended on trim code 16 on both ranges, where the static trim bench ends on 15. Both searches kept or dropped every later bit alike, and only the first trial, code 16, differed, which the static bench finds 0.06% above the reference (about 0.5 mV at the comparator). The copy of IREF into R_REF is off until CAL rises, and its top node overshoots to 1.4 V about 170 ns later and then settles slowly. A run of the first bit alone showed the comparator input still 2.0 mV below its final value at 400 ns and 0.2 mV below at 500 ns, and at the last read of CMP, 615 ns after CAL, only 0.02 mV (1 mA) and 0.12 mV (4 mA) above the reference, with the comparator's second stage still slewing. CMP therefore read low and the search kept the MSB. The error falls on the side that keeps the first bit, and only where the first trial lies within a few tenths of a millivolt of the reference. Here code 16 is in fact the closer code. The budget of 64 cycles a bit counted the settling of VBP and not the start of the reference branch, so a longer first bit, or the reference branch kept on from RANGE rather than CAL, would remove the error. Neither is built yet.
 
-## IOUTP at power-up with the wider switches (open)
-Doubling the output switches for the slow and hot crossing doubled their drain junctions on IOUTP, and the VDDA ramp of the power-up bench couples through those n-well junctions into the pin. In the CI run on commit 2bf93e8 IOUTP peaks at 1.087 LSB at ss_cold on the 1 mA range, against the 1 LSB row and 0.48 LSB at tt before the change. No mend is tried yet. Ways to look at are a smaller IOUTP drain in the drawn switch (the shared diffusion of its strip) or narrower switches with a lower cascode bias, both of which must keep the crossing's compliance.
+## IOUTP at power-up with the wider switches
+Doubling the output switches for the slow and hot crossing raised the power-up peak on IOUTP to 1.087 LSB at ss_cold on the 1 mA range, against the 1 LSB row (CI run on commit 2bf93e8). A run of the power-up bench with its internal nodes saved showed that the VDDA ramp through the switches' n-well junctions gives a steady current under 1 uA. The peak was a reversed current of 4.3 uA at 420 ns, with VDDA at 1.26 V. Until the VDDD detector in switch_drivers raises vddd_absent, near 1.2 V of VDDA at ss_cold, off_n stays low, so both output switches of every cell are off and each cell's drain line rides up with VDDA to about 1.16 V. When the detector acts, the IOUTN gates fall within about 2 ns, and the drain lines discharge into IOUTN with a 0.28 mA spike and fall by 0.3 V. That fall reached IOUTP through the M1 of each drain row beside the M1 of the IOUTP row across the switch's gate, 1.25 fF a unary cell and 20 fF in all in the extraction. It grows with the switch's width, and the 12 um switch of b8 has 0.73 fF. With only these capacitors removed from the extracted netlist the peak was 0.384 LSB.
+
+We tried these mends, each judged first by the power-up bench at ss_cold on the 1 mA range.
+
+| Mend | Peak at ss_cold, 1 mA | Kept |
+|---|---|---|
+| n-well of the output switches on the drain line, 24 um switches | 5.02 LSB | no |
+| the same with 12 um switches | 1.63 LSB | no |
+| M1 shield over each output gate, tied to the gate | 0.474 LSB | no |
+| the shield tied to VDDA | 0.431 LSB | no |
+| the shield tied to VSS | 0.355 LSB | yes |
+
+The n-well on the drain line was simulated, not drawn. Its runs used the extracted netlist with the switches' bulk moved to the drain line, and for 12 um also with their widths, junctions and drain-to-IOUTP capacitors halved. The junction of each cell's own n-well to the substrate was left out. It makes the peak worse, because the fall of the drain line then reaches IOUTP through the whole IOUTP junction. The shield tied to the gate carries the gate's swing into the output at every step, and at tt on the 1 mA range it tripled the glitch charge of the full-scale step to 0.270 pC, with a reversed peak of 1.04 mA. The shield at VDDA couples the supply's ramp through its 66 fF to IOUTP and raised the peak at tt to 0.471 LSB.
+
+The drawn array now has an M1 line at VSS over the gate of every output switch, between the drain row's M1 and the output row's. The two lines of a cell are joined on M2 and taken on M3 to the substrate ring. They add 66 fF from each output to VSS. The switches, their widths and the schematic are unchanged, and switch_drivers still holds both output switches off until the detector acts. The runs below use the drawn array's extraction.
+
+| Bench | Corner, range | Without the shield | With it |
+|---|---|---|---|
+| powerup | ss_cold, 1 mA | 1.087 LSB | 0.355 LSB |
+| powerup | tt, 1 mA | 0.433 LSB | 0.415 LSB |
+| powerup | ff_hot, 1 mA | 0.378 LSB | 0.351 LSB |
+| powerup | ss_cold, 4 mA | 0.270 LSB | 0.089 LSB |
+| powerup | tt, 4 mA | | 0.104 LSB |
+| powerup | ff_hot, 4 mA | | 0.087 LSB |
+| settling | tt, 1 mA | 2.283 ns | 2.364 ns |
+| glitch charge of the full-scale step | tt, 1 mA | 0.088 pC | 0.077 pC |
+| reversed peak of that step | tt, 1 mA | 0.38 mA | 0.31 mA |
+
+Compliance and the static sweep are operating points, which the shield's capacitance does not move. At ss_cold on the 4 mA range the compliance droop stays 0.168 LSB over trim codes 0, 16 and 31, the slow and hot crossing of make crossings stays 0.434 LSB on the 4 mA range with the schematic array and with the drawn one, and two samples of the static sweep at ss_cold on the 1 mA range give the same DNL and INL as before to four decimals. The drawn array keeps zero DRC errors, its LVS match and the project's own rule check, and its gradient rows give at most 0.160 LSB of DNL and 0.111 LSB of INL.
