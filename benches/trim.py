@@ -15,10 +15,15 @@ turns the switches to the CAL bus over eight steps, closing the CAL switches
 before the output switches open. The CAL pin steps at the
 first of them, because its level shifter holds one of two states and has no
 operating point to walk through between them.
+
+A sweep that stops short of its end, as at tt in one mismatch sample where
+Newton lost the step that half opens the output switches, is run again with half
+the step, at most three times. Only a sweep that reaches the end gives a reading.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
 MIDDLE_CODE = 16
 STEER_STEP = 0.125
+SWEEP_ATTEMPTS = 4
 # comparator inputs, Kelvin tap of R_FS against the top of R_REF
 SENSE = "v(xcomparator.fs_sense)"
 REFERENCE = "v(xcomparator.ref_top)"
@@ -70,16 +76,38 @@ def set_code(variable, vddd):
     return lines
 
 
+def calibrate(label):
+    """Control lines of the steer sweep, retried with half the step while it stops short
+
+    Old plots go first, so that a sweep which makes no plot at all leaves no
+    vectors behind to be read in its place. A sweep that stops after its first
+    point leaves v(steer) a scalar, which vecmax still reads.
+    """
+    return [f"set steer_step = {STEER_STEP:g}",
+            f"repeat {SWEEP_ATTEMPTS}",
+            "  destroy all",
+            "  let reached = 0",
+            "  dc VSTEER 0 1 $steer_step",
+            "  let last = length(v(steer)) - 1",
+            "  let reached = vecmax(v(steer))",
+            f"  echo sweep_{label} = $steer_step $&reached",
+            "  if reached > 0.999",
+            "    break",
+            "  end",
+            "  let finer = $steer_step / 2",
+            "  set steer_step = $&finer",
+            "end"]
+
+
 def control(vddd):
-    calibrate = [f"dc VSTEER 0 1 {STEER_STEP:g}", "let last = length(v(cmp)) - 1"]
     lines = [f"set search_code = {MIDDLE_CODE}"] + set_code("search_code", vddd)
     lines += ["op", "let value = abs(i(vsensep))", "echo full_scale_untrimmed = $&value", "set search_code = 0"]
     for bit in reversed(range(BITS)):
         lines += [f"let trial_vector = $search_code + {2 ** bit}", "set trial_code = $&trial_vector"]
-        lines += set_code("trial_code", vddd) + calibrate
+        lines += set_code("trial_code", vddd) + calibrate(f"trial_{bit}")
         lines += ["let decision = v(cmp)[last]", f"echo cmp_trial_{bit} = $trial_code $&decision",
                   f"if decision < {vddd / 2}", "  set search_code = $trial_code", "end"]
-    lines += set_code("search_code", vddd) + calibrate
+    lines += set_code("search_code", vddd) + calibrate("final")
     lines += [f"let difference = ({SENSE}[last] - {REFERENCE}[last]) * 1000", "let leak = abs(i(vsensep)[last])",
               "let value = abs(i(vsensep)[0])", "echo comparator_input_mv = $&difference", "echo ioutp_during_cal = $&leak",
               "echo final_code = $search_code", "echo full_scale_trimmed = $&value"]
@@ -106,8 +134,13 @@ VCODE code 0 255
 
 
 def read(text):
-    """Named values from the echo lines; the search's trial lines carry the trial code and CMP"""
-    values, trials = {}, []
+    """Named values from the echo lines
+
+    The search's trial lines carry the trial code and CMP, and each attempt of a
+    steer sweep carries its step and the steer level it reached. Returns the
+    values, the trials and the count of attempts that stopped short.
+    """
+    values, trials, sweeps = {}, [], {}
     for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)(?: (\S+))?\s*$", line)
         if not match:
@@ -115,13 +148,49 @@ def read(text):
         name, first, second = match.groups()
         if name.startswith("cmp_trial_"):
             trials.append((int(round(float(first))), float(second)))
+        elif name.startswith("sweep_"):
+            if second is None:
+                sys.exit(f"trim: no steer level in '{line}'")
+            sweeps.setdefault(name, []).append(float(second))
         else:
             values[name] = float(first)
     needed = ("full_scale_untrimmed", "comparator_input_mv", "ioutp_during_cal", "final_code", "full_scale_trimmed")
     missing = [name for name in needed if name not in values]
     if missing or len(trials) != BITS:
         sys.exit(f"trim: ngspice printed no {', '.join(missing) or 'five search steps'}")
-    return values, trials
+    labels = [f"sweep_trial_{bit}" for bit in reversed(range(BITS))] + ["sweep_final"]
+    for label in labels:
+        if label not in sweeps:
+            sys.exit(f"trim: ngspice printed no {label}")
+        if sweeps[label][-1] < 0.999:
+            sys.exit(f"trim: {label} stopped at steer {sweeps[label][-1]:g} in all {len(sweeps[label])} attempts")
+    if set(sweeps) != set(labels):
+        sys.exit(f"trim: unexpected sweeps {sorted(set(sweeps) - set(labels))}")
+    short = sum(level < 0.999 for levels in sweeps.values() for level in levels)
+    return values, trials, short
+
+
+def check_log(text, short):
+    """Errors in the log must be those of the sweeps that stopped short and were run again
+
+    ngspice prints each of the first three lines once for a sweep that stops
+    short, and may print the last at the end of a run that had one.
+    """
+    known = {r"Error: Transient op failed, timestep too small": (short, short),
+             r"Error: The operating point could not be simulated successfully\.": (short, short),
+             r"doAnalyses: DC:  Timestep too small;.*": (short, short),
+             r"Error: incomplete or empty netlist": (0, int(short > 0))}
+    errors = re.findall(r"(?mi)^(error.*|.*simulation interrupted.*|.*dc solution failed.*|doanalyses.*)$", text)
+    for pattern, (least, most) in known.items():
+        found = [error for error in errors if re.fullmatch(pattern, error.strip())]
+        if not least <= len(found) <= most:
+            return f"{len(found)} lines '{pattern}' for {short} sweeps that stopped short"
+        errors = [error for error in errors if error not in found]
+    if errors:
+        return f"error '{errors[0].strip()}'"
+    if len(re.findall(r"(?m)^\s*dc simulation\(s\) aborted", text)) != short:
+        return f"aborted sweeps differ from the {short} that stopped short"
+    return None
 
 
 def main():
@@ -131,9 +200,13 @@ def main():
     (folder / "trim.sp").write_text(deck(range_ma, vddd))
     run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(run.stdout + run.stderr)
-    if run.returncode or re.search(r"(?mi)^(error|.*simulation interrupted|dc solution failed)", run.stdout + run.stderr):
-        sys.exit(f"trim: ngspice failed, see {folder / 'trim.log'}")
-    values, trials = read(run.stdout)
+    values, trials, short = read(run.stdout)
+    problem = check_log(run.stdout + run.stderr, short)
+    # ngspice exits with 1 after any aborted analysis, one that was run again too
+    if problem or (run.returncode and not short):
+        sys.exit(f"trim: ngspice failed ({problem or f'exit {run.returncode}'}), see {folder / 'trim.log'}")
+    print(f"sweeps_retried = {short}")
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
     ideal = range_ma * 1e-3
     for trial, level in trials:

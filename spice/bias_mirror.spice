@@ -27,10 +27,14 @@ XMN0C iref vbnc input_tail vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=
 * an uncascoded copy feeds a PMOS mirror into a weak diode
 * The diode XMB4 at L 4u leaves the input cascode 0.1 V in saturation at ff_hot and the units
 * 0.15 V at ss_cold, so the input diode sees the copies' Vds
-XMB1 bias_p iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB2 bias_p bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3 vbnc bias_p vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Four units, not two, because the IREF copy's cascode in trim_comparator lifts
+* vbnc by about 0.13 V as CAL turns it on. At two units vbnc came back with a
+* 270 ns time constant, too slow for the first bit of the search. XMB4 at W 2u
+* sits 6 mV lower than at 1u at tt.
+XMB1 bias_p iref vss vss sg13_hv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB2 bias_p bias_p vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB3 vbnc bias_p vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB4 vbnc vbnc vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Master, four array units
 XMM1S master_mid1 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u

@@ -80,7 +80,7 @@ XPOFF2 pcas cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 * mirror (16 um^2, 1.75 mV sigma scaled by gm_n/gm_p near 0.3), about 0.9 mV
 * sigma in all. XSN runs at the density of XLO, so the systematic part stays
 * under 0.1 mV.
-XCT tail pgate vdda vdda sg13_hv_pmos w=20u l=5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCT tail comparator_bias vdda vdda sg13_hv_pmos w=20u l=5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XIP first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XIM first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XLD first_minus first_minus vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -94,7 +94,7 @@ XOFF2 first_out cal_b_h vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2
 * Second stage, 40 uA
 * cal_h low pulls second_out up, so CMP rests at 0
 XSN second_out first_out vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSP second_out pgate vdda vdda sg13_hv_pmos w=20u l=5u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XSP second_out comparator_bias vdda vdda sg13_hv_pmos w=20u l=5u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XOFF3 second_out cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Inverters on VDDA
@@ -110,6 +110,19 @@ XDP1 low_a low_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XDP2 low_b low_a vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XON cmp low_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOP cmp low_a vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Comparator bias, eight units
+* These come last because the kit draws mismatch in netlist order, so the
+* fixed-seed samples of the devices above keep their draws.
+* The tail and second stage take their gates from this diode, not from pgate.
+* Their drains slew for about 200 ns after CAL, and on pgate their overlap
+* held the copy into R_REF 0.2 mV off at the first decision.
+XNCB bias_low vbn vss vss sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCBC bias_drain vbnc bias_low vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCBS comparator_bias cal_h bias_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 16u near the current density of XPA, so the tail stays near 80 uA
+XPCB comparator_bias comparator_bias vdda vdda sg13_hv_pmos w=16u l=5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XPOFF4 comparator_bias cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Estimated wire loads
 XW1 fs_sense vss cparasitic c=50f
