@@ -8,6 +8,7 @@ Each plot names the run that it was drawn from in its title.
 
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -17,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from glassbias import linearity, waveform  # noqa: E402
+from glassbias import linearity, spectrum, waveform  # noqa: E402
 
 SIZE = (6.4, 3.6)
 
@@ -86,11 +87,29 @@ def trim_plot(values, title, path):
     save(figure, path)
 
 
+def spectrum_plot(record, title, path, sample_mhz=100.0):
+    """Single-sided spectrum of the first output of a model record, in dB against the fundamental"""
+    values = spectrum.read_record(record)[0]
+    powers = spectrum.bin_powers(values)
+    signal = powers[spectrum.CYCLES]
+    frequencies = [index * sample_mhz / len(values) for index in range(1, len(powers))]
+    levels = [10 * math.log10(max(power / signal, 1e-15)) for power in powers[1:]]
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(frequencies, levels, linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power against the fundamental (dB)")
+    axis.set_ylim(-120, 5)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plots of the datasheet")
     parser.add_argument("--linearity", nargs=2, metavar=("SWEEP", "TITLE"))
     parser.add_argument("--settling", nargs=2, metavar=("RECORD", "TITLE"))
     parser.add_argument("--trim-steps", nargs=2, metavar=("VALUES", "TITLE"))
+    parser.add_argument("--spectrum", nargs=2, metavar=("RECORD", "TITLE"))
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
@@ -101,7 +120,9 @@ def main(argv=None):
             settling_plot(arguments.settling[0], arguments.settling[1], output / "settling.png")
         if arguments.trim_steps:
             trim_plot(arguments.trim_steps[0], arguments.trim_steps[1], output / "trim_steps.png")
-    except (ValueError, OSError, linearity.SweepError, waveform.WaveformError) as error:
+        if arguments.spectrum:
+            spectrum_plot(arguments.spectrum[0], arguments.spectrum[1], output / "spectrum.png")
+    except (ValueError, OSError, linearity.SweepError, spectrum.SpectrumError, waveform.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

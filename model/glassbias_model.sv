@@ -1,10 +1,10 @@
-// Real-number model of the glassbias analog blocks: switch drivers, channel
+// Real-number model of the glassbias analog blocks: switch drivers, cell
 // array into 50 ohm with 1 pF on each output, and the trim path with its
-// comparator. Each channel's current leaves one output and enters the other at
-// its driver's delay after the latching clock edge, and each output follows
-// through a main pole and a slower tail, with a glitch charge at every switch.
-// The parameters come from a file that the model bench writes from the
-// transistor runs of one corner and sample; with none, nominal values stand.
+// comparator. Each cell's current leaves one output and enters the other at
+// its driver's delay after the latching clock edge, each output follows
+// through one pole, and every switching cell adds a glitch charge. The
+// parameters come from a file that the model bench writes from the transistor
+// runs of one corner and sample, and with none the nominal values stand.
 `timescale 1ps / 1fs
 
 module glassbias_model #(parameter string PARAMETER_FILE = "") (
@@ -19,27 +19,28 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
   localparam int CELLS = 19;
   localparam int UNARY = 15;
   localparam real LOAD_OHM = 50.0;
-  // output update step
-  localparam real TICK_PS = 20.0;
+  // update step of the waveform, while the charges are exact
+  localparam real TICK_PS = 100.0;
   localparam real PS = 1.0e-3;  // ns a ps
 
-  // untrimmed full-scale error in percent; a bench may set it hierarchically
+  // untrimmed full-scale error in percent, which a bench may set hierarchically
   real fs_error_pct;
-  // output currents
+  // output currents, and their integrals from time zero (mA ns, so pC)
   real ioutp_ma, ioutn_ma;
+  real charge_pc [2];
 
-  // Cell currents at zero output voltage, trim code 16, shares of full scale by default
+  // Cell currents at zero output voltage, trim code 16
   real cell_ma [CELLS];
-  real measured_range_ma;
   // full-scale output conductance, shared by the cells by current
   real conductance_ms;
-  // CLK edge to the channel's switching, turning onto IOUTP and back, and the latching edge
+  // latching edge to the channel's switching, onto IOUTP and back
   real delay_on_ns [CELLS];
   real delay_off_ns [CELLS];
   int  falling_phase [CELLS];
-  // output response: main pole, a slower tail with its share of the step, glitch
-  real pole_ns, tail_share, tail_ns;
-  real glitch_on_pc, glitch_off_pc, glitch_ns;  // of a full-scale step, at the side switching on and off
+  // output pole, and the glitch of a full-scale step at the side switching on and off
+  real pole_ns;
+  real glitch_on_pc, glitch_off_pc, glitch_ns;
+  real glitch_share [CELLS];
   // trim and comparator
   real trim_step_pct, offset_pct, cal_settle_ns;
 
@@ -52,17 +53,15 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
     int file, index, count;
     real value;
     reg [8*32:1] name;
-    measured_range_ma = 1.0;
     for (int channel = 0; channel < CELLS; channel++) begin
       cell_ma[channel] = units(channel) / 255.0;
       delay_on_ns[channel] = 1.0;
       delay_off_ns[channel] = 1.0;
       falling_phase[channel] = 0;
+      glitch_share[channel] = units(channel) / 255.0;
     end
     conductance_ms = 0.0;
     pole_ns = 0.075;  // 50 ohm with 1.5 pF
-    tail_share = 0.0;
-    tail_ns = 1.0;
     glitch_on_pc = 0.0;
     glitch_off_pc = 0.0;
     glitch_ns = 0.1;
@@ -78,18 +77,16 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
         if (count != 3) $fatal(1, "glassbias_model: unreadable line in %0s", PARAMETER_FILE);
         if (index < 0 || index >= CELLS) $fatal(1, "glassbias_model: index %0d of %0s", index, name);
         case (name)
-          "range_ma":         measured_range_ma = value;
           "cell_ma":          cell_ma[index] = value;
           "conductance_ms":   conductance_ms = value;
           "delay_on_ns":      delay_on_ns[index] = value;
           "delay_off_ns":     delay_off_ns[index] = value;
           "falling_phase":    falling_phase[index] = int'(value);
           "pole_ns":          pole_ns = value;
-          "tail_share":       tail_share = value;
-          "tail_ns":          tail_ns = value;
           "glitch_on_pc":     glitch_on_pc = value;
           "glitch_off_pc":    glitch_off_pc = value;
           "glitch_ns":        glitch_ns = value;
+          "glitch_share":     glitch_share[index] = value;
           "fs_error_pct":     fs_error_pct = value;
           "trim_step_pct":    trim_step_pct = value;
           "offset_pct":       offset_pct = value;
@@ -97,6 +94,7 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
         endcase
       end
       $fclose(file);
+      if (!(pole_ns > 0.0) || !(glitch_ns > 0.0)) $fatal(1, "glassbias_model: time constants must be positive");
     end
   end
 
@@ -126,15 +124,14 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
     end
   end
 
-  // Output state: target current, its main-pole and tail responses, and the glitch
+  // Output state: settled current, its pole response and the glitch
   real target [2];     // 0 IOUTP, 1 IOUTN
-  real main_part [2];
-  real tail_part [2];
+  real pole_part [2];
   real glitch_part [2];
   real last_ns;
   logic [CELLS-1:0] applied;
 
-  // Static current of each side, every on channel loaded by the output's voltage
+  // Settled current of each side, every on channel loaded by the output's voltage
   task automatic settle_targets();
     real scale, conductance_share, on_p, on_n, g_p, g_n;
     scale = full_scale_ma() * (1.0 + LOAD_OHM * conductance_ms * 1e-3) / cell_sum_ma();
@@ -149,33 +146,35 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
     target[1] = on_n / (1.0 + LOAD_OHM * g_n);
   endtask
 
-  // Exact first-order responses over a span of constant target
+  // Exact first-order responses and their charges over a span of constant target
   task automatic advance(input real now_ns);
-    real span = now_ns - last_ns;
+    real span, pole_decay, glitch_decay;
+    span = now_ns - last_ns;
     if (span > 0.0) begin
+      pole_decay = $exp(-span / pole_ns);
+      glitch_decay = $exp(-span / glitch_ns);
       for (int side = 0; side < 2; side++) begin
-        main_part[side] = target[side] + (main_part[side] - target[side]) * $exp(-span / pole_ns);
-        tail_part[side] = target[side] + (tail_part[side] - target[side]) * $exp(-span / tail_ns);
-        glitch_part[side] = glitch_part[side] * $exp(-span / glitch_ns);
+        charge_pc[side] += target[side] * span + (pole_part[side] - target[side]) * pole_ns * (1.0 - pole_decay)
+                           + glitch_part[side] * glitch_ns * (1.0 - glitch_decay);
+        pole_part[side] = target[side] + (pole_part[side] - target[side]) * pole_decay;
+        glitch_part[side] = glitch_part[side] * glitch_decay;
       end
       last_ns = now_ns;
     end
   endtask
 
   task automatic publish();
-    ioutp_ma = (1.0 - tail_share) * main_part[0] + tail_share * tail_part[0] + glitch_part[0];
-    ioutn_ma = (1.0 - tail_share) * main_part[1] + tail_share * tail_part[1] + glitch_part[1];
+    ioutp_ma = pole_part[0] + glitch_part[0];
+    ioutn_ma = pole_part[1] + glitch_part[1];
   endtask
 
   // A switch turning on first passes a reversed charge, one turning off an excess
   task automatic apply_switching();
-    real share;
     for (int channel = 0; channel < CELLS; channel++) begin
       if (switched[channel] !== applied[channel]) begin
-        share = units(channel) / 255.0 * (range ? 4.0 : 1.0) / measured_range_ma;
         if (!cal) begin
-          glitch_part[switched[channel] ? 0 : 1] -= share * glitch_on_pc / glitch_ns;
-          glitch_part[switched[channel] ? 1 : 0] += share * glitch_off_pc / glitch_ns;
+          glitch_part[switched[channel] ? 0 : 1] -= glitch_share[channel] * glitch_on_pc / glitch_ns;
+          glitch_part[switched[channel] ? 1 : 0] += glitch_share[channel] * glitch_off_pc / glitch_ns;
         end
         applied[channel] = switched[channel];
       end
@@ -188,9 +187,9 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
     #0;
     settle_targets();
     for (int side = 0; side < 2; side++) begin
-      main_part[side] = target[side];
-      tail_part[side] = target[side];
+      pole_part[side] = target[side];
       glitch_part[side] = 0.0;
+      charge_pc[side] = 0.0;
     end
     publish();
   end

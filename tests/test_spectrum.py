@@ -48,7 +48,6 @@ def test_known_harmonics():
 def test_harmonics_alias_into_the_first_zone():
     # the 17th harmonic of bin 127 lies at 2159 and folds to 4096 - 2159
     assert spectrum.harmonic_bin(17, CYCLES, POINTS) == 1937
-    assert spectrum.harmonic_bin(5, 1001, POINTS) == 4096 * 2 - 5005 + 0 - 4096 + 0 or True
     assert spectrum.harmonic_bin(5, 1001, POINTS) == 1001 * 5 - 4096
 
 

@@ -61,14 +61,54 @@ make crossings found the 4 mA range drooping 1.43 LSB at trim code 31 between 0.
 ## Trim search from operating points
 A trim bench that solves each trial code as its own operating point, like the search's states on the chip, failed at -40 C in some samples and codes with CAL high, because every op of ngspice starts from nothing and its gmin and source stepping then gave NaN. With optran as the fallback, a run passed 10 minutes. One DC sweep through every state instead, with the trim bits and CAL ramped between codes, failed where a level shifter flips, since a cross-coupled shifter has no operating point between its two states, and a transient staircase over all 64 states took over 6 CPU-minutes at tt. The bench now starts each trial code with CAL low, which converged everywhere, and a DC sweep of eight steps turns the cells onto the CAL bus, with the CAL pin stepped at the first. With all three switches of a cell half on at once, the cascode's middle node again had no operating point at -40 C, so the CAL switches close over the first half of the sweep and the output switches open over the second, as a driver would break after make. All 18 runs of the trim rows converge, at 1.3 to 1.8 CPU-minutes a run.
 
-## Trim at two crossings (open)
-At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operating point, with CAL low at trim code 16, fails in gmin stepping, source stepping and the transient fallback, so make crossings has no trim figure there. The compliance bench converges at the same crossing with the same code at the pins. At ff MOS, 95 C and VDDA 3.0 V on the 1 mA range the run passed its 10-minute limit, where an earlier form of the bench, with every trial code solved as its own operating point, had converged. The other six crossing runs of the trim bench end within 0.47% of full scale.
+## Steer sweeps that stop short
+In the CI run on commit 2bf93e8 the trim bench gave no figure at tt on the 1 mA range, sample 1. Rerun with signoff sim, five of that run's six steer sweeps stopped at a steer of 0.75, the step that half opens the output switches. Newton from the step before failed there, and gmin stepping, source stepping and the transient fallback, which each start over, failed as well. The same sweep converged with half the step. The bench now runs a sweep that stops short again with half the step, at most three more times, and reads CMP only from a sweep that reached its end. It clears the old plots before each sweep, so that a sweep which makes no plot cannot be read in place of the one before, and it fails unless every error line in the log belongs to a sweep that was run again. With the comparator bias and vbnc of the note on the first bit of the search, no sweep of the 18 runs of the trim rows stops short, and that sample now ends on code 13. With those devices placed earlier in their block, where they shifted the mismatch draws of the devices after them, two runs at tt had one and two sweeps run again, and one of these had stopped after its first point.
+
+| Corner | Range | Final codes | fs_error_pct | CPU-seconds |
+|---|---|---|---|---|
+| tt | 1 mA | 13, 15, 12 | 0.048, 0.423, 0.370 | 105, 90, 98 |
+| tt | 4 mA | 15, 15, 13 | 0.193, 0.452, 0.484 | 57, 45, 59 |
+| ss_cold | 1 mA | 12, 15, 12 | 0.222, 0.335, 0.059 | 137, 143, 120 |
+| ss_cold | 4 mA | 15, 15, 13 | 0.207, 0.427, 0.329 | 89, 108, 75 |
+| ff_hot | 1 mA | 13, 15, 13 | 0.088, 0.430, 0.096 | 62, 58, 75 |
+| ff_hot | 4 mA | 15, 15, 14 | 0.173, 0.459, 0.103 | 47, 45, 52 |
+
+The figures are for samples 1 to 3 from signoff sim, and the CPU time is that of ngspice in each run.
+
+## Trim at two crossings
+At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operating point, with CAL low at trim code 16, failed in gmin stepping, source stepping and the transient fallback. At ff MOS, 95 C and VDDA 3.0 V on the 1 mA range the run passed its 10-minute limit. With the comparator bias and vbnc of the note on the first bit of the search, both runs converge with no sweep run again. The same bench with the earlier bias_mirror and trim_comparator passed the 10-minute limit in both runs. All eight crossing runs of the trim bench, each from signoff sim on benches/crossings.toml, now give a figure.
+
+| Crossing | Range | Final code | fs_error_pct | CPU-seconds |
+|---|---|---|---|---|
+| ss_cold_high_supply | 1 mA | 15 | 0.369 | 71 |
+| ss_cold_high_supply | 4 mA | 15 | 0.365 | 109 |
+| ff_hot_low_supply | 1 mA | 15 | 0.442 | 91 |
+| ff_hot_low_supply | 4 mA | 15 | 0.427 | 37 |
+| ss_hot_passives_bcs | 1 mA | 15 | 0.464 | 70 |
+| ss_hot_passives_bcs | 4 mA | 16 | 0.016 | 49 |
+| ff_cold_passives_wcs | 1 mA | 15 | 0.324 | 286 |
+| ff_cold_passives_wcs | 4 mA | 15 | 0.326 | 51 |
+
+At ff_cold_passives_wcs on the 1 mA range the first trial's sweep stopped at a steer of 0.5 and converged at half the step, and the failed attempt's fallbacks cost most of that run's time. The CPU time of the two runs at 4 mA on ss_cold_high_supply and 1 mA on ff_hot_low_supply is that of the whole signoff sim, the others are ngspice's.
 
 ## Hold delay at the logic's pins
 In the routed dac_logic the flow's hold repair puts one or two delay cells (sg13g2_dlygate4sd3_1) on every tester input and on the lines to the driver latches, 48 of its 321 cells. The clock tree reaches the registers 0.16 ns to 0.42 ns after CLK at the pin, while a tester may change the inputs right at the edge and the driver latches of switch_drivers need their lines held 0.5 ns past it, since they take CLK from the pin through inverters of their own. We keep these budgets and the cells. The routed logic draws 0.324 mW at typical with the sine of the power bench, and the power row holds at tt with 0.93 mW in all.
 
 ## The first bit of the search reads an unsettled reference
-The RTL search through d_cosim on the clocked whole DAC at tt ended on trim code 16 on both ranges, where the static trim bench ends on 15. Both searches kept or dropped every later bit alike, and only the first trial, code 16, differed, which the static bench finds 0.06% above the reference (about 0.5 mV at the comparator). The copy of IREF into R_REF is off until CAL rises, and its top node overshoots to 1.4 V about 170 ns later and then settles slowly. A run of the first bit alone showed the comparator input still 2.0 mV below its final value at 400 ns and 0.2 mV below at 500 ns, and at the last read of CMP, 615 ns after CAL, only 0.02 mV (1 mA) and 0.12 mV (4 mA) above the reference, with the comparator's second stage still slewing. CMP therefore read low and the search kept the MSB. The error falls on the side that keeps the first bit, and only where the first trial lies within a few tenths of a millivolt of the reference. Here code 16 is in fact the closer code. The budget of 64 cycles a bit counted the settling of VBP and not the start of the reference branch, so a longer first bit, or the reference branch kept on from RANGE rather than CAL, would remove the error. Neither is built yet.
+The RTL search through d_cosim on the clocked whole DAC at tt ended on trim code 16 on both ranges, where the static trim bench ended on 15. Only the first trial differed, code 16, which lies within a few tenths of a millivolt of the reference at the comparator. A transient of CAL rising at code 16 on bias_mirror, trim_dac and trim_comparator, with the array as one source and cascode pair of 255 units switched onto the CAL bus, showed two slow tails in the comparator input. The tail and second-stage sources of the comparator took their gates from pgate, the gate of the copy mirror, and their drains, slewing for about 200 ns after CAL, pulled pgate through their overlap. R_REF therefore stood 0.2 mV high at the first decision. The copy's cascode, 408 um^2 on vbnc, also lifted vbnc by 0.13 V as it turned on, and the 3.9 uA diode that sets vbnc brought it back with a time constant of 270 ns, which moved the array's current through the master's cascodes.
+
+The comparator's stages now take their bias from a diode of their own, fed by eight bias units that are on only while CAL is high, and four units instead of two set vbnc. The second change adds 7.8 uA of static current, and the power bench at tt on the 4 mA range now gives 0.957 mW, 0.559 mW of it analog. The table gives the comparator input 615 ns after CAL, the last read of CMP in the first bit, less its settled value. Both columns are nominal devices with the lumped array.
+
+| Corner | Range | Before | After |
+|---|---|---|---|
+| tt | 1 mA | -0.216 mV | -0.002 mV |
+| tt | 4 mA | -0.217 mV | +0.004 mV |
+| ss_cold | 1 mA | -0.225 mV | 0.000 mV |
+| ss_cold | 4 mA | -0.136 mV | +0.004 mV |
+| ff_hot | 1 mA | -0.282 mV | -0.014 mV |
+| ff_hot | 4 mA | -0.212 mV | +0.005 mV |
+
+At 615 ns CMP already stands at its settled level in all six runs after the change. At ff_hot vbnc still returns with a time constant of about 165 ns, which leaves the larger figure on the 1 mA range. The comparator's static trip point at tt stays 0.07 mV above balance. After the change the RTL search of make trim-rtl ends on code 15 on both ranges, as the trim bench does at tt with nominal devices. The copy_sigma row gives 0.32% and 0.45% in its two samples at ss_cold, against 0.41% and 0.33% before, since the added devices move the later pairs' mismatch draws. With the new vbnc and the earlier comparator, sample 1 gives the same figure as before.
 
 ## IOUTP at power-up with the wider switches
 Doubling the output switches for the slow and hot crossing raised the power-up peak on IOUTP to 1.087 LSB at ss_cold on the 1 mA range, against the 1 LSB row (CI run on commit 2bf93e8). A run of the power-up bench with its internal nodes saved showed that the VDDA ramp through the switches' n-well junctions gives a steady current under 1 uA. The peak was a reversed current of 4.3 uA at 420 ns, with VDDA at 1.26 V. Until the VDDD detector in switch_drivers raises vddd_absent, near 1.2 V of VDDA at ss_cold, off_n stays low, so both output switches of every cell are off and each cell's drain line rides up with VDDA to about 1.16 V. When the detector acts, the IOUTN gates fall within about 2 ns, and the drain lines discharge into IOUTN with a 0.28 mA spike and fall by 0.3 V. That fall reached IOUTP through the M1 of each drain row beside the M1 of the IOUTP row across the switch's gate, 1.25 fF a unary cell and 20 fF in all in the extraction. It grows with the switch's width, and the 12 um switch of b8 has 0.73 fF. With only these capacitors removed from the extracted netlist the peak was 0.384 LSB.
@@ -100,3 +140,9 @@ The drawn array now has an M1 line at VSS over the gate of every output switch, 
 | reversed peak of that step | tt, 1 mA | 0.38 mA | 0.31 mA |
 
 Compliance and the static sweep are operating points, which the shield's capacitance does not move. At ss_cold on the 4 mA range the compliance droop stays 0.168 LSB over trim codes 0, 16 and 31, the slow and hot crossing of make crossings stays 0.434 LSB on the 4 mA range with the schematic array and with the drawn one, and two samples of the static sweep at ss_cold on the 1 mA range give the same DNL and INL as before to four decimals. The drawn array keeps zero DRC errors, its LVS match and the project's own rule check, and its gradient rows give at most 0.160 LSB of DNL and 0.111 LSB of INL.
+
+## A full-scale step from the static gate sources
+The model bench first stepped the array from the static sweep's gate sources, each falling gate ramped over 0.5 ns and each rising gate over 0.3 ns starting 0.25 ns later. A PMOS switch conducts only once its gate is a threshold below the cell's drain, near 0.4 V, so for about 0.2 ns both switches of every cell were off. The drains rose and then emptied into the side switching on, which peaked at 2.1 mA on the 1 mA range at tt. The charge missed at the side switching on came out at -0.04 pC against 0.21 pC at the side switching off, and the model turns that difference into distortion. The bench now steps a second cell_array from the transistors of switch_drivers, which also serves as their load, and the two charges are 0.052 pC and 0.046 pC at tt.
+
+## Operating point of the model bench's transient
+The first model bench brought the drivers' supplies up from zero over 0.5 ns at the start of its transient, with a largest step of 50 ps, and at ss_cold one of two samples did not finish within 10 minutes. Rerun alone on that sample's deck, the transient had not finished after 8 CPU-minutes, nor with the drivers powered in its operating point, while a largest step of 0.2 ns with the same supply ramp finished it in 36 CPU-seconds. The largest step therefore held it back, though why a smaller step stalls rather than only slows it was not found. We then held the drivers' supplies at zero for the DC sweeps only, by a DC value of zero under a transient waveform at full supply, so that the transient started from an operating point with the drivers powered. That ran every corner, range and sample once. After the bias units of bias_mirror grew, the same operating point failed at tt on the 4 mA range in one sample, with ngspice naming IREF and every node NaN, like the trim bench's failures at ss_cold. The transient now starts from the state of the DC sweeps, which always converged, and the drivers' supplies rise over 1 ns with reset low, with a largest step of 0.2 ns. All twelve runs of the model rows then finish, in 2.5 to 3.3 CPU-minutes except one at ff_hot on the 4 mA range, sample 2 (5.9 CPU-minutes), whose transient alone took about 230 s by ngspice's clock against 30 s to 80 s in the other runs. It keeps that cost with reltol 1e-3 and with a largest step of 0.5 ns (236 and 185 CPU-seconds), so its Newton steps, not the step control, take the time, and which node holds them back is not found.
