@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, and the search and the drawn array's power-up cases 22 to 24. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan of glassbias was reviewed before design work began, a second reading of
    * - 2
      - Model weights from a separate block deck get other mismatch draws than the whole-DAC sweep, so the model's INL disagrees with the transistors.
      - major
-     - Open. The model bench is not built yet and will take its cell weights from the same netlist and seed as the sweep.
-     - Model bench, model_agreement row (pending)
+     - The model bench holds the static sweep's instances first and in the same order, so one ngspice run gives each cell's current alone, the 256-code sweep and the full-scale step with the linearity bench's draws. It prints one unit's weight from the sweep and from the cell alone.
+     - model_agreement row. In the CI run on commit d46d0ca the model's maximum INL is within 0.0003 LSB of the transistor sweep's in all 12 runs, the unit weight from the sweep equals the one from the cell alone in each run, and the transistor sweep gives the linearity bench's DNL and INL of the same sample to four decimals.
    * - 3
      - A clocked sweep of the whole DAC with standard-cell logic costs far more than the 30-minute CI aim.
      - major
@@ -35,13 +35,13 @@ The plan of glassbias was reviewed before design work began, a second reading of
    * - 5
      - One trim register for both ranges, no state in which a tester owns the code while CMP is valid, and stale bits after a RANGE change mid-search.
      - major
-     - One trim register for each range, selected by RANGE and written by TRIM_LOAD, is built. The search, with its restart on RANGE and stop on TRIM_LOAD, is open.
-     - Logic bench cases (pending), trim bench on both ranges
+     - One trim register for each range, selected by RANGE and written by TRIM_LOAD. A RANGE edge during the search restarts it on the new range, TRIM_LOAD stops it and the loaded code stands, and the comparator stays on while CAL is high after TRIM_DONE.
+     - logic_bench row, with the cases range_change, load_during_search and tester_access. 0 failures in 4519 checks in the CI run on commit d46d0ca.
    * - 6
      - An MSB-first search stops on one side of the reference, so the residual is a full 0.5% step, and 5 mV of offset is 0.7% at ff_hot.
      - minor
-     - Open until the search exists. The error budget takes a full step and 0.7%.
-     - fs_error_trimmed row over mismatch samples (pending)
+     - The error budget takes a full step and 0.7%. The trim bench applies the search's rule to the comparator at every trial code.
+     - fs_error_trimmed row over three samples at each corner and range. In the CI run on commit d46d0ca all 18 runs converge with no sweep run again, and the trimmed error is at most 0.484% (tt, 4 mA, sample 3) against 1.79% at most before trim.
    * - 7
      - Slow and cold raise gm/Id, so a unit sized for 2.5% at typical is 3.0% at ss_cold on the 1 mA range.
      - minor
@@ -65,13 +65,13 @@ The plan of glassbias was reviewed before design work began, a second reading of
    * - 11
      - A search cut short by CAL falling, or restarted by a RANGE edge, could leave a wrong code in a range's register with TRIM_DONE high.
      - major
-     - Not built yet. The rules are written where the search will go in dac_logic: CAL falling aborts it, trial codes stay apart from both registers until the search completes, TRIM_DONE clears at its start, and CAL must stay high until TRIM_DONE rises.
-     - search and logic_bench (pending)
+     - CAL falling aborts the search, trial codes stay in the search's own register until it completes, and TRIM_DONE clears at its start. The datasheet's procedure keeps CAL high until TRIM_DONE rises.
+     - logic_bench row, case cal_cut_short. 0 failures in 4519 checks in the CI run on commit d46d0ca.
    * - 12
      - The power bench sums the supply currents of ngspice, where dac_logic is RTL and draws nothing, so the logic's share of the 2 mW is never counted.
      - major
      - power_mw is printed only with the routed logic's power from the OpenROAD flow added, and the bench gives no power_mw while that figure is missing. The analog share is printed as analog_power_mw.
-     - power row (pending until the flow exists). At tt the analog blocks take 0.53 mW less the output current and the driver latches 0.07 mW from VDDD, on both ranges (CI run on commit 4798cb1).
+     - power row, with the routed logic's power from the OpenROAD flow at typical with the sine's switching activity. In the CI run on commit d46d0ca power_mw is 0.957 mW at tt on the 4 mA range, of which the routed logic takes 0.324 mW.
    * - 13
      - The trim bench's operating point failed at ss_cold in 5 of 6 samples, so the untrimmed error had no figure there and the trimmed row could not be judged.
      - major
@@ -117,11 +117,26 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - major
      - The trim bench applies the search's rule of dac_logic to CMP at each trial code, MSB first, each code solved from CAL low with a short DC sweep onto the CAL bus (design notes), and reads full scale with CAL low at the final code.
      - fs_error_trimmed row. At ss_cold and ff_hot with three samples on both ranges (signoff sim on commit 045d30e) the trimmed error is at most 0.46%, and all 12 runs converge.
+   * - 22
+     - With the output switches twice as wide, IOUTP peaked at 1.087 LSB at power-up at ss_cold on the 1 mA range. When the VDDD detector first lets the switches steer, each cell's drain line falls 0.3 V into IOUTN, and that fall reached IOUTP through 1.25 fF of M1 beside each unary switch.
+     - major
+     - A grounded M1 shield over each output switch's gate, between the drain row and the output row, in the drawn array. Four other mends were simulated and dropped (design notes).
+     - powerup_ioutp row. In the CI run on commit d46d0ca IOUTP peaks at 0.415 LSB at most (tt, 1 mA) and 0.355 LSB at ss_cold, on the extracted array.
+   * - 23
+     - The RTL search through d_cosim at tt ended on trim code 16 on both ranges where the trim bench ends on 15, because the comparator's tail and second stage hung on the gate of the IREF copy and slewed it for 200 ns after CAL, and the copy's cascode kicked vbnc, whose weak diode took 270 ns to recover.
+     - major
+     - The comparator's tail and second stage take their gates from a diode of their own, on only while CAL is high, and the vbnc diode runs on four units instead of two. The comparator input 615 ns after CAL is within 0.014 mV of its settled value at the three corners on both ranges (a CAL transient with the array lumped).
+     - The trim_rtl deck of make trim-rtl, run by signoff sim at tt on the circuits of commit 4393ed2, ends on code 15 on both ranges with the same CMP at every bit as the trim bench with nominal devices, which also ends on 15 on both.
+   * - 24
+     - The trim bench's steer sweep of one trial code stopped at steer 0.75 at tt, 1 mA, sample 1, where the output switches are half open, and the run gave no figure.
+     - minor
+     - A steer sweep that stops short is run again with half the step, at most three times, and CMP is read only from a sweep that reached its end.
+     - fs_error_trimmed row. The same CI run, where none of the 18 runs needed a sweep run again.
 
 CPU time
 --------
 
-Each run is one ngspice thread, so its time from deck to result is its CPU time where the machine is not oversubscribed. The table gives the mean time of a run in the CI run on commit da7eab3, where the whole DAC's runs shared 8 cores with the drawn array's run, so the figures are upper bounds. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone.
+Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -131,58 +146,85 @@ Each run is one ngspice thread, so its time from deck to result is its CPU time 
      - Minutes a run at tt
      - Runs at ss_cold
      - Minutes a run at ss_cold
+     - Runs at ff_hot
+     - Minutes a run at ff_hot
    * - linearity
      - 8
-     - 3.4
+     - 0.8
      - 8
-     - 5.6 (longest 13.8)
+     - 0.7
+     - 8
+     - 0.6
    * - compliance
-     - 
-     - 
+     -
+     -
      - 1
      - 3.4
+     -
+     -
    * - unit_match
-     - 
-     - 
+     -
+     -
      - 2
      - under 0.1
+     -
+     -
    * - copy_match
-     - 
-     - 
-     - 2
-     - 1.9
-   * - function
-     - 2
-     - 4.6
-     - 2
-     - 4.9
-   * - settling
+     -
+     -
      - 2
      - 2.2
+     -
+     -
+   * - function
      - 2
-     - 2.3
-   * - power
+     - 4.2
      - 2
      - 4.6
-     - 
-     - 
+     - 2
+     - 4.1
+   * - settling
+     - 2
+     - 1.7
+     - 2
+     - 1.7
+     - 2
+     - 1.5
+   * - power
+     - 2
+     - 4.0
+     -
+     -
+     -
+     -
    * - powerup
      - 2
-     - 1.0
+     - 0.8
      - 2
-     - 1.0
+     - 1.1
+     - 2
+     - 0.6
    * - trim
      - 6
-     - 5.3
+     - 1.5 (longest 2.4)
      - 6
-     - 5.4
+     - 2.1 (longest 2.6)
+     - 6
+     - 1.2
+   * - model
+     - 4
+     - 3.2
+     - 4
+     - 3.1
+     - 4
+     - 3.9 (longest 6.2)
 
-The linearity runs at ss_cold fall back to gmin stepping at most of their 256 codes, and take the longest. The trim bench's operating point by optran costs little beside its 790 ns transient.
+The planted model fault first ran the twelve runs of the sfdr row, and the faults took 20.5 minutes after the sign-off runs, so that CI run took 41.8 minutes. The fault is now judged on a project row, sfdr_typical, the sfdr row's figure and limit at its two typical runs on the 1 mA range.
 
 Mismatch and crossings
 ----------------------
 
-``make mismatch`` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples, on 2026-12-24 on commit 045d30e, with the extracted array. All 32 samples converged and met the DNL and INL rows, in about 23 CPU-minutes. The first run of it, on commit da7eab3 before the wider switches and the quarter-code sweep, gave a mean DNL of 0.220 LSB and a mean INL of 0.308 LSB in 241 CPU-minutes.
+``make mismatch`` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples, on 2026-12-24 on commit 045d30e, with the extracted array. All 32 samples converged and met the DNL and INL rows, in about 23 CPU-minutes. A rerun on commit 4393ed2, with the grounded shields in the drawn array and the comparator's own bias diode, gave the same mean, spread and worst of both to four decimals. The first run of it, on commit da7eab3 before the wider switches and the quarter-code sweep, gave a mean DNL of 0.220 LSB and a mean INL of 0.308 LSB in 241 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +244,7 @@ Mismatch and crossings
 
 Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-``make crossings`` ran compliance, settling and trim once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit 045d30e, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim runs of the two cold crossings and of the two others ran separately with the same bench.
+``make crossings`` ran compliance, settling and trim once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit 045d30e, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim column comes from signoff sim of the trim bench at each crossing on the circuits of commit 4393ed2, after the comparator's bias diode and the stronger vbnc diode.
 
 .. list-table::
    :header-rows: 1
@@ -214,18 +256,18 @@ Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. 
    * - ss, -40 C, VDDA 3.6 V, VDDD 1.32 V
      - 0.009 and 0.051
      - 2.44 and 1.78
-     - 0.37 and no figure
+     - 0.369 and 0.365
    * - ff, 95 C, VDDA 3.0 V, VDDD 1.08 V
      - 0.023 and 0.309
      - 2.49 and 1.78
-     - no figure and 0.43
+     - 0.442 and 0.427
    * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
      - 0.020 and 0.434
      - 3.02 and 2.32
-     - 0.46 and 0.02
+     - 0.464 and 0.016
    * - ff MOS, wcs resistors and capacitors, -40 C, VDDA 3.6 V
      - 0.014 and 0.063
      - 2.17 and 1.55
-     - 0.33 and 0.33
+     - 0.324 and 0.326
 
-Every droop and settling time meets its row. The trim bench has no figure at two crossings: at the slow, cold and high-supply one on the 4 mA range its first operating point fails, and at the fast, hot and low-supply one on the 1 mA range it passed its 10-minute limit. Both stand in the pending list. The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), against 0.11 pC and 0.81 mA with the 12 um switches.
+Every droop and settling time meets its row, and every crossing trims to within 0.47% of full scale. On the circuits of commit 045d30e the trim bench had no figure at two crossings, the first operating point failing at the slow, cold and high-supply one on the 4 mA range and the run passing its 10-minute limit at the fast, hot and low-supply one on the 1 mA range (design notes). The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), against 0.11 pC and 0.81 mA with the 12 um switches.

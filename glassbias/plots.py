@@ -1,13 +1,12 @@
 """Plots of the datasheet, drawn from the folders of a sign-off run.
 
     python3 -m glassbias.plots --linearity RUN/linearity.dat --settling RUN/settling.dat
-        --trim-steps VALUES.csv --spectrum RECORD --output doc
+        --trim-steps RUNS --spectrum RECORD --output doc
 
 Each plot names the run that it was drawn from in its title.
 """
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -61,22 +60,26 @@ def settling_plot(record, title, path):
     save(figure, path)
 
 
-def trim_steps(values):
-    """Full scale in mA at each trim code from the values.csv of a trim_steps run"""
+def trim_steps(folder):
+    """Full scale in mA at each trim code from the run logs of a trim_steps bench, by run"""
     codes = {}
-    with open(values, newline="") as handle:
-        for row in csv.DictReader(handle):
-            match = re.fullmatch(r"full_scale_ma_trim(\d+)", row.get("row", ""))
+    for log in sorted(Path(folder).glob("*/run.log")):
+        found = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"full_scale_ma_trim(\d+) = (\S+)", line.strip())
             if match:
-                codes.setdefault(row["where"], {})[int(match.group(1))] = float(row["value"])
-    if not codes or any(len(found) != 32 for found in codes.values()):
-        raise ValueError(f"{values}: no run with all 32 trim codes")
+                found[int(match.group(1))] = float(match.group(2))
+        if len(found) != 32:
+            raise ValueError(f"{log}: {len(found)} of the 32 trim codes")
+        codes[log.parent.name] = found
+    if not codes:
+        raise ValueError(f"{folder}: no run of the trim_steps bench")
     return codes
 
 
-def trim_plot(values, title, path):
+def trim_plot(folder, title, path):
     figure, axis = plt.subplots(figsize=SIZE)
-    for where, found in sorted(trim_steps(values).items()):
+    for where, found in sorted(trim_steps(folder).items()):
         middle = found[16]
         axis.plot(range(32), [(found[code] / middle - 1) * 100 for code in range(32)], marker=".", linewidth=0.8, label=where)
     axis.set_xlabel("trim code")
@@ -108,7 +111,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plots of the datasheet")
     parser.add_argument("--linearity", nargs=2, metavar=("SWEEP", "TITLE"))
     parser.add_argument("--settling", nargs=2, metavar=("RECORD", "TITLE"))
-    parser.add_argument("--trim-steps", nargs=2, metavar=("VALUES", "TITLE"))
+    parser.add_argument("--trim-steps", nargs=2, metavar=("RUNS", "TITLE"))
     parser.add_argument("--spectrum", nargs=2, metavar=("RECORD", "TITLE"))
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)

@@ -29,33 +29,27 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit 2bf93e8 (2026-12-24, a clean clone with an empty HOME), at the corners tt, ss_cold and ff_hot on both ranges unless the row says otherwise. In every row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics with estimated wire loads. Rows with mismatch took four samples (linearity), three (trim) or two (unit and copy spread) with the kit's fixed seeds. The gradient rows come from `signoff run signoff/cell_array.toml` in the same CI run, on the extracted array alone with the schematic bias around it and no mismatch.
+`doc/datasheet.md` gives every row at each corner, the logic's figures, the mismatch and crossing runs, the production trim procedure and the main plots. The table below gives the worst of each binding row over tt, ss_cold and ff_hot, both ranges and the mismatch samples, from the whole `signoff run` of `make test` on commit d46d0ca (a clean clone with an empty HOME). In every transistor row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics. SFDR comes from the model with its parameters from the transistor run of the same corner and sample.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| DNL | at most 0.6 LSB | 0.271 LSB | ss_cold, 1 mA, sample 3 | met (also the 0.3 LSB stretch goal) |
-| Endpoint INL | at most 1.0 LSB | 0.435 LSB | ss_cold, 1 mA, sample 2 | met |
-| Monotonic | every step rises | yes | all 24 sweeps | met |
-| DNL under the threshold gradient | at most 0.6 LSB | 0.160 LSB | ss_cold, 1 mA | met |
-| INL under the threshold gradient | at most 1.0 LSB | 0.111 LSB | ss_cold, 1 mA | met |
-| Settling to 0.5 LSB | at most 8 ns | 2.68 ns | ss_cold, 1 mA | met |
-| Compliance droop, 0.5 V to 1.8 V, trim codes 0, 16 and 31 | at most 1 LSB | 0.168 LSB | ss_cold, 4 mA, code 31 | met in `signoff sim` on the circuits of commit 045d30e; the CI run passed its 5-minute limit, since raised to 15 |
-| Code errors at 100 MS/s, typical and every corner | 0 | 0 | | met |
-| IOUTP at power-up, VDDD late, RST_N low | at most 1 LSB | 1.087 LSB | ss_cold, 1 mA | missed (own row), pending |
-| Unit current spread | at most 2.5% | 2.10% | ss_cold, 1 mA, sample 2 | met (own row) |
-| Spread of the IREF copy into R_REF | at most 0.5% | 0.41% | ss_cold, sample 1 | met (own row) |
-| Full-scale error before trim | reported | +0.08% to +1.79% | 17 of 18 samples | reported |
-| Full-scale error after the trim bench's search | within 3% | 0.48% | 17 of 18 samples | one run at tt, 1 mA, sample 1, did not converge, pending |
-| Power less output current | at most 2 mW | 0.53 mW analog and 0.07 mW latches, tt | | open, needs the routed logic's power |
-| SFDR, model agreement, logic bench, reset and slack | | | | open, not on this branch |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| DNL | at most 0.6 LSB | 0.271 LSB | ss_cold, 1 mA, sample 3 |
+| Endpoint INL | at most 1.0 LSB | 0.435 LSB | ss_cold, 1 mA, sample 2 |
+| Full-scale error after the search | within 3% | 0.484% | tt, 4 mA, sample 3 |
+| Settling to 0.5 LSB | at most 8 ns | 2.77 ns | ss_cold, 1 mA |
+| Compliance droop, 4 mA | at most 1 LSB | 0.168 LSB | ss_cold |
+| Power less output current | at most 2 mW | 0.957 mW | tt, 4 mA |
+| SFDR, model | at least 52 dBc | 61.9 dBc | ss_cold, 1 mA, sample 2 |
+| Model INL against the transistors | within 0.2 LSB | 0.0003 LSB | ss_cold, 4 mA, sample 2 |
+| DNL and INL under the threshold gradient | 0.6 and 1.0 LSB | 0.160 and 0.111 LSB | ss_cold, 1 mA (drawn array alone) |
 
-The glitch of the full-scale step is at most 0.099 pC with a reversed peak of 0.45 mA. The CPU time of each bench is in `doc/design_review.rst`, and `signoff/pending` lists every open item with its reason.
+Every row of both configurations is met in that run, and both ended SIGNOFF PASS. `signoff/pending` lists what stays open with its reason.
 
 ## Sign-off
 
 The project's sign-off is `signoff`, a tested command that must be installed on the machine (it is not part of this repository). Its configurations are `signoff/glassbias.toml` (kind models, the whole DAC), which includes the locked limits of the specification in `signoff/glassbias.limits.toml`, and `signoff/cell_array.toml` (kind analog, the drawn array with its DRC, LVS, extraction and gradient rows), which includes `signoff/cell_array.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
 
-The tools are ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The tools are ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with the kit's stock flow under `$FLOW_HOME`, KLayout's Python module, Python 3 with pytest and matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Running it
 
@@ -67,7 +61,7 @@ This runs the Python tests, the project's own check of two layout rules on the d
 
     make test
 
-`make test` took 28.1 minutes on 8 cores (143 CPU-minutes) in a clean clone of commit 2bf93e8, on a machine shared with other runs. That run ended SIGNOFF FAIL on three items: one trim run at tt without a figure, the compliance run at ss_cold past its 5-minute limit (raised to 15 since), and the power-up row at 1.087 LSB. The first and last stand in `signoff/pending`. The drawn array's configuration passed.
+On commit d46d0ca `make test` took 41.8 minutes on 8 cores (191 CPU-minutes), 20.5 of them in the planted model fault, which then ran all twelve runs of the sfdr row. That fault is now judged on the project's row sfdr_typical, the same figure and limit at the two typical runs on the 1 mA range.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
@@ -78,6 +72,9 @@ These targets run outside CI and their results are recorded in `doc/design_revie
 | `make static-check` | the static sweep against the clocked DAC's settled currents at tt on both ranges |
 | `make timing CORNER=ss_cold` | one run of each bench, with its CPU time |
 | `make picture` | `doc/cell_array.png` from the drawn array |
+| `make trim-steps` | full scale at every trim code at tt on both ranges |
+| `make trim-rtl` | the RTL search through d_cosim on the clocked whole DAC at tt, both ranges |
+| `make plots` | the datasheet's plots from the last sign-off run and make trim-steps |
 
 The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
 
@@ -86,10 +83,12 @@ The static sweep can be rerun at ten times tighter tolerances with `signoff sim 
 | Path | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top cell `glassbias` |
-| `rtl/` | dac_logic in SystemVerilog and its wrapper for ngspice |
+| `rtl/` | dac_logic in SystemVerilog, with the trim search, and its wrapper for ngspice |
+| `model/` | the real-number SystemVerilog model of the analog blocks |
+| `flow/` | the script and settings that take dac_logic through the kit's OpenROAD flow |
 | `design/centroid.txt` | the unary placement and switching sequence |
-| `glassbias/` | the centroid generator, stimulus, and the measurement code (DNL, INL, code errors, settling, power) |
+| `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum) and the datasheet's plots |
 | `layout/` | the klayout.db script of cell_array, its picture, and the project's own check of LU.b and wide-line spacing |
 | `benches/` | the ngspice decks, the trim and gradient benches, and the configurations of the checks outside CI |
 | `tests/` | the Python tests, their inputs and the generator of the rule layouts in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, the design review table and the design notes |

@@ -92,7 +92,7 @@ At ss MOS, -40 C and VDDA 3.6 V on the 4 mA range the trim bench's first operati
 At ff_cold_passives_wcs on the 1 mA range the first trial's sweep stopped at a steer of 0.5 and converged at half the step, and the failed attempt's fallbacks cost most of that run's time. The CPU time of the two runs at 4 mA on ss_cold_high_supply and 1 mA on ff_hot_low_supply is that of the whole signoff sim, the others are ngspice's.
 
 ## Hold delay at the logic's pins
-In the routed dac_logic the flow's hold repair puts one or two delay cells (sg13g2_dlygate4sd3_1) on every tester input and on the lines to the driver latches, 48 of its 321 cells. The clock tree reaches the registers 0.16 ns to 0.42 ns after CLK at the pin, while a tester may change the inputs right at the edge and the driver latches of switch_drivers need their lines held 0.5 ns past it, since they take CLK from the pin through inverters of their own. We keep these budgets and the cells. The routed logic draws 0.324 mW at typical with the sine of the power bench, and the power row holds at tt with 0.93 mW in all.
+In the routed dac_logic the flow's hold repair puts one or two delay cells (sg13g2_dlygate4sd3_1) on every tester input and on the lines to the driver latches, 48 of its 321 cells. The clock tree reaches the registers 0.16 ns to 0.42 ns after CLK at the pin, while a tester may change the inputs right at the edge and the driver latches of switch_drivers need their lines held 0.5 ns past it, since they take CLK from the pin through inverters of their own. We keep these budgets and the cells, whose power the power row counts with the rest of the routed logic.
 
 ## The first bit of the search reads an unsettled reference
 The RTL search through d_cosim on the clocked whole DAC at tt ended on trim code 16 on both ranges, where the static trim bench ended on 15. Only the first trial differed, code 16, which lies within a few tenths of a millivolt of the reference at the comparator. A transient of CAL rising at code 16 on bias_mirror, trim_dac and trim_comparator, with the array as one source and cascode pair of 255 units switched onto the CAL bus, showed two slow tails in the comparator input. The tail and second-stage sources of the comparator took their gates from pgate, the gate of the copy mirror, and their drains, slewing for about 200 ns after CAL, pulled pgate through their overlap. R_REF therefore stood 0.2 mV high at the first decision. The copy's cascode, 408 um^2 on vbnc, also lifted vbnc by 0.13 V as it turned on, and the 3.9 uA diode that sets vbnc brought it back with a time constant of 270 ns, which moved the array's current through the master's cascodes.

@@ -1,0 +1,164 @@
+# glassbias datasheet
+
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. It takes an offset-binary code at up to 100 MS/s and steers a full scale of 1 mA or 4 mA between two complementary outputs, each into 50 ohm with 1 pF. A five-bit trim on each range sets full scale against a 100 uA reference current, and an on-chip successive-approximation search finds the trim code in 3.2 us.
+
+The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cells of 8, 4, 2 and 1 units, all PMOS cascode units on the 3.3 V supply. The unary cells switch on in a centroid sequence that cancels linear and quadratic gradients across the 16 by 16 array. Each cell has three switches, to IOUTP, IOUTN and an internal CAL bus, and its drivers latch the code on the clock edge and shift it to the switch gates with a low crossing.
+
+```
+            VDDD 1.2 V                                           VDDA 3.3 V
+ D[7:0] --->+-----------+ 15 therm, 4 binary +----------------+ 39 gates +--------------+--> IOUTP
+ CLK ------>| dac_logic |------------------->| switch_drivers |--------->| cell_array   |--> IOUTN
+ RST_N ---->|           |   CAL enable       | latch, shifter,|          | 15 x 16 +    |
+ CAL ------>|           |------------------->| gate driver    |          | 8, 4, 2, 1   |
+ TRIM_SET ->|           |                    +----------------+          +--------------+
+ TRIM_LOAD->|           |--TRIM[4:0]--> trim_dac --> bias_mirror --VBP, VBC--^    | CAL bus
+ TRIM <-----|           |<--CMP------------------------------- trim_comparator <--+
+ TRIM_DONE<-+-----------+                IREF --> bias_mirror, trim_comparator
+ RANGE ----> dac_logic, bias_mirror, trim_dac, trim_comparator
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | | analog supply, 3.0 V to 3.6 V |
+| VDDD | supply | | logic and latch supply, 1.08 V to 1.32 V |
+| VSS | supply | | ground |
+| CLK | input | VDDD | sample clock, rising edge, up to 100 MHz |
+| RST_N | input | VDDD | asynchronous reset, active low, also clears the driver latches |
+| D[7:0] | input | VDDD | offset-binary code, taken on the rising edge of CLK |
+| RANGE | input | VDDD | 0 selects 1 mA full scale, 1 selects 4 mA |
+| IREF | input | VDDA | 100 uA sourced into the pin |
+| CAL | input | VDDD | a rising edge starts the trim search, and while high the array feeds the CAL bus and the comparator is on |
+| TRIM_SET[4:0] | input | VDDD | trim code for TRIM_LOAD |
+| TRIM_LOAD | input | VDDD | while high at a rising edge of CLK, writes TRIM_SET into the selected range's register and stops a running search |
+| TRIM[4:0] | output | VDDD | trim code in use, the search's trial code while it runs |
+| TRIM_DONE | output | VDDD | the selected range's search has completed |
+| CMP | output | VDDD | comparator decision, high when full scale is above IREF times the range ratio |
+| IOUTP, IOUTN | output | VDDA | complementary output currents, 0.5 V to 1.8 V |
+
+## Registers
+
+Every register clocks on the rising edge of CLK and clears on RST_N low.
+
+| Register | Width | Reset | Written by |
+|---|---|---|---|
+| code | 8 | 0 | D, every cycle |
+| trim of the 1 mA range | 5 | 16 | a completed search with RANGE low, or TRIM_LOAD with RANGE low |
+| trim of the 4 mA range | 5 | 16 | a completed search with RANGE high, or TRIM_LOAD with RANGE high |
+| search code | 5 | 16 | the search, one bit every 64 cycles |
+| done flag of each range | 1 | 0 | set when that range's search completes, cleared when one starts |
+
+The code reaches the switches one clock after it is taken, since the driver latches of switch_drivers take the decoded lines on the next rising edge. Trim code 16 gives the nominal full scale and each code moves it by 0.485% of that at tt, from -7.76% at code 0 to +7.28% at code 31 on both ranges (make trim-steps on commit 4393ed2, nominal devices, extracted array).
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VDDA | 3.0 V | 3.3 V | 3.6 V |
+| VDDD | 1.08 V | 1.2 V | 1.32 V |
+| Junction temperature | -40 C | 27 C | 95 C |
+| IREF | | 100 uA | |
+| CLK frequency | | | 100 MHz |
+| Output voltage, IOUTP and IOUTN | 0.5 V | | 1.8 V |
+| Load, each output | | 50 ohm with 1 pF | |
+
+The corners of the results below are tt (typical MOS, resistors and capacitors, 3.3 V, 1.2 V, 27 C), ss_cold (slow MOS, wcs passives, 3.0 V, 1.08 V, -40 C) and ff_hot (fast MOS, bcs passives, 3.6 V, 1.32 V, 95 C).
+
+## Operation
+
+After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
+
+While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high.
+
+## Production trim
+
+The trim compares the array's full scale, steered through the CAL bus into an rppd resistor, with IREF copied into a matched rppd resistor, at about 0.8 V. Each range is trimmed on its own and keeps its code in its own register.
+
+1. Apply VDDA and VDDD within their ranges, IREF at 100 uA and CLK at 100 MHz, and release RST_N once IREF has settled.
+2. Set RANGE low for the 1 mA range and raise CAL. The search starts on the rising edge, clears TRIM_DONE and tries one bit every 64 cycles, MSB first, keeping a bit where CMP is low. Both outputs carry nothing while CAL is high.
+3. Hold CAL high until TRIM_DONE rises, about 320 cycles after the edge (3.2 us at 100 MHz). A CAL falling edge before then aborts the search and keeps the stored code.
+4. Read TRIM[4:0] and store it as the 1 mA code. While CAL stays high the comparator stays on, so the tester may load codes with TRIM_SET and TRIM_LOAD and read CMP to check the decision at neighbouring codes.
+5. Set RANGE high. A RANGE edge during CAL restarts the search on the 4 mA range. Wait for TRIM_DONE, read TRIM and store it as the 4 mA code.
+6. Drop CAL.
+
+In the application, after every reset, select each range in turn, put its stored code on TRIM_SET and raise TRIM_LOAD for one clock cycle with CAL low. The trim registers hold their codes until the next reset.
+
+## Results
+
+The figures below come from the whole `signoff run` of `make test` on commit d46d0ca, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner. SFDR, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples |
+|---|---|---|---|---|---|
+| DNL (LSB) | at most 0.6 | 0.241 | 0.271 | 0.215 | 4 |
+| Endpoint INL (LSB) | at most 1.0 | 0.384 | 0.435 | 0.341 | 4 |
+| Monotonic on both ranges | every step rises | yes | yes | yes | 4 |
+| Full-scale error before trim (%) | reported | 1.58 | 1.79 | 1.43 | 3 |
+| Full-scale error after the search (%) | within 3 | 0.484 | 0.427 | 0.459 | 3 |
+| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.37 | 2.77 | 2.18 | nominal |
+| Glitch charge of a full-scale step (pC) | reported | 0.077 | 0.068 | 0.087 | nominal |
+| Reversed peak of a full-scale step (mA) | reported | 0.33 | 0.29 | 0.37 | nominal |
+| Code errors at 100 MS/s | 0 | 0 | 0 | 0 | nominal |
+| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.415 | 0.355 | 0.351 | nominal |
+| Compliance droop from 0.5 V to 1.8 V, 4 mA, trim codes 0, 16 and 31 (LSB) | at most 1 | | 0.168 | | nominal |
+| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 0.957 | | | nominal |
+| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 62.5 | 61.9 | 63.3 | 2 |
+| SNDR, model (dB) | reported | 50.16 | 50.36 | 50.12 | 2 |
+| THD, model (dB) | reported | -59.8 | -59.6 | -60.2 | 2 |
+| ENOB, model (bits) | reported | 8.05 | 8.08 | 8.04 | 2 |
+| Model maximum INL against the transistors (LSB) | at most 0.2 | 0.0002 | 0.0003 | 0.0002 | 2 |
+| Unit current spread, 1 mA (%) | at most 2.5 | | 2.10 | | 2 |
+| Spread of the IREF copy into R_REF (%) | at most 0.5 | | 0.45 | | 2 |
+
+Both stretch rows hold in this run, DNL under 0.3 LSB and SFDR above 58 dBc in every sample. Power is 0.556 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.324 mW. The search's last trial leaves the comparator within 4 mV of balance in every run, and IOUTP carries under 0.01 uA while CAL is high.
+
+### Logic
+
+dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at 100 MHz with the slow and fast Liberty corners and a 5% derate.
+
+| Figure | Value |
+|---|---|
+| Standard cells | 321 |
+| Cell area | 4879 um^2 |
+| Setup slack, slow and fast | 3.836 ns and 4.978 ns |
+| Hold slack, slow and fast | 0.374 ns and 0.117 ns |
+| Routing violations | 0 |
+| Logic bench, failures in 4519 checks | 0 |
+| Unknown outputs after reset | 0 |
+
+### Mismatch and crossings
+
+`make mismatch` ran the static sweep at ss_cold on the 1 mA range with 32 fixed-seed samples on commit 4393ed2, with the extracted array. Every sample is monotonic and meets the DNL and INL rows.
+
+| Figure | Mean | Standard deviation | Worst |
+|---|---|---|---|
+| DNL (LSB) | 0.217 | 0.069 | 0.399 |
+| INL (LSB) | 0.297 | 0.102 | 0.534 |
+
+Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
+
+The blocks were also run with nominal devices at the four crossings of the specification's ranges (`make crossings`, schematic array), compliance and settling on the circuits of commit 045d30e and the trim bench on those of commit 4393ed2. Every crossing meets the compliance and settling rows and trims to within 0.47% of full scale. The largest droop is 0.434 LSB on the 4 mA range with ss MOS, bcs passives, 95 C and 3.0 V, and the longest settling 3.02 ns at the same crossing on the 1 mA range. The design review and the design notes give each crossing.
+
+## Model
+
+`model/glassbias_model.sv` is a real-number SystemVerilog model of the analog blocks for Icarus Verilog and other SystemVerilog simulators. It takes dac_logic's outputs (the thermometer and binary lines, CAL, TRIM and RANGE) and gives the two output currents and CMP. Each of the 19 cells has its current and its switching delay from the clock edge, the output follows one pole with a glitch charge at every switch, and full scale moves with the trim code. Its parameters come from a file of `name index value` lines that the model bench writes from one transistor run of a corner and sample. Without a file it takes nominal values.
+
+## Plots
+
+`make plots` draws these from the sign-off run of the results and from make trim-steps (`glassbias/plots.py`).
+
+DNL and INL against code at ss_cold on the 1 mA range, sample 2, the run with the worst INL (extracted array):
+
+![DNL and INL](linearity.png)
+
+Spectrum of the model's output at 100 MS/s with the coherent sine, at the same corner and sample, the run with the lowest SFDR:
+
+![Spectrum](spectrum.png)
+
+Full-scale steps up and down at tt on the 1 mA range, as magnitudes of the two output currents (extracted array):
+
+![Full-scale steps](settling.png)
+
+Full scale against trim code at tt on both ranges:
+
+![Trim steps](trim_steps.png)
