@@ -219,7 +219,7 @@ Each run is one ngspice thread. The table gives the mean minutes of a run in the
      - 4
      - 3.9 (longest 6.2)
 
-The planted model fault first ran the twelve runs of the sfdr row, and the faults took 20.5 minutes after the sign-off runs, so that CI run took 41.8 minutes. The fault is now judged on a project row, sfdr_typical, the sfdr row's figure and limit at its two typical runs on the 1 mA range.
+The planted model fault first ran the twelve runs of the sfdr row, and the faults took 20.5 minutes after the sign-off runs, so that CI run took 41.8 minutes. The fault is now judged on a project row, sfdr_typical, the sfdr row's figure and limit at its two typical runs on the 1 mA range. In the CI run on commit 288b05f the faults took 4.3 minutes, SFDR fell to 42.85 dBc under the fault, and CI took 26.4 minutes.
 
 Mismatch and crossings
 ----------------------

@@ -61,7 +61,7 @@ This runs the Python tests, the project's own check of two layout rules on the d
 
     make test
 
-On commit d46d0ca `make test` took 41.8 minutes on 8 cores (191 CPU-minutes), 20.5 of them in the planted model fault, which then ran all twelve runs of the sfdr row. That fault is now judged on the project's row sfdr_typical, the same figure and limit at the two typical runs on the 1 mA range.
+`make test` took 26.4 minutes on 8 cores (165 CPU-minutes) in a clean clone of commit 288b05f, and both configurations ended SIGNOFF PASS with every figure equal to the run on d46d0ca above. The planted faults took 4.3 of those minutes. The model fault is judged on the project's row sfdr_typical, the sfdr row's figure and limit at its two typical runs on the 1 mA range, because judged on the whole sfdr row it ran all twelve runs after the sign-off and took CI to 41.8 minutes on d46d0ca.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
