@@ -39,6 +39,12 @@ TIE = (3.40, 3.70)  # n-well tie between rows, within 20 um of every unit (LU.a)
 STRIP = (-0.06, 2.76)  # M1 over the contact columns
 TRACK_Y = [0.09 + 0.42 * slot for slot in range(7)]  # M2 centres, slot 0 is vdda
 
+# tie rings: n-well ring inset from the lines, well past it, substrate ring past the well
+RING_WIDTH = 0.6
+RING_INSET = 1.2
+WELL_MARGIN = 1.0
+SUBSTRATE_GAP = 1.5
+
 # switches, drawn with their width along x
 SWITCH_L = 0.45
 ROW = 0.42  # contacted diffusion row
@@ -249,8 +255,8 @@ def draw(grid):
     stack_x = bus_x[len(cells) - 1] + 1.2
     switch_right = stack_x + max(centroid.SWITCH_WIDTH_UM.values()) + 0.6
     lines = {name: switch_right + 1.2 + BUS_PITCH * index for index, name in enumerate(("swc", "ioutp", "ioutn", "calbus"))}
-    # centre of the substrate ring's right side, from the ring and well margins below
-    substrate_x = lines["calbus"] + 1.2 + 1.0 + 1.5 - 0.3
+    # centre of the substrate ring's right side
+    substrate_x = lines["calbus"] + RING_INSET + WELL_MARGIN + SUBSTRATE_GAP - RING_WIDTH / 2
 
     # units, dummies and their rows
     for grid_row in range(GRID):
@@ -299,19 +305,19 @@ def draw(grid):
         drawing.label(2, name, x, bottom + 0.3, pin=True)
 
     # n-well ties at vdda inside the well, substrate ties at vss outside it
-    inner = (-4.0, bottom - 1.2, lines["calbus"] + 1.2, top + 1.2)
-    tie_ring(drawing, *inner, 0.6, implant=False)
-    drawing.box(METAL[1], -4.0, bottom - 1.2, -3.4, top + 1.2)
+    inner = (-4.0, bottom - RING_INSET, lines["calbus"] + RING_INSET, top + RING_INSET)
+    tie_ring(drawing, *inner, RING_WIDTH, implant=False)
+    drawing.box(METAL[1], inner[0], inner[1], inner[0] + RING_WIDTH, inner[3])
     drawing.label(1, "vdda", inner[0] + 0.3, inner[1] + 0.3, pin=True)
-    well = (inner[0] - 1.0, inner[1] - 1.0, inner[2] + 1.0, inner[3] + 1.0)
+    well = (inner[0] - WELL_MARGIN, inner[1] - WELL_MARGIN, inner[2] + WELL_MARGIN, inner[3] + WELL_MARGIN)
     drawing.box(NWELL, *well)
     drawing.box(THICKOX, well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
     implant = db.Region(db.Box(db.DBox(inner[0] + 1.1, inner[1] + 1.1, inner[2] - 1.1, inner[3] - 1.1).to_itype(0.001)))
     for tie in drawing.well_ties:
         implant -= db.Region(tie.enlarged(0.3, 0.3).to_itype(0.001))
     drawing.top.shapes(drawing.layout.layer(*PSD)).insert(implant)
-    outer = (well[0] - 1.5, well[1] - 1.5, well[2] + 1.5, well[3] + 1.5)
-    tie_ring(drawing, *outer, 0.6, implant=True)
+    outer = (well[0] - SUBSTRATE_GAP, well[1] - SUBSTRATE_GAP, well[2] + SUBSTRATE_GAP, well[3] + SUBSTRATE_GAP)
+    tie_ring(drawing, *outer, RING_WIDTH, implant=True)
     drawing.label(1, "vss", outer[0] + 0.3, outer[1] + 0.3, pin=True)
     return drawing
 
