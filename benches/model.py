@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glassbias import centroid, linearity, spectrum, wrdata  # noqa: E402
+from glassbias import centroid, linearity, spectrum, waveform, wrdata  # noqa: E402
 
 UNARY = 15
 CELLS = 19
@@ -251,21 +251,10 @@ def crossing(times, values, level, direction, start, stop):
 
 
 def integral(times, values, start, stop):
-    """Trapezoidal integral of values between start and stop"""
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        value_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
-        value_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
-        total += (value_left + value_right) / 2 * (right - left)
-    return total
-
-
-def mean(times, values, start, stop):
-    return integral(times, values, start, stop) / (stop - start)
+    """Trapezoidal integral of values between start and stop, zero for an empty window"""
+    if stop <= start:
+        return 0.0
+    return waveform.mean(times, values, start, stop) * (stop - start)
 
 
 def switching_times(times, rising, falling, level, start, stop):
@@ -330,7 +319,8 @@ def step_response(times, outputs, edges, channels):
     # a channel on the falling edge would switch again at the next one
     stops = (min(up + WINDOW_NS, edges["fall_off"]), min(down + WINDOW_NS, STOP_NS))
     # levels before and after each step, IOUTP and IOUTN
-    levels = [[(mean(times, output, start - 1.0, start - 0.1), mean(times, output, stop - 0.5, stop)) for start, stop in zip(starts, stops)]
+    levels = [[(waveform.mean(times, output, start - 1.0, start - 0.1), waveform.mean(times, output, stop - 0.5, stop))
+               for start, stop in zip(starts, stops)]
               for output in outputs]
     swings = [levels[0][0][1] - levels[0][0][0], levels[1][0][0] - levels[1][0][1],
               levels[1][1][1] - levels[1][1][0], levels[0][1][0] - levels[0][1][1]]
@@ -521,7 +511,7 @@ def main():
     full_scale_trim = run_ngspice(folder, range_ma, vddd)
     try:
         rows, sweep, extra = parameters(folder, range_ma, vdd, vddd, full_scale_trim)
-    except linearity.SweepError as error:
+    except (linearity.SweepError, waveform.WaveformError) as error:
         raise BenchError(str(error))
     write_parameters(folder / "parameters.txt", rows)
     run_model(folder, range_ma)
