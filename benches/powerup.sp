@@ -22,7 +22,9 @@ RD5 code_source d5 100
 RD6 code_source d6 100
 RD7 code_source d7 100
 
-VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
+* Only the 1 mA and 4 mA ranges are built. Any other range_ma divides by zero
+* here, so ngspice stops at parse time instead of running the 1 mA range.
+VRANGE range_source 0 {range_ma == 4 ? vddd : range_ma == 1 ? 0 : 1 / 0}
 RRANGE range_source range 100
 RCAL cal 0 100
 RTRIM_SET0 trim_set0 0 100

@@ -9,7 +9,9 @@ RREF iref 0 100meg
 * RANGE and the trim code through a logic output's resistance
 * trim_code 16 leaves the master where bias_mirror sets it
 .param trim_code = 16
-VRANGE range_source 0 {range_ma > 2 ? vddd : 0}
+* Only the 1 mA and 4 mA ranges are built. Any other range_ma divides by zero
+* here, so ngspice stops at parse time instead of running the 1 mA range.
+VRANGE range_source 0 {range_ma == 4 ? vddd : range_ma == 1 ? 0 : 1 / 0}
 RRANGE range_source range 2k
 VTRIM0 trim0_source 0 {vddd * (floor(trim_code) - 2 * floor(trim_code / 2))}
 RTRIM0 trim0_source trim0 2k
