@@ -156,6 +156,35 @@ def glitch(times, outputs, codes):
     return charge, peak, where
 
 
+def overshoot(times, outputs, codes):
+    """Worst excursion past the final value of each full-scale step, in percent of full scale.
+
+    Each output is taken against its value at the end of the step's last cycle,
+    from the latching edge on, and full scale is that output's span between
+    codes 0 and 255. Returns the worst over both outputs for the step up
+    (code 0 to 255) and the step down.
+    """
+    cycles = stimulus.schedule(codes)
+    worst = {}
+    for output in outputs:
+        finals = {cycles[cycle]: at(times, output, stimulus.sample_ns(cycle) * 1e-9) for cycle in range(len(cycles))}
+        if 0 not in finals or 255 not in finals:
+            raise WaveformError("the sequence has no full-scale step")
+        full_scale = abs(finals[255] - finals[0])
+        for cycle in range(1, len(cycles)):
+            if {cycles[cycle - 1], cycles[cycle]} != {0, 255}:
+                continue
+            edge, stop = step_window(cycles, cycle)
+            final = at(times, output, stop)
+            direction = 1.0 if final > at(times, output, stimulus.sample_ns(cycle - 1) * 1e-9) else -1.0
+            past = max([0.0] + [direction * (value - final) for time, value in zip(times, output) if edge <= time <= stop])
+            step = "up" if cycles[cycle] == 255 else "down"
+            worst[step] = max(worst.get(step, 0.0), past / full_scale * 100)
+    if set(worst) != {"up", "down"}:
+        raise WaveformError("the sequence needs a full-scale step up and one down")
+    return worst["up"], worst["down"]
+
+
 def power_mw(times, columns, vdd, vddd, codes):
     """Supply power less VDDA times the output current, over the cycles of the sequence."""
     supply_a, supply_d, output_p, output_n = columns
@@ -193,6 +222,9 @@ def main(argv=None):
             print(f"settling: largest glitch charge on {where}", file=sys.stderr)
             print(f"glitch_charge_pc = {charge * 1e12:.4f}")
             print(f"glitch_peak_ma = {peak * 1e3:.4f}")
+            up, down = overshoot(times, outputs, codes)
+            print(f"overshoot_up_pct = {up:.2f}")
+            print(f"overshoot_down_pct = {down:.2f}")
         else:
             times, columns = read_columns(arguments.waveform, 4)
             analog, driver_logic = power_mw(times, columns, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDDD"), codes)

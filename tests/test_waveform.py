@@ -142,3 +142,48 @@ def test_garbled_settling_record_fails(tmp_path):
     path = tmp_path / "garbled.dat"
     path.write_text("0 0 0 1e-3\n1e-9 0 1e-9\n")
     assert waveform.main(["settling", str(path)]) == 1
+
+
+def overshoot_record(codes, peaks):
+    """Ideal outputs that reach each code in 1 ns, then pass it by a pulse of peaks[(output, cycle)] amperes."""
+    cycles = stimulus.schedule(codes)
+    times, outputs = [0.0], [[0.0], [255 * LSB]]
+    for cycle, code in enumerate(cycles):
+        edge = stimulus.latching_edge_ns(cycle) * 1e-9
+        times += [edge, edge + 1e-9, edge + 1.5e-9, edge + 2e-9, edge + 9.99e-9]
+        for index, level in enumerate((code * LSB, (255 - code) * LSB)):
+            start = outputs[index][-1]
+            top = level + (1 if level > start else -1) * peaks.get((index, cycle), 0.0)
+            outputs[index] += [start, level, top, level, level]
+    return times, outputs
+
+
+def test_overshoot_of_a_known_pulse():
+    codes = stimulus.settling_codes()
+    times, outputs = overshoot_record(codes, {(0, UP): 0.43e-3})
+    up, down = waveform.overshoot(times, outputs, codes)
+    assert up == pytest.approx(43.0, abs=0.1)
+    assert down == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [((0, UP), (1, UP)), ((1, UP), (0, UP))])
+def test_worst_overshoot_of_the_two_outputs_in_both_orders(first, second):
+    codes = stimulus.settling_codes()
+    times, outputs = overshoot_record(codes, {first: 0.1e-3, second: 0.24e-3, (1, DOWN): 0.05e-3})
+    up, down = waveform.overshoot(times, outputs, codes)
+    assert up == pytest.approx(24.0, abs=0.1)
+    assert down == pytest.approx(5.0, abs=0.1)
+
+
+def test_glitch_against_the_step_is_no_overshoot():
+    codes = stimulus.settling_codes()
+    times, outputs = step_record(codes, {(0, UP): 0.75e-3, (1, DOWN): 0.5e-3})
+    up, down = waveform.overshoot(times, outputs, codes)
+    assert up < 1e-6 and down < 1e-6
+
+
+def test_overshoot_needs_both_full_scale_steps():
+    codes = [0] * 4 + [255] * 4
+    times, outputs = overshoot_record(codes, {})
+    with pytest.raises(waveform.WaveformError, match="step up and one down"):
+        waveform.overshoot(times, outputs, codes)
