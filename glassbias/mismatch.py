@@ -1,5 +1,5 @@
-"""Mean, spread and worst of DNL and INL over the samples of a mismatch run,
-from the spec/values.csv that signoff writes."""
+"""Mean, spread and worst of rows over the samples of a mismatch run, from the
+spec/values.csv that signoff writes. DNL and INL unless other rows are named."""
 
 import argparse
 import csv
@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-ROWS = ("dnl", "inl")
+ROWS = "dnl,inl"
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 
 
@@ -37,11 +37,11 @@ def read_values(path):
     return entries
 
 
-def by_sample(entries, row):
-    """Values of one row keyed by sample number; a sample met twice is an error."""
+def by_sample(entries, row, condition=""):
+    """Values of one row keyed by sample number, at the places that hold condition; a sample met twice is an error."""
     values = {}
     for name, where, value in entries:
-        if name != row:
+        if name != row or (condition and condition not in where.split()):
             continue
         match = SAMPLE.search(where)
         if not match:
@@ -68,20 +68,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--samples", type=int, required=True, help="samples the run was asked for")
+    parser.add_argument("--rows", default=ROWS, help="rows to summarise, separated by commas")
+    parser.add_argument("--at", default="", help="place of the rows, such as range_ma=4.0, where a run has several")
+    parser.add_argument("--unit", default="lsb", help="unit of the rows, for the printed names")
     arguments = parser.parse_args(argv)
     try:
         entries = read_values(arguments.values)
         lines = []
-        for row in ROWS:
-            values = by_sample(entries, row)
+        for row in arguments.rows.split(","):
+            values = by_sample(entries, row, arguments.at)
             if sorted(values) != list(range(1, arguments.samples + 1)):
                 raise ValuesError(f"row {row} has samples {sorted(values)}, expected 1 to {arguments.samples}")
             mean, sigma, worst, sample = summary(values)
+            prefix = f"{row}_{arguments.at.replace('=', '_').replace('.', '_')}" if arguments.at else row
             lines += [
-                f"{row}_mean_lsb = {mean:.4f}",
-                f"{row}_sigma_lsb = {sigma:.4f}",
-                f"{row}_worst_lsb = {worst:.4f}",
-                f"{row}_worst_sample = {sample}",
+                f"{prefix}_mean_{arguments.unit} = {mean:.4f}",
+                f"{prefix}_sigma_{arguments.unit} = {sigma:.4f}",
+                f"{prefix}_worst_{arguments.unit} = {worst:.4f}",
+                f"{prefix}_worst_sample = {sample}",
             ]
     except ValuesError as error:
         print(f"mismatch: {error}", file=sys.stderr)

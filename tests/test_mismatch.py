@@ -44,3 +44,17 @@ def test_missing_sample_garbled_value_and_missing_file_fail(tmp_path, capsys):
     garbled[1] = "dnl,ss_cold range_ma=1.0 sample 2,0.3x,LSB,schematic\n"
     assert run(values_file(tmp_path, garbled), 2, capsys)[0] == 1
     assert mismatch.main([str(tmp_path / "none.csv"), "--samples", "2"]) == 1
+
+
+def test_named_row_at_one_range(tmp_path, capsys):
+    lines = [f"comparator_offset,ss_cold range_ma={r} sample {n},{v},mV,schematic\n"
+             for r, values in (("1.0", [1.0, 3.0]), ("4.0", [2.0, -6.0])) for n, v in enumerate(values, 1)]
+    path = values_file(tmp_path, lines)
+    code = mismatch.main([str(path), "--samples", "2", "--rows", "comparator_offset", "--at", "range_ma=4.0", "--unit", "mv"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(figures["comparator_offset_range_ma_4_0_mean_mv"]) == pytest.approx(-2.0)
+    assert float(figures["comparator_offset_range_ma_4_0_worst_mv"]) == pytest.approx(6.0)
+    assert figures["comparator_offset_range_ma_4_0_worst_sample"] == "2"
+    # both ranges at once give each sample twice
+    assert mismatch.main([str(path), "--samples", "2", "--rows", "comparator_offset", "--unit", "mv"]) == 1
