@@ -77,12 +77,20 @@ XPOFF2 pcas cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 
 * Input stage, 80 uA tail
 * Offset is set by the input pair (40 um^2 a side, 0.7 mV sigma) and the NMOS
-* mirror (16 um^2, 1.75 mV sigma scaled by gm_n/gm_p near 0.3), about 0.9 mV
-* sigma in all. XSN runs at the density of XLO, so the systematic part stays
-* under 0.1 mV.
+* mirror (16 um^2, 1.75 mV sigma scaled by gm_n/gm_p near 0.3). XSN runs at
+* the density of XLO, so the systematic part stays under 0.1 mV.
+* Each side is four instances, not one with m=4, because copies made with m
+* share one mismatch draw and gave 2.0 mV sigma at ss_cold against 1.5 mV as
+* drawn (make comparator-offset).
 XCT tail comparator_bias vdda vdda sg13_hv_pmos w=20u l=5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XIP first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XIM first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIP1 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIP2 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIP3 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIP4 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIM1 first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIM2 first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIM3 first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XIM4 first_out ref_top tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XLD first_minus first_minus vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLO first_out first_minus vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XOFF1 first_minus cal_b_h vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
