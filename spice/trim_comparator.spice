@@ -80,8 +80,8 @@ XPOFF2 pcas cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 * mirror (16 um^2, 1.75 mV sigma scaled by gm_n/gm_p near 0.3). XSN runs at
 * the density of XLO, so the systematic part stays under 0.1 mV.
 * Each side is four instances, not one with m=4, because copies made with m
-* share one mismatch draw and gave 2.0 mV sigma at ss_cold against 1.5 mV as
-* drawn (make comparator-offset).
+* share one mismatch draw and gave 2.0 mV sigma at ss_cold against 1.5 mV with
+* four (make comparator-offset, 32 samples).
 XCT tail comparator_bias vdda vdda sg13_hv_pmos w=20u l=5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XIP1 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XIP2 first_minus fs_sense tail vdda sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
