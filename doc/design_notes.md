@@ -146,3 +146,9 @@ The model bench first stepped the array from the static sweep's gate sources, ea
 
 ## Operating point of the model bench's transient
 The first model bench brought the drivers' supplies up from zero over 0.5 ns at the start of its transient, with a largest step of 50 ps, and at ss_cold one of two samples did not finish within 10 minutes. Rerun alone on that sample's deck, the transient had not finished after 8 CPU-minutes, nor with the drivers powered in its operating point, while a largest step of 0.2 ns with the same supply ramp finished it in 36 CPU-seconds. The largest step therefore held it back, though why a smaller step stalls rather than only slows it was not found. We then held the drivers' supplies at zero for the DC sweeps only, by a DC value of zero under a transient waveform at full supply, so that the transient started from an operating point with the drivers powered. That ran every corner, range and sample once. After the bias units of bias_mirror grew, the same operating point failed at tt on the 4 mA range in one sample, with ngspice naming IREF and every node NaN, like the trim bench's failures at ss_cold. The transient now starts from the state of the DC sweeps, which always converged, and the drivers' supplies rise over 1 ns with reset low, with a largest step of 0.2 ns. All twelve runs of the model rows then finish, in 2.5 to 3.3 CPU-minutes except one at ff_hot on the 4 mA range, sample 2 (5.9 CPU-minutes), whose transient alone took about 230 s by ngspice's clock against 30 s to 80 s in the other runs. It keeps that cost with reltol 1e-3 and with a largest step of 0.5 ns (236 and 185 CPU-seconds), so its Newton steps, not the step control, take the time, and which node holds them back is not found.
+
+## Comparator offset with a shared mismatch draw
+The first run of make comparator-offset (32 samples at ss_cold, both ranges) gave the comparator 2.0 mV of input offset sigma and a worst sample of 5.7 mV, against the 5 mV of the trim budget and the 0.9 mV expected by hand. Running the 32 samples again with one device group enlarged at a time showed that the input pair set almost all of it. Each side of the pair was one instance with m=4, and copies made with m share one draw, so the simulated pair matched like a single finger. Each side is now four instances, and the same run gives 1.5 mV sigma and 3.87 mV at worst.
+
+## Cheaper trim and static sweeps that were not
+Two cuts of CI time were tried and dropped. A steer step of 1/16 in the trim bench, against 1/8, took 44% fewer Newton iterations at tt but 15% more at ss_cold with mismatch, with the same codes and full scale in six samples. Half-code steps in the static sweep gave DNL and INL equal to four decimals at ss_cold but took four to five times as long as quarter-code steps, since the sweep fell back to gmin stepping again.
