@@ -1,7 +1,9 @@
 // Self-checking bench of dac_logic around the real-number model of glassbias.
 // It runs the full-scale search on both ranges against known full-scale
-// errors, interrupts it by RANGE, TRIM_LOAD and CAL, loads codes as a tester
-// would after TRIM_DONE, and checks the code path to the thermometer lines.
+// errors, interrupts it by RANGE, TRIM_LOAD and CAL, trims both ranges under
+// one CAL pulse as the datasheet's production trim does, loads codes as a
+// tester would after TRIM_DONE, and checks the code path to the thermometer
+// lines.
 // Every failed check prints a FAIL line, and benches/logic_sim.py reads them.
 
 `timescale 1ns / 1ps
@@ -57,6 +59,14 @@ module logic_bench;
   int cycle = 0;
 
   always #(PERIOD_NS / 2) clk = !clk;
+
+  // Full-scale error of each range, applied to the model while range_errors is set
+  bit  range_errors = 1'b0;
+  real error_1ma = 0.0;
+  real error_4ma = 0.0;
+
+  always @(range or range_errors or error_1ma or error_4ma)
+    if (range_errors) dac.fs_error_pct = range ? error_4ma : error_1ma;
 
   always @(posedge clk) begin
     cycle <= cycle + 1;
@@ -188,6 +198,82 @@ module logic_bench;
     cycles(2);
   endtask
 
+  // Production trim, both ranges under one CAL pulse
+  // A search of the second range in an earlier CAL pulse leaves its done flag
+  // high, and codes loaded afterwards mark both trim registers. The second
+  // range's code and TRIM_DONE are read right after the RANGE edge, before
+  // the search takes over at the next clock.
+  task automatic trim_both(input bit first_range, input real first_error, input real second_error);
+    int first_code, second_code, waited, code;
+    int first_loaded, second_loaded;
+    string where;
+    bit second_range;
+    second_range = !first_range;
+    first_loaded = 9;
+    second_loaded = 27;
+    where = $sformatf("first range %0d", first_range);
+    reset();
+    search(second_range, -6.0);
+    load(first_range, first_loaded);
+    load(second_range, second_loaded);
+    check(trim === 5'(second_loaded) && trim_done === 1'b1,
+          $sformatf("%s: TRIM %0d and TRIM_DONE %b before CAL on the second range", where, trim, trim_done));
+    range = first_range;
+    error_1ma = first_range ? second_error : first_error;
+    error_4ma = first_range ? first_error : second_error;
+    range_errors = 1'b1;
+    cycles(2);
+    check(trim === 5'(first_loaded) && trim_done === 1'b0,
+          $sformatf("%s: TRIM %0d and TRIM_DONE %b before CAL", where, trim, trim_done));
+
+    // First range
+    cal = 1'b1;
+    cycles(2);
+    check(trim_done === 1'b0 && trim === 5'd16,
+          $sformatf("%s: TRIM_DONE %b and trial code %0d after CAL rose", where, trim_done, trim));
+    wait_done(SEARCH_CYCLES + 20, waited);
+    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
+          $sformatf("%s: first TRIM_DONE after %0d cycles, not %0d", where, waited, SEARCH_CYCLES));
+    first_code = trim;
+    check(first_code == rule_code(first_error),
+          $sformatf("%s: first range's code %0d, the rule gives %0d", where, first_code, rule_code(first_error)));
+    cycles(3);
+    check(trim === 5'(first_code) && trim_done === 1'b1 && cal_out === 1'b1,
+          $sformatf("%s: TRIM %0d, TRIM_DONE %b and CAL out %b before the RANGE edge", where, trim, trim_done, cal_out));
+
+    // Second range, CAL still high
+    range = second_range;
+    #1;
+    check(trim === 5'(second_loaded), $sformatf("%s: second range's code %0d after the first search, loaded %0d",
+                                                where, trim, second_loaded));
+    check(trim_done === 1'b0, $sformatf("%s: TRIM_DONE high on the second range before its search", where));
+    cycles(2);
+    check(trim_done === 1'b0 && trim === 5'd16,
+          $sformatf("%s: TRIM_DONE %b and trial code %0d after the RANGE edge", where, trim_done, trim));
+    wait_done(SEARCH_CYCLES + 20, waited);
+    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
+          $sformatf("%s: second TRIM_DONE %0d cycles after the RANGE edge, not %0d", where, waited, SEARCH_CYCLES));
+    second_code = trim;
+    check(second_code == rule_code(second_error),
+          $sformatf("%s: second range's code %0d, the rule gives %0d", where, second_code, rule_code(second_error)));
+    cycles(BIT_CYCLES);
+    check(trim === 5'(second_code) && trim_done === 1'b1 && cal_out === 1'b1,
+          $sformatf("%s: TRIM %0d, TRIM_DONE %b and CAL out %b with CAL still high", where, trim, trim_done, cal_out));
+
+    // Both registers after CAL fell
+    cal = 1'b0;
+    cycles(2);
+    check(trim === 5'(second_code) && trim_done === 1'b1,
+          $sformatf("%s: TRIM %0d and TRIM_DONE %b after CAL fell", where, trim, trim_done));
+    stored(first_range, code);
+    check(code == first_code && trim_done === 1'b1,
+          $sformatf("%s: first range holds %0d with TRIM_DONE %b, found %0d", where, code, trim_done, first_code));
+    stored(second_range, code);
+    check(code == second_code && trim_done === 1'b1,
+          $sformatf("%s: second range holds %0d with TRIM_DONE %b, found %0d", where, code, trim_done, second_code));
+    range_errors = 1'b0;
+  endtask
+
   initial begin
     static real errors[8] = '{-7.0, -4.6, -2.2, -0.3, 0.7, 2.9, 5.3, 7.0};
     int first_code, second_code, waited, code, held;
@@ -285,6 +371,12 @@ module logic_bench;
     cycles(2);
     check(trim === 5'(code) && trim_done === 1'b0,
           $sformatf("TRIM %0d and TRIM_DONE %b after the second abort, stored %0d", trim, trim_done, code));
+    end_case();
+
+    // Production trim, 1 mA then 4 mA and the reverse
+    begin_case("production_trim");
+    trim_both(1'b0, -3.1, 4.4);
+    trim_both(1'b1, 2.6, -5.7);
     end_case();
 
     // Tester access after TRIM_DONE

@@ -3,7 +3,8 @@
 // passes the four LSBs on, so the driver latches take the code one CLK later.
 // It holds one full-scale trim code for each range, drives TRIM from the one
 // that RANGE selects, and finds that code by a successive-approximation search
-// on the comparator.
+// on the comparator. Under one CAL pulse a tester trims each range in turn,
+// since a RANGE edge while CAL is high starts a search on the new range.
 
 module dac_logic (
     input  logic        clk,
@@ -52,20 +53,24 @@ module dac_logic (
 
   // Full-scale search
   //
-  // A CAL rising edge starts the search on the selected range and clears
-  // TRIM_DONE. Each bit, MSB first, drives its trial code for BIT_CYCLES
-  // cycles, and the bit is kept where the synchronised CMP is low on the last
-  // of them, since CMP high means the array's full scale is above IREF times
-  // the range ratio. The two synchroniser flops take two of those cycles, so
-  // CMP is read from the comparator as it was two cycles before the end.
-  // Trial codes live in the search's own register and drive TRIM while it
-  // runs. A range's trim register is written only when its search completes,
-  // so an aborted search leaves the stored code intact. CAL falling aborts the
-  // search, so CAL must stay high until TRIM_DONE rises. A RANGE edge restarts
-  // it on the new range. TRIM_LOAD stops it, the loaded code stands and
-  // TRIM_DONE stays low. TRIM_DONE belongs to the range whose search completed
-  // and follows RANGE. While CAL stays high after TRIM_DONE the comparator
-  // stays on, so a tester can load codes and read CMP.
+  // A CAL rising edge starts the search on the selected range and clears that
+  // range's TRIM_DONE. A RANGE edge while CAL is high does the same on the new
+  // range, whether a search runs or has completed, so the datasheet's trim of
+  // both ranges needs one CAL pulse. Each bit, MSB first, drives its trial
+  // code for BIT_CYCLES cycles, and the bit is kept where the synchronised CMP
+  // is low on the last of them, since CMP high means the array's full scale is
+  // above IREF times the range ratio. The two synchroniser flops take two of
+  // those cycles, so CMP is read from the comparator as it was two cycles
+  // before the end. Trial codes live in the search's own register and drive
+  // TRIM while it runs. A range's trim register is written only when its
+  // search completes, so an aborted search leaves the stored code intact. CAL
+  // falling aborts the search, so CAL must stay high until TRIM_DONE rises.
+  // TRIM_LOAD stops it, the loaded code stands and TRIM_DONE stays low.
+  // TRIM_DONE belongs to the range whose search completed and follows RANGE.
+  // It reads low from a start's edge, before the search takes over at the
+  // next clock, so a done flag of an earlier CAL pulse never shows on the new
+  // range. While CAL stays high after TRIM_DONE the comparator stays on, so a
+  // tester can load codes and read CMP.
   localparam int BIT_CYCLES = 64;
   localparam int CYCLE_WIDTH = $clog2(BIT_CYCLES);
   localparam logic [CYCLE_WIDTH-1:0] LAST_CYCLE = CYCLE_WIDTH'(BIT_CYCLES - 1);
@@ -84,13 +89,21 @@ module dac_logic (
     end
   end
 
-  // RANGE of the last cycle, for its edges
+  // Selected range
+  // The pin is taken as it is. An acceptance of RANGE after equal samples
+  // would drive range_selected, and everything below follows it.
+  logic range_selected;
   logic range_last;
+  logic range_change;
+
+  assign range_selected = range;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) range_last <= 1'b0;
-    else range_last <= range;
+    else range_last <= range_selected;
   end
+
+  assign range_change = range_selected != range_last;
 
   logic                            searching;
   logic [2:0]                      search_bit;
@@ -101,8 +114,8 @@ module dac_logic (
   logic                            search_end;
   logic [4:0]                      decided_code;
 
-  // cal_out holds CAL of the last cycle
-  assign search_start = (cal && !cal_out) || (searching && range != range_last);
+  // CAL rising or a RANGE edge under CAL, cal_out holding CAL of the last cycle
+  assign search_start = cal && (!cal_out || range_change);
   assign bit_end      = searching && bit_cycle == LAST_CYCLE;
   assign search_end   = bit_end && search_bit == 3'd0;
 
@@ -152,13 +165,13 @@ module dac_logic (
       done_1ma <= 1'b0;
       done_4ma <= 1'b0;
     end else if (trim_load) begin
-      if (range) trim_4ma <= trim_set;
+      if (range_selected) trim_4ma <= trim_set;
       else trim_1ma <= trim_set;
-    end else if (cal && search_start) begin
-      if (range) done_4ma <= 1'b0;
+    end else if (search_start) begin
+      if (range_selected) done_4ma <= 1'b0;
       else done_1ma <= 1'b0;
     end else if (cal && search_end) begin
-      if (range) begin
+      if (range_selected) begin
         trim_4ma <= decided_code;
         done_4ma <= 1'b1;
       end else begin
@@ -168,7 +181,8 @@ module dac_logic (
     end
   end
 
-  assign trim      = searching ? search_code : range ? trim_4ma : trim_1ma;
-  assign trim_done = !searching && (range ? done_4ma : done_1ma);
+  assign trim      = searching ? search_code : range_selected ? trim_4ma : trim_1ma;
+  // low from the start's edge, before searching rises at the next clock
+  assign trim_done = !searching && !search_start && (range_selected ? done_4ma : done_1ma);
 
 endmodule
