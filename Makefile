@@ -121,12 +121,13 @@ mismatch: all
 trim-steps: all
 	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,4
 
-# The RTL search through d_cosim on the clocked whole DAC at tt, both ranges at
-# once, outside CI. It prints each range's final_code, which must equal the
-# trim bench's. Its results are recorded.
+# The RTL search through d_cosim on the clocked whole DAC at tt, outside CI, as
+# the datasheet's production trim: 1 mA, then RANGE raised under the same CAL
+# pulse and 4 mA, in one run. It prints final_code_1ma and final_code_4ma,
+# which must equal the trim bench's. Its results are recorded.
 .PHONY: trim-rtl
 trim-rtl: views rtl layout
-	signoff sim -j 2 --out build/trim_rtl benches/trim_rtl.toml trim_rtl --corner tt
+	signoff sim -j 1 --out build/trim_rtl benches/trim_rtl.toml trim_rtl --corner tt
 
 # The datasheet's plots, from the last whole sign-off run and make trim-steps
 SIGNOFF_RUN := build/signoff/glassbias/spec
