@@ -138,4 +138,23 @@ XCD vcp vcp vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Estimated wire loads
 XW1 fixed_gate vss cparasitic c=20f
 XW2 vcp vss cparasitic c=20f
+
+* Rest state without VDDD
+* The block has its own detector, as switch_drivers does. The load's gate sits
+* on VDDD, so it is strong with VDDD absent and draws well under a microampere
+* with VDDD up. Its output drives the rest pull-downs directly, since they are
+* few and small. These devices come last so that the kit's mismatch draws of
+* the devices above stay in their order.
+XDETECTN vddd_low vddd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDETECTP vddd_low vddd vdda vdda sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Code 16 on the 1 mA range, the untrimmed nominal, so the VCSEL never sees
+* the 4 mA full scale before the logic is powered
+* W/L 2.2 at the gate drive of VDDA overpowers a 0.5u/2u shifter load.
+XRESTtrim0 trim0_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRESTtrim1 trim1_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRESTtrim2 trim2_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRESTtrim3 trim3_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bit 4 rests high, pulled from its other side
+XRESTtrim4 trim4_s vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRESTrange range_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends trim_dac
