@@ -46,20 +46,50 @@ Alogic [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 even
 Atrim4 event_trim4_n event_trim4 trim4_inverter
 .model trim4_inverter d_inverter rise_delay=1p fall_delay=1p
 
-* Output bridges
+* Output bridges, 0 to 1
 Aoutputs [ event_therm0 event_therm1 event_therm2 event_therm3 event_therm4 event_therm5
 + event_therm6 event_therm7 event_therm8 event_therm9 event_therm10 event_therm11
 + event_therm12 event_therm13 event_therm14 event_lsb0 event_lsb1 event_lsb2 event_lsb3
 + event_cal_out event_trim0 event_trim1 event_trim2 event_trim3 event_trim4
 + event_trim_done
-+ ] [ drive_therm0 drive_therm1 drive_therm2 drive_therm3 drive_therm4 drive_therm5
-+ drive_therm6 drive_therm7 drive_therm8 drive_therm9 drive_therm10 drive_therm11
-+ drive_therm12 drive_therm13 drive_therm14 drive_lsb0 drive_lsb1 drive_lsb2 drive_lsb3
-+ drive_cal_out drive_trim0 drive_trim1 drive_trim2 drive_trim3 drive_trim4
-+ drive_trim_done
++ ] [ level_therm0 level_therm1 level_therm2 level_therm3 level_therm4 level_therm5
++ level_therm6 level_therm7 level_therm8 level_therm9 level_therm10 level_therm11
++ level_therm12 level_therm13 level_therm14 level_lsb0 level_lsb1 level_lsb2 level_lsb3
++ level_cal_out level_trim0 level_trim1 level_trim2 level_trim3 level_trim4
++ level_trim_done
 + ] output_bridge
-.model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
+.model output_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5
 + t_rise=100p t_fall=100p
+
+* Output levels on the VDDD node
+* Each pin swings to the VDDD node as a cell's output stage does, so the pins
+* fall with VDDD at power-up and no pin holds a level that VDDD does not give.
+Btherm0 drive_therm0 0 V=v(vddd)*v(level_therm0)
+Btherm1 drive_therm1 0 V=v(vddd)*v(level_therm1)
+Btherm2 drive_therm2 0 V=v(vddd)*v(level_therm2)
+Btherm3 drive_therm3 0 V=v(vddd)*v(level_therm3)
+Btherm4 drive_therm4 0 V=v(vddd)*v(level_therm4)
+Btherm5 drive_therm5 0 V=v(vddd)*v(level_therm5)
+Btherm6 drive_therm6 0 V=v(vddd)*v(level_therm6)
+Btherm7 drive_therm7 0 V=v(vddd)*v(level_therm7)
+Btherm8 drive_therm8 0 V=v(vddd)*v(level_therm8)
+Btherm9 drive_therm9 0 V=v(vddd)*v(level_therm9)
+Btherm10 drive_therm10 0 V=v(vddd)*v(level_therm10)
+Btherm11 drive_therm11 0 V=v(vddd)*v(level_therm11)
+Btherm12 drive_therm12 0 V=v(vddd)*v(level_therm12)
+Btherm13 drive_therm13 0 V=v(vddd)*v(level_therm13)
+Btherm14 drive_therm14 0 V=v(vddd)*v(level_therm14)
+Blsb0 drive_lsb0 0 V=v(vddd)*v(level_lsb0)
+Blsb1 drive_lsb1 0 V=v(vddd)*v(level_lsb1)
+Blsb2 drive_lsb2 0 V=v(vddd)*v(level_lsb2)
+Blsb3 drive_lsb3 0 V=v(vddd)*v(level_lsb3)
+Bcal_out drive_cal_out 0 V=v(vddd)*v(level_cal_out)
+Btrim0 drive_trim0 0 V=v(vddd)*v(level_trim0)
+Btrim1 drive_trim1 0 V=v(vddd)*v(level_trim1)
+Btrim2 drive_trim2 0 V=v(vddd)*v(level_trim2)
+Btrim3 drive_trim3 0 V=v(vddd)*v(level_trim3)
+Btrim4 drive_trim4 0 V=v(vddd)*v(level_trim4)
+Btrim_done drive_trim_done 0 V=v(vddd)*v(level_trim_done)
 
 * Output resistance of a small standard cell
 Rtherm0 drive_therm0 therm0 2k
