@@ -77,11 +77,12 @@ XW2 vbnc vss cparasitic c=100f
 * The block has its own detector, as switch_drivers does. The load's gate sits
 * on VDDD, so it is strong with VDDD absent and draws well under a microampere
 * with VDDD up. Its output drives the rest pull-downs directly, since they are
-* few and small. These devices come last so that the kit's mismatch draws of
-* the devices above stay in their order.
-XDETECTN vddd_low vddd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDETECTP vddd_low vddd vdda vdda sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* few and small. mm_ok=0 leaves the kit's mismatch draws of every other
+* device in the netlist as they were, and these devices sit at the rails,
+* where their own mismatch moves nothing.
+XDETECTN vddd_low vddd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
+XDETECTP vddd_low vddd vdda vdda sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u mm_ok=0
 * 1 mA range, so the VCSEL never sees the 4 mA full scale before the logic is powered
 * W/L 2.2 at the gate drive of VDDA overpowers a 0.5u/2u shifter load.
-XRESTrange range_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRESTrange range_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
 .ends bias_mirror
