@@ -41,10 +41,10 @@ layout: build/gds/cell_array.gds
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
-# LU.b and wide-line spacing on the drawn array, by the project's own script
+# LU.b, wide-line spacing and current density on the drawn array, by the project's own script
 .PHONY: rules
 rules: build/gds/cell_array.gds
-	$(PYTHON) layout/rules.py --check $<
+	$(PYTHON) layout/rules.py --check --currents $<
 
 # picture of the drawn array for the documents
 picture: build/gds/cell_array.gds

@@ -17,10 +17,11 @@ import klayout.db as db  # noqa: E402
 from glassbias import centroid  # noqa: E402
 
 ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+# level 6 is TopMetal1 and via 5 TopVia1
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 6: (126, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 6: (126, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 # unit pitch, um
 PITCH_X = 3.0
@@ -50,6 +51,27 @@ SWITCH_L = 0.45
 ROW = 0.42  # contacted diffusion row
 BUS_PITCH = 0.6
 
+# Current density, SG13G2 Process Specification, section 2.15 (Maximum Current
+# Densities, 11 years at 105 C). Full scale is 4.28 mA at trim code 31 on the
+# 4 mA range, so IOUTP, IOUTN, the CAL bus and VDDA are sized for 5 mA. A unit
+# carries 16.8 uA there and a unary cell 0.27 mA, which a 0.2 um Metal2 track
+# (0.6 mA), a 0.22 um Metal1 row (0.36 mA) and one via (0.4 mA) carry, so each
+# cell's drain track, switch rows, stack vias and each row's source track keep
+# their minimum sizes.
+OUTPUT_WIDTH = 2.6  # Metal2 at 2 mA/um, 5.2 mA
+LINE_SPACE = 0.5
+# lines right of the switches, with their widths: the swc gate line, the outputs, the CAL bus
+LINES = (("swc", 0.3), ("ioutp", OUTPUT_WIDTH), ("ioutn", OUTPUT_WIDTH), ("calbus", OUTPUT_WIDTH))
+
+# VDDA mesh on TopMetal1 (15 mA/um, 18 mohm/sq): a strap over each row of
+# units, fed from bars on both sides, and three via stacks a unit down to the
+# row's Metal2 source track. A stack carries a third of a unit.
+STRAP_WIDTH = 2.0  # TopMetal1 width and space are 1.64 um
+STRAP_SPACE = 1.8
+SIDE_BAR_WIDTH = 10.0
+TOP_VIA = 0.42
+STACK_X = (SOURCE_X, SOURCE_X + 1.0, SOURCE_X + 2.0)
+
 
 class Drawing:
     def __init__(self):
@@ -62,10 +84,10 @@ class Drawing:
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def label(self, level, name, x, y, pin=False):
+    def label(self, level, name, x, y, pin=False, size=(0.16, 0.16)):
         self.top.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
         if pin:
-            self.box(PIN[level], x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            self.box(PIN[level], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
 
     def contacts(self, x1, y1, x2, y2):
         """Contacts of 0.16 um at 0.34 um pitch, 0.07 um inside the box"""
@@ -223,6 +245,41 @@ def switch_group(drawing, cell, x_right, y, stack_x, stub_bus, lines, substrate_
     return position
 
 
+def supply_stack(drawing, x, y):
+    """Via2 on a row's vdda track at a unit's source, up to the TopMetal1 strap
+
+    The Metal2 track takes no pad, since the next drain track lies 0.22 um away.
+    """
+    drawing.via(2, x, y)
+    drawing.via(3, x, y, pad=0.38)
+    drawing.via(4, x, y, pad=0.38)
+    pad = TOP_VIA + 0.2  # Metal5 encloses TopVia1 by 0.1 um
+    drawing.box(METAL[5], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    drawing.box(VIA[5], x - TOP_VIA / 2, y - TOP_VIA / 2, x + TOP_VIA / 2, y + TOP_VIA / 2)
+
+
+def supply_mesh(drawing, left, right, bottom, top, pin_x):
+    """TopMetal1 bars on four sides and a strap over each row of units
+
+    Each strap is fed at both ends, so a row's middle unit sees a quarter of
+    its strap. The pin takes the whole bottom bar's height.
+    """
+    centres = [unit_origin(0, grid_row)[1] + TRACK_Y[0] for grid_row in range(1, GRID - 1)]
+    for grid_row, centre in enumerate(centres, 1):
+        drawing.box(METAL[6], left, centre - STRAP_WIDTH / 2, right, centre + STRAP_WIDTH / 2)
+        for grid_column in range(1, GRID - 1):
+            for offset in STACK_X:
+                supply_stack(drawing, unit_origin(grid_column, grid_row)[0] + offset, centre)
+    bottom_bar = centres[0] - STRAP_WIDTH / 2 - STRAP_SPACE
+    top_bar = centres[-1] + STRAP_WIDTH / 2 + STRAP_SPACE
+    drawing.box(METAL[6], left, bottom, left + SIDE_BAR_WIDTH, top)
+    drawing.box(METAL[6], right - SIDE_BAR_WIDTH, bottom, right, top)
+    drawing.box(METAL[6], left, bottom, right, bottom_bar)
+    drawing.box(METAL[6], left, top_bar, right, top)
+    height = bottom_bar - bottom
+    drawing.label(6, "vdda", pin_x, bottom + height / 2, pin=True, size=(height, height))
+
+
 def well_tie(drawing, x1, y1, x2, y2):
     """Contacted n+ active at vdda, kept clear of the p+ implant"""
     drawing.box(ACTIV, x1, y1, x2, y2)
@@ -254,9 +311,16 @@ def draw(grid):
     bus_x = {number: array_right + 1.0 + BUS_PITCH * number for number in range(len(cells))}
     stack_x = bus_x[len(cells) - 1] + 1.2
     switch_right = stack_x + max(centroid.SWITCH_WIDTH_UM.values()) + 0.6
-    lines = {name: switch_right + 1.2 + BUS_PITCH * index for index, name in enumerate(("swc", "ioutp", "ioutn", "calbus"))}
+    # each line's edges, and where the switch rows land on it
+    edges = {}
+    x = switch_right + 1.05
+    for name, width in LINES:
+        edges[name] = (x, x + width)
+        x += width + LINE_SPACE
+    lines = {name: left + min(width / 2, 0.25) for (name, width), (left, _) in zip(LINES, edges.values())}
+    lines_right = edges["calbus"][1]
     # centre of the substrate ring's right side
-    substrate_x = lines["calbus"] + RING_INSET + WELL_MARGIN + SUBSTRATE_GAP - RING_WIDTH / 2
+    substrate_x = lines_right + RING_INSET + WELL_MARGIN + SUBSTRATE_GAP - RING_WIDTH / 2
 
     # units, dummies and their rows
     for grid_row in range(GRID):
@@ -297,18 +361,18 @@ def draw(grid):
     top = max(array_top, switch_top) + 0.3
     for x in list(left_bus.values()) + list(bus_x.values()):
         drawing.box(METAL[3], x - 0.15, bottom, x + 0.15, top)
-    for x in lines.values():
-        drawing.box(METAL[2], x - 0.15, bottom, x + 0.15, top)
+    for left, right in edges.values():
+        drawing.box(METAL[2], left, bottom, right, top)
     drawing.label(3, "vbp", left_bus["vbp"], bottom + 0.3, pin=True)
     drawing.label(3, "vbc", left_bus["vbc"], bottom + 0.3, pin=True)
-    for name, x in lines.items():
-        drawing.label(2, name, x, bottom + 0.3, pin=True)
+    # pins as wide as their lines, so the level above lands the whole current
+    for name, (left, right) in edges.items():
+        drawing.label(2, name, (left + right) / 2, bottom + 0.5, pin=True, size=(right - left, 1.0))
 
     # n-well ties at vdda inside the well, substrate ties at vss outside it
-    inner = (-4.0, bottom - RING_INSET, lines["calbus"] + RING_INSET, top + RING_INSET)
+    inner = (-4.0, bottom - RING_INSET, lines_right + RING_INSET, top + RING_INSET)
     tie_ring(drawing, *inner, RING_WIDTH, implant=False)
     drawing.box(METAL[1], inner[0], inner[1], inner[0] + RING_WIDTH, inner[3])
-    drawing.label(1, "vdda", inner[0] + 0.3, inner[1] + 0.3, pin=True)
     well = (inner[0] - WELL_MARGIN, inner[1] - WELL_MARGIN, inner[2] + WELL_MARGIN, inner[3] + WELL_MARGIN)
     drawing.box(NWELL, *well)
     drawing.box(THICKOX, well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
@@ -318,7 +382,13 @@ def draw(grid):
     drawing.top.shapes(drawing.layout.layer(*PSD)).insert(implant)
     outer = (well[0] - SUBSTRATE_GAP, well[1] - SUBSTRATE_GAP, well[2] + SUBSTRATE_GAP, well[3] + SUBSTRATE_GAP)
     tie_ring(drawing, *outer, RING_WIDTH, implant=True)
+    # vss carries no DC current, only the substrate ties and the shields
     drawing.label(1, "vss", outer[0] + 0.3, outer[1] + 0.3, pin=True)
+
+    # VDDA mesh inside the substrate ring, its bars over the left buses and right of the array
+    centre_x = (unit_origin(1, 0)[0] + unit_origin(SIZE, 0)[0] + ACTIVE_W) / 2
+    supply_mesh(drawing, outer[0] + RING_WIDTH, array_right + 1.0 + SIDE_BAR_WIDTH,
+                outer[1] + RING_WIDTH, unit_origin(0, GRID - 1)[1] + 4.5, centre_x)
     return drawing
 
 

@@ -5,10 +5,17 @@ tie. Wide-line spacing: the space beside a line wider than a threshold, over a
 parallel run longer than another, on Metal1 to Metal5 and TopMetal2. Layer
 numbers and the derived layers follow the kit's KLayout layer definitions and
 DRC derivations for IHP SG13G2.
+
+With --currents it also holds the DC paths of cell_array to the maximum current
+densities of the kit's SG13G2 Process Specification, section 2.15 (Maximum
+Current Densities, 11 years at 105 C), which no DRC deck checks. Each net's
+metal is found from its labels, and held to the current that CURRENTS gives
+its net and layer.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -48,6 +55,53 @@ MARGIN_WINDOW_UM = 1.0
 DISK_SIDES = 64
 # bisection steps of the tie distance, about 1 nm on a 1 mm layout
 DISTANCE_STEPS = 24
+
+
+# Current density, SG13G2 Process Specification, section 2.15 (Maximum Current
+# Densities, 11 years at 105 C). Conductor: GDS layer, least drawn width (um),
+# widest narrow line (um) and what it carries (mA), then mA/um above that width.
+CONDUCTORS = {
+    "metal1": ((8, 0), 0.16, 0.36, 0.36, 1.0),
+    **{f"metal{n}": ((layer, 0), 0.2, 0.3, 0.6, 2.0) for n, layer in ((2, 10), (3, 30), (4, 50), (5, 67))},
+    "topmetal1": ((126, 0), 1.64, 0.0, 0.0, 15.0),
+    "topmetal2": ((134, 0), 2.0, 0.0, 0.0, 16.0),
+}
+# cut: GDS layer, the conductor below (None for diffusion or poly), the one above, mA a cut
+CUTS = {
+    "contact": ((6, 0), None, "metal1", 0.3),
+    "via1": ((19, 0), "metal1", "metal2", 0.4),
+    "via2": ((29, 0), "metal2", "metal3", 0.4),
+    "via3": ((49, 0), "metal3", "metal4", 0.4),
+    "via4": ((66, 0), "metal4", "metal5", 0.4),
+    "topvia1": ((125, 0), "metal5", "topmetal1", 1.4),
+    "topvia2": ((133, 0), "topmetal1", "topmetal2", 10.0),
+}
+TEXT_DATATYPE = 25
+GATPOLY = (5, 0)
+
+# Currents at trim code 31 on the 4 mA range, where full scale is 4.28 mA
+UNIT_MA = 4.28 / 255
+FULL_SCALE_MA = 5.0
+CELL_UNITS = {**{f"u{index:02d}": 16 for index in range(15)}, "b8": 8, "b4": 4, "b2": 2, "b1": 1}
+ALL_METALS = tuple(CONDUCTORS)
+VIA_STACK = ("metal2", "metal3", "metal4", "metal5")
+# net (a full match), conductors, current (mA), why
+CURRENTS = [
+    *[(net, VIA_STACK + ("topmetal1", "topmetal2"), FULL_SCALE_MA, "the whole full scale, 4.28 mA, with margin")
+      for net in ("ioutp", "ioutn", "calbus")],
+    *[(net, ("metal1",), 16 * UNIT_MA, "switch rows, each one cell's, a unary cell at most")
+      for net in ("ioutp", "ioutn", "calbus")],
+    ("vdda", ("topmetal1", "topmetal2"), FULL_SCALE_MA, "pin, bars and row straps of the mesh, full scale with margin"),
+    ("vdda", VIA_STACK, 16 * UNIT_MA, "a row's source track and the via stacks down to it, 16 units"),
+    ("vdda", ("metal1",), 16 * UNIT_MA,
+     "unit source strips carry one unit, and the tie ring joins the row tracks' ends beside the mesh"),
+    *[(f"d_{cell}", ALL_METALS, units * UNIT_MA, f"drain of cell {cell}, {units} units")
+      for cell, units in CELL_UNITS.items()],
+]
+# The whole current enters at a pin, so each label of these nets lies on metal held to it
+PINS = {net: FULL_SCALE_MA for net in ("ioutp", "ioutn", "calbus", "vdda")}
+# nets that a cell_array drawing must have
+REQUIRED_NETS = ("ioutp", "ioutn", "calbus", "vdda", *[f"d_{cell}" for cell in CELL_UNITS])
 
 
 class RuleError(Exception):
@@ -169,21 +223,160 @@ def measure(layout, cell):
     return figures
 
 
+def capacity_ma(conductor, width_um):
+    """Current that a line of this width may carry"""
+    _, _, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
+    return narrow_ma if width_um <= narrow_um + 1e-9 else density * width_um
+
+
+def required_width_um(conductor, current_ma, dbu):
+    """Least width that carries the current"""
+    _, least_um, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
+    if current_ma <= narrow_ma:
+        return least_um
+    return max(least_um, current_ma / density, narrow_um + dbu)
+
+
+def current_of(net, conductor):
+    """Current of the table row for this net and conductor, and its reason"""
+    rows = [(current, why) for pattern, conductors, current, why in CURRENTS
+            if re.fullmatch(pattern, net) and conductor in conductors]
+    if not rows:
+        raise RuleError(f"no current in the table for {conductor} of net {net}")
+    return rows[0]
+
+
+def place(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}; {box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
+
+
+def nets_of(layout, cell):
+    """Net of each labelled piece of metal: contacts join Metal1, and nothing joins diffusion"""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name, (layer, *_) in CONDUCTORS.items():
+        layers[name] = l2n.make_polygon_layer(layout.layer(*layer), name)
+        text = l2n.make_text_layer(layout.layer(layer[0], TEXT_DATATYPE), f"{name}_text")
+        l2n.connect(layers[name])
+        l2n.connect(layers[name], text)
+    for name, (layer, below, above, _) in CUTS.items():
+        layers[name] = l2n.make_polygon_layer(layout.layer(*layer), name)
+        l2n.connect(layers[name])
+        l2n.connect(layers[name], layers[above])
+        if below:
+            l2n.connect(layers[name], layers[below])
+    l2n.extract_netlist()
+    # a cell with no conductor gives no circuit, and so no nets
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    shapes = {}
+    for net in circuit.each_net() if circuit else []:
+        names = sorted(set(net.name.split(","))) if net.name else []
+        if len(names) > 1:
+            raise RuleError(f"nets {' and '.join(names)} are joined")
+        for name in names:
+            if name in shapes:
+                raise RuleError(f"net {name} is in more than one piece")
+            shapes[name] = {layer: l2n.shapes_of_net(net, region, True) for layer, region in layers.items()}
+    return shapes
+
+
+def polygon_index(polygons, point):
+    for number, polygon in enumerate(polygons):
+        if polygon.bbox().contains(point) and polygon.inside(point):
+            return number
+    return None
+
+
+def current_density(layout, cell):
+    """Paths of the table's nets that are too narrow or short of cuts for their current
+
+    Returns the number of paths judged and a list of faults. A cut cluster is the
+    cuts between one piece below and one piece above, and carries no more than
+    the lesser of the two pieces' currents.
+    """
+    dbu = layout.dbu
+    nets = nets_of(layout, cell)
+    missing = [net for net in REQUIRED_NETS if net not in nets]
+    if missing:
+        raise RuleError(f"no labelled net {', '.join(missing)}")
+    lower = region(layout, cell, ACTIV) + region(layout, cell, GATPOLY)
+    lower.merge()
+    lower_polygons = list(lower.each())
+    judged, faults = 0, []
+    for net in sorted(nets):
+        if not any(re.fullmatch(pattern, net) for pattern, *_ in CURRENTS):
+            continue
+        pieces = {}
+        for conductor in CONDUCTORS:
+            metal = nets[net][conductor].merged()
+            pieces[conductor] = list(metal.each())
+            if metal.is_empty():
+                continue
+            current, why = current_of(net, conductor)
+            width = required_width_um(conductor, current, dbu)
+            judged += len(pieces[conductor])
+            narrow = metal.width_check(round(width / dbu) - 0, False, db.Region.Projection)
+            for pair in narrow.each():
+                faults.append(f"{conductor} {net} {place(pair.bbox(), dbu)}: {pair.distance() * dbu:.3f} um wide, "
+                              f"{width:.3f} um for {current:.3f} mA ({why})")
+        for cut, (_, below, above, per_cut) in CUTS.items():
+            clusters = {}
+            for polygon in nets[net][cut].merged().each():
+                centre = polygon.bbox().center()
+                low = polygon_index(pieces[below] if below else lower_polygons, centre)
+                high = polygon_index(pieces[above], centre)
+                clusters.setdefault((low, high), []).append(polygon.bbox())
+            for (low, high), boxes in clusters.items():
+                currents = [current_of(net, above)[0]] + ([current_of(net, below)[0]] if below and low is not None else [])
+                current = min(currents)
+                needed = math.ceil(current / per_cut - 1e-9)
+                judged += 1
+                if len(boxes) < needed:
+                    box = db.Box()
+                    for each in boxes:
+                        box += each
+                    faults.append(f"{cut} {net} {place(box, dbu)}: {len(boxes)} cuts, "
+                                  f"{needed} for {current:.3f} mA at {per_cut} mA a cut")
+    for conductor, (layer, *_) in CONDUCTORS.items():
+        index = layout.find_layer(layer[0], TEXT_DATATYPE)
+        if index is None:
+            continue
+        for shape in cell.begin_shapes_rec(index).each():
+            text = shape.shape().text
+            if text.string not in PINS:
+                continue
+            judged += 1
+            held, _ = current_of(text.string, conductor)
+            if held < PINS[text.string]:
+                position = shape.trans() * text.trans.disp
+                faults.append(f"pin {text.string} on {conductor} at ({position.x * dbu:.3f}, {position.y * dbu:.3f}) um: "
+                              f"the table holds this metal to {held:.3f} mA and a pin takes {PINS[text.string]:.3f} mA")
+    return judged, faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure, where the GDS has several top cells")
-    parser.add_argument("--check", action="store_true", help="exit 2 when either rule is broken")
+    parser.add_argument("--check", action="store_true", help="exit 2 when a rule is broken")
+    parser.add_argument("--currents", action="store_true", help="also hold cell_array's DC paths to their currents")
     arguments = parser.parse_args(argv)
+    faults = []
     try:
         layout, cell = load(arguments.gds, arguments.cell)
         figures = measure(layout, cell)
+        if arguments.currents:
+            figures["current_paths"], faults = current_density(layout, cell)
+            figures["current_faults"] = len(faults)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for fault in faults:
+        print(f"rules: current density: {fault}", file=sys.stderr)
     broken = [name for name in ("nplus_tie_margin_um", "wide_space_margin_um") if figures[name] < 0]
+    broken += ["current_faults"] if faults else []
     if arguments.check and broken:
         print(f"rules: broken in {arguments.gds}: {', '.join(broken)}", file=sys.stderr)
         return 2
