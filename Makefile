@@ -128,6 +128,19 @@ trim-steps: all
 trim-rtl: views rtl layout
 	signoff sim -j 2 --out build/trim_rtl benches/trim_rtl.toml trim_rtl --corner tt
 
+# VDDA drop at each unit's source from the drawn metal, then the static sweep with
+# signoff's rc extraction of the array against the capacitance-only one, tt, 4 mA
+# range, mismatch sample 1 of both, outside CI. Its results are recorded.
+WIRING := build/wiring
+.PHONY: wiring
+wiring: views stimuli layout
+	mkdir -p $(WIRING)
+	$(PYTHON) -m glassbias.wiring drop build/gds/cell_array.gds --map $(WIRING)/drop_map.txt
+	signoff sim -j 2 --out $(WIRING)/rc benches/wiring.toml linearity --corner tt --at range_ma=4 --samples 2
+	signoff sim -j 2 --out $(WIRING)/c signoff/glassbias.toml linearity --corner tt --at range_ma=4 --samples 2
+	$(PYTHON) -m glassbias.wiring compare $(WIRING)/c/spec/linearity/tt_range_ma_4*_sample_1/linearity.dat \
+	  $(WIRING)/rc/spec/linearity/tt_range_ma_4*_sample_1/linearity.dat
+
 # The datasheet's plots, from the last whole sign-off run and make trim-steps
 SIGNOFF_RUN := build/signoff/glassbias/spec
 .PHONY: plots

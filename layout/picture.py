@@ -8,8 +8,11 @@ from pathlib import Path
 import klayout.lay as lay
 
 PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-# active, poly, contact, metal 1 to 4 and vias; implants and wells hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)}
+# active, poly, contact, metal 1 to TopMetal1 and vias; implants and wells hide the devices
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+         (125, 0), (126, 0)}
+# the kit's pale TopMetal1 hardly shows on white
+DARKER_FRAME = {(126, 0): 0xd07a00}
 
 
 def main(argv=None):
@@ -25,7 +28,10 @@ def main(argv=None):
     view.load_layout(arguments.gds, True)
     view.load_layer_props(str(properties))
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        source = (layer.source_layer, layer.source_datatype)
+        layer.visible = source in SHOWN
+        if source in DARKER_FRAME:
+            layer.frame_color = DARKER_FRAME[source]
     view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
