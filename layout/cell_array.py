@@ -1,6 +1,6 @@
 """Draws cell_array: the 16 by 16 current units in the centroid placement of
 design/centroid.txt inside a ring of dummies, each cell's drain line, its three
-switches, the bias lines and the substrate ties, into build/gds/cell_array.gds.
+switches, the bias lines, the VDDA mesh and the ties, into build/gds/cell_array.gds.
 
 Units sit in one orientation. Each unit's internal node carries a label
 unit_rRRcCC and each drain track a label d_CELL, which the gradient bench reads.
