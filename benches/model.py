@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glassbias import centroid, linearity, spectrum, waveform, wrdata  # noqa: E402
+from glassbias import centroid, linearity, spectrum, stimulus, waveform, wrdata  # noqa: E402
 
 UNARY = 15
 CELLS = 19
@@ -24,18 +24,29 @@ OUTPUT_STEP_V = 0.4
 TRIM_CODES = (0, 31)
 
 # Transient schedule, in ns
-# The drivers' supplies rise first, with reset low. The clock starts high, so a
-# latch on either edge shows within two periods.
-SUPPLY_NS = 1.0
+# Reset is low at the start. The clock starts high, so a latch on either edge
+# shows within two periods. The full-scale step up and back, which the model is
+# fitted on, ends at FIT_STOP_NS. The major-carry steps follow, which it is
+# only compared with.
 RESET_NS = 1.5
-CLOCK_FALLS = (3.0, 13.0)
-CLOCK_RISES = (8.0, 18.0)
+CLOCK_FALLS = (3.0, 13.0, 23.0, 33.0, 43.0, 53.0)
+CLOCK_RISES = (8.0, 18.0, 28.0, 38.0, 48.0)
 EDGE_NS = 0.1
 # data held 1 ns past the rising edge, the latches' hold with margin
-DATA_NS = (2.0, 9.0)
+DATA_NS = (2.0, 9.0, 19.0, 29.0, 39.0)
+# codes of the rising edges, the full-scale step then the major carry and back
+EDGE_CODES = (255, 0, 127, 128, 127)
+CARRY_EDGES = (2, 3, 4)
 # charge of a step is counted over this window after it, and never past the next clock edge
 WINDOW_NS = 4.0
-STOP_NS = 23.5
+FIT_STOP_NS = 23.5
+# the settling bench's sample of a code, this long before the next latching edge
+SAMPLE_BEFORE_NS = stimulus.PERIOD_NS - (stimulus.sample_ns(0) - stimulus.latching_edge_ns(0))
+STOP_NS = CLOCK_RISES[-1] + PERIOD_NS
+# the model's glitch against the transistors' is judged within this share of the
+# transistors' charge, or within the floor, whichever is larger
+CHARGE_SHARE = 0.3
+CHARGE_FLOOR_PC = 0.01
 
 
 class BenchError(RuntimeError):
@@ -78,12 +89,17 @@ def gates():
     return "\n".join(lines)
 
 
-def static_core():
+def core_instances():
+    """The static sweep's instances, without its gate sources"""
     core = (ROOT / "benches/static_core.spice").read_text().replace("$ROOT", str(ROOT))
     kept = [line for line in core.splitlines() if not re.match(r"(?i)^\.include .*centroid\.spice", line)]
     if len(kept) != len(core.splitlines()) - 1:
         raise BenchError("benches/static_core.spice does not include the centroid gates once")
-    return "\n".join(kept) + "\n" + gates()
+    return "\n".join(kept)
+
+
+def static_core():
+    return core_instances() + "\n" + gates()
 
 
 def pwl(points):
@@ -93,64 +109,79 @@ def pwl(points):
 def clock_points():
     high = "{vddd}"
     points = [(0, high)]
-    for fall, rise in zip(CLOCK_FALLS, CLOCK_RISES):
-        points += [(fall - EDGE_NS / 2, high), (fall + EDGE_NS / 2, 0), (rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, high)]
+    edges = sorted([(time, 0) for time in CLOCK_FALLS] + [(time, high) for time in CLOCK_RISES])
+    for time, level in edges:
+        points += [(time - EDGE_NS / 2, points[-1][1]), (time + EDGE_NS / 2, level)]
+    return points
+
+
+def centroid_ranks():
+    """Step of the thermometer count at which each unary channel turns on"""
+    ranks = {}
+    for line in (ROOT / "build/spice/centroid.spice").read_text().splitlines():
+        match = re.match(r"^\.param centroid_rank(\d+)=(\d+)\s*$", line)
+        if match:
+            ranks[int(match.group(1))] = int(match.group(2))
+    if sorted(ranks) != list(range(UNARY)) or sorted(ranks.values()) != list(range(UNARY)):
+        raise BenchError("build/spice/centroid.spice does not rank the 15 unary channels once each")
+    return [ranks[cell] for cell in range(UNARY)]
+
+
+def channel_bits(code, ranks):
+    """Driver channels on at a code, in channel order"""
+    return [int(code >> 4 > rank) for rank in ranks] + [(code >> bit) & 1 for bit in range(4)]
+
+
+def data_points(cell, ranks):
+    """Data of one channel, set 1 ns past each rising edge for the next"""
+    high = "{vddd}"
+    points, level = [(0, 0)], 0
+    for change, code in zip(DATA_NS, EDGE_CODES):
+        bit = channel_bits(code, ranks)[cell]
+        if bit != level:
+            points += [(change - EDGE_NS / 2, high if level else 0), (change + EDGE_NS / 2, high if bit else 0)]
+            level = bit
     return points
 
 
 def drivers():
-    """switch_drivers with its clock, reset and data through a logic pin's resistance, loaded by a second array"""
+    """switch_drivers on the array's gates, with its clock, reset and data through a logic pin's resistance"""
     inputs = " ".join(f"din{cell}" for cell in range(CELLS))
-    swp = " ".join(f"dswp{cell}" for cell in range(CELLS))
-    swn = " ".join(f"dswn{cell}" for cell in range(CELLS))
-    rise, fall = DATA_NS
-    data = [(0, 0), (rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, "{vddd}"), (fall - EDGE_NS / 2, "{vddd}"), (fall + EDGE_NS / 2, 0)]
+    swp = " ".join(f"swp{cell}" for cell in range(CELLS))
+    swn = " ".join(f"swn{cell}" for cell in range(CELLS))
+    ranks = centroid_ranks()
     lines = [
-        "* Driver supplies, off in the DC sweeps and rising at the start of the transient",
-        "* A powered switch_drivers costs the cold DC sweeps about ten times their Newton steps, and",
-        "* with it powered the transient's operating point failed on the 4 mA range at tt in one sample.",
-        f"VDVDDA dvdda 0 PWL(0 0 {SUPPLY_NS:g}n {{vdd}})",
-        f"VDVDDD dvddd 0 PWL(0 0 {SUPPLY_NS:g}n {{vddd}})",
+        "* Driver supplies up from the operating point, where reset holds code 0 as the static sweep",
+        "* does. Drivers rising from 0 V at the start left the array's level at code 0 off its static",
+        "* value by 0.1 LSB on the 4 mA range for the whole transient.",
+        "VDVDDA dvdda 0 {vdd}",
+        "VDVDDD dvddd 0 {vddd}",
         "* Clock through a driver's resistance, reset released before the first edge",
-        f"VDCLK dclk_source 0 DC 0 PWL({pwl(clock_points())})",
+        f"VDCLK dclk_source 0 DC {{vddd}} PWL({pwl(clock_points())})",
         "RDCLK dclk_source dclk 50",
         f"VDRST drst_source 0 DC 0 PWL(0 0 {RESET_NS:g}n 0 {RESET_NS + EDGE_NS:g}n {{vddd}})",
         "RDRST drst_source drst_n 100",
         "RDCAL dcal 0 2k",
-        "* Data with 100 ps edges through a standard cell's 2 kohm",
-        f"VDDATA ddata_source 0 DC 0 PWL({pwl(data)})",
+        "* Data with 100 ps edges through a standard cell's 2 kohm, full scale and back, then 127 128 127",
     ]
-    lines += [f"RDDATA{cell} ddata_source din{cell} 2k" for cell in range(CELLS)]
+    for cell in range(CELLS):
+        lines.append(f"VDDATA{cell} ddata{cell}_source 0 DC 0 PWL({pwl(data_points(cell, ranks))})")
+        lines.append(f"RDDATA{cell} ddata{cell}_source din{cell} 2k")
+    lines.append("* The array's CAL switches stay off from VSWC, so the drivers' dswc is unloaded.")
     lines.append(f"XDRIVERS dvdda dvddd 0 dclk drst_n dcal {inputs}\n+ {swp}\n+ {swn} dswc switch_drivers")
-    lines += [
-        "* A second cell_array on the drivers' gates, with its own loads, for the full-scale step",
-        "* It shares VBP and VBC, which carry no DC current, and follows the static core so that",
-        "* the static core keeps its mismatch draws.",
-        f"XSTEPARRAY vdda 0 vbp vbc step_ioutp step_ioutn step_calbus\n+ {swp}\n+ {swn} dswc cell_array",
-        "VSENSESTEPP step_ioutp step_loadp 0",
-        "RSTEPP step_loadp 0 50",
-        "CSTEPP step_loadp 0 1p",
-        "VSENSESTEPN step_ioutn step_loadn 0",
-        "RSTEPN step_loadn 0 50",
-        "CSTEPN step_loadn 0 1p",
-        "* The CAL bus carries current only while the drivers are unpowered.",
-        "RSTEPCAL step_calbus 0 800",
-    ]
     return "\n".join(lines)
 
 
-PROBES = ["v(dclk)", "i(vsensestepp)", "i(vsensestepn)"] + \
-    [f"v(dsw{side}{cell})" for cell in range(CELLS) for side in "pn"]
+PROBES = ["v(dclk)", "i(vsensep)", "i(vsensen)"] + \
+    [f"v(sw{side}{cell})" for cell in range(CELLS) for side in "pn"]
 
 
-def control(vddd):
+def static_control(vddd):
     trim = []
     for code in TRIM_CODES:
         for bit in range(5):
             trim.append(f"alter VTRIM{bit} dc = {vddd * ((code >> bit) & 1):g}")
         trim += ["op", "let full_scale = i(vsensep)", f"echo full_scale_trim_{code} = $&full_scale"]
-    for bit in range(5):
-        trim.append(f"alter VTRIM{bit} dc = {vddd * ((16 >> bit) & 1):g}")
     return f"""
 * 0.01 LSB is 2 uV on 50 ohm at 1 mA
 option reltol=1e-6 abstol=1e-12 vntol=1e-8
@@ -163,19 +194,12 @@ alter VCODE dc = 255
 dc VSENSEP 0 {OUTPUT_STEP_V:g} 0.1
 wrdata output.dat i(vsensep)
 {chr(10).join(trim)}
-alter VCODE dc = 0
-rusage cputime
-* full-scale step of the array, and a rise and fall of every driver
-option reltol=3e-4 abstol=1e-12 vntol=1e-6
-save {' '.join(PROBES)}
-tran 0.1n {STOP_NS:g}n 0 0.2n
-wrdata transient.dat {' '.join(PROBES)}
 rusage cputime
 """
 
 
-def deck(range_ma, vddd):
-    return f"""model bench
+def static_deck(range_ma, vddd):
+    return f"""model bench, static sweeps
 .include {environment('SIGNOFF_HEADER')}
 .param range_ma={range_ma}
 .include {environment('SIGNOFF_NETLIST')}
@@ -184,23 +208,58 @@ def deck(range_ma, vddd):
 VCODE code 0 0
 VALONE alone 0 0
 
-{drivers()}
-
 .option klu
 .control
-{control(vddd)}
+{static_control(vddd)}
 .endc
 .end
 """
 
 
+def transient_deck(range_ma):
+    """The static deck's instances in the same order, with the drivers on the array's gates in place
+    of the gate sources
+
+    The carry levels are held to the cell weights of the static deck, so the
+    transient runs on the same array with the same mismatch. The instances
+    come in the same order under the same seed, and draw the same. A second
+    array in one deck would draw its own, and its levels would differ from the
+    model's by about the INL at code 127, which reached 0.17 LSB at tt.
+    """
+    return f"""model bench, transient
+.include {environment('SIGNOFF_HEADER')}
+.param range_ma={range_ma}
+.include {environment('SIGNOFF_NETLIST')}
+{core_instances()}
+.include {ROOT / 'benches/output_loads.spice'}
+
+{drivers()}
+
+.option klu
+.control
+* full-scale step of the array, a rise and fall of every driver, and the major carry
+option reltol=3e-4 abstol=1e-12 vntol=1e-6
+save {' '.join(PROBES)}
+tran 0.1n {STOP_NS:g}n 0 0.2n
+wrdata transient.dat {' '.join(PROBES)}
+rusage cputime
+.endc
+.end
+"""
+
+
+def ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text()
+    if run.returncode or re.search(r"(?mi)^(error|.*simulation interrupted|dc solution failed|.*timestep too small)", log):
+        raise BenchError(f"ngspice failed, see {folder / f'{name}.log'}")
+    return log
+
+
 def run_ngspice(folder, range_ma, vddd):
-    (folder / "model.sp").write_text(deck(range_ma, vddd))
-    with open(folder / "model.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "model.log").read_text()
-    if run.returncode or re.search(r"(?mi)^(error|.*simulation interrupted|dc solution failed|.*timestep too small)", text):
-        raise BenchError(f"ngspice failed, see {folder / 'model.log'}")
+    text = ngspice(folder, "model", static_deck(range_ma, vddd))
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(full_scale_trim_\d+) = (\S+)\s*$", line)
@@ -209,6 +268,7 @@ def run_ngspice(folder, range_ma, vddd):
     missing = [f"full_scale_trim_{code}" for code in TRIM_CODES if f"full_scale_trim_{code}" not in values]
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    ngspice(folder, "model_transient", transient_deck(range_ma))
     return values
 
 
@@ -288,10 +348,10 @@ def channel_delays(times, columns, edges, vdd):
     """
     result = []
     for cell in range(CELLS):
-        swp, swn = columns[f"v(dswp{cell})"], columns[f"v(dswn{cell})"]
+        swp, swn = columns[f"v(swp{cell})"], columns[f"v(swn{cell})"]
         # onto IOUTP the p gate falls and the n gate rises
         on = switching_times(times, swn, swp, vdd / 2, DATA_NS[0], edges["fall_off"])
-        off = switching_times(times, swp, swn, vdd / 2, DATA_NS[1], STOP_NS)
+        off = switching_times(times, swp, swn, vdd / 2, DATA_NS[1], FIT_STOP_NS)
         if on is None or off is None:
             raise BenchError(f"driver channel {cell} did not switch {'on' if on is None else 'off'}")
         if on >= edges["rise_on"] and off >= edges["rise_off"]:
@@ -317,7 +377,7 @@ def step_response(times, outputs, edges, channels):
     down = sorted(channel["off"] for channel in channels)[CELLS // 2]
     starts = (edges["rise_on"], edges["rise_off"])
     # a channel on the falling edge would switch again at the next one
-    stops = (min(up + WINDOW_NS, edges["fall_off"]), min(down + WINDOW_NS, STOP_NS))
+    stops = (min(up + WINDOW_NS, edges["fall_off"]), min(down + WINDOW_NS, FIT_STOP_NS))
     # levels before and after each step, IOUTP and IOUTN
     levels = [[(waveform.mean(times, output, start - 1.0, start - 0.1), waveform.mean(times, output, stop - 0.5, stop))
                for start, stop in zip(starts, stops)]
@@ -349,6 +409,50 @@ def step_response(times, outputs, edges, channels):
             "full_scale_ma": swings[0]}
 
 
+def carry_edges(times, clock, vddd):
+    """Rising crossings of the drivers' clock that latch 127, 128 and 127"""
+    edges = []
+    for index in CARRY_EDGES:
+        edge = crossing(times, clock, vddd / 2, 1, CLOCK_RISES[index] - 1, CLOCK_RISES[index] + 1)
+        if edge is None:
+            raise BenchError(f"the drivers' clock did not rise near {CLOCK_RISES[index]:g} ns")
+        edges.append(edge)
+    return edges
+
+
+def carry_steps(times, ioutp, edges):
+    """Settled level and glitch charge of IOUTP after each major-carry step, in mA and pC
+
+    edges are the latching edges of 127, 128 and 127, a period apart. As the
+    settling bench takes them, a code's settled level is its sample
+    SAMPLE_BEFORE_NS before the next latching edge. A step's charge is the
+    excursion against its direction, taken from the level before it, between
+    its latching edge and that sample.
+    """
+    samples = [edge + PERIOD_NS - SAMPLE_BEFORE_NS for edge in edges]
+    try:
+        levels = [waveform.at(times, ioutp, sample) for sample in samples]
+        steps = []
+        for step in (1, 2):
+            before, after = levels[step - 1], levels[step]
+            direction = 1.0 if after > before else -1.0
+            against = [direction * (before - value) for value in ioutp]
+            steps.append({"level_ma": after, "charge_pc": waveform.reversed_charge(times, against, edges[step], samples[step])})
+    except waveform.WaveformError as error:
+        raise BenchError(f"major carry: {error}")
+    return steps
+
+
+def carry_comparison(transistor, model, lsb_ma):
+    """Worst settled-level difference in LSB, and worst charge difference over its allowance"""
+    if len(transistor) != len(model):
+        raise BenchError("the model and the transistors ran unequal carry steps")
+    level = max(abs(ours["level_ma"] - theirs["level_ma"]) for ours, theirs in zip(model, transistor)) / lsb_ma
+    charge = max(abs(ours["charge_pc"] - theirs["charge_pc"]) / max(CHARGE_SHARE * abs(theirs["charge_pc"]), CHARGE_FLOOR_PC)
+                 for ours, theirs in zip(model, transistor))
+    return level, charge
+
+
 def parameters(folder, range_ma, vdd, vddd, full_scale_trim):
     """Model parameters of this corner and sample, and the transistor sweep"""
     sweep = linearity.read_sweep(folder / "sweep.dat")
@@ -370,8 +474,9 @@ def parameters(folder, range_ma, vdd, vddd, full_scale_trim):
     columns = dict(zip(PROBES, values))
     edges = clock_edges(times, columns["v(dclk)"], vddd)
     channels = channel_delays(times, columns, edges, vdd)
-    outputs = [[value * 1e3 for value in columns[name]] for name in ("i(vsensestepp)", "i(vsensestepn)")]
+    outputs = [[value * 1e3 for value in columns[name]] for name in ("i(vsensep)", "i(vsensen)")]
     step = step_response(times, outputs, edges, channels)
+    carry = carry_steps(times, outputs[0], carry_edges(times, columns["v(dclk)"], vddd))
 
     widths = sum(SWITCH_UM)
     rows = [("fs_error_pct", 0, fs_error_pct), ("trim_step_pct", 0, trim_step_pct), ("conductance_ms", 0, conductance_ms),
@@ -383,7 +488,7 @@ def parameters(folder, range_ma, vdd, vddd, full_scale_trim):
                  ("falling_phase", cell, channel["phase"]), ("glitch_share", cell, SWITCH_UM[cell] / widths)]
     unit_sweep = (sweep[0][1] - sweep[0][0]) * 1e6
     return rows, sweep, {"unit_weight_sweep_ua": unit_sweep, "unit_weight_alone_ua": cells[UNARY] * 1e3,
-                         "step_full_scale_ma": step["full_scale_ma"]}
+                         "step_full_scale_ma": step["full_scale_ma"], "carry": carry}
 
 
 def write_parameters(path, rows):
@@ -394,6 +499,9 @@ def write_parameters(path, rows):
 
 LEAD_CYCLES = 16
 HOLD_CYCLES = 4
+# zeros before the major carry, and the sampling of its waveform
+CARRY_LEAD_CYCLES = 4
+CARRY_SAMPLE_PS = 1
 
 
 def testbench(range_ma):
@@ -403,8 +511,13 @@ module model_bench;
   localparam int POINTS = {spectrum.POINTS};
   localparam int LEAD = {LEAD_CYCLES};
   localparam int HOLD = {HOLD_CYCLES};
+  localparam int CARRY_LEAD = {CARRY_LEAD_CYCLES};
+  localparam real SAMPLE_PS = {CARRY_SAMPLE_PS};
+  localparam int SAMPLES = {round(len(CARRY_EDGES) * PERIOD_NS * 1000 / CARRY_SAMPLE_PS)};
   logic [7:0] sine [POINTS];
+  logic [7:0] two_tone [POINTS];
   initial $readmemh("sine_codes.txt", sine);
+  initial $readmemh("two_tone_codes.txt", two_tone);
 
   logic clk = 1'b0, rst_n = 1'b0, range = 1'b{int(range_ma > 2)};
   logic [7:0] d = '0;
@@ -430,10 +543,30 @@ module model_bench;
     end
   endtask
 
-  integer static_file, record_file;
+  // IOUTP and IOUTN from the latching edge of the first code for SAMPLES steps, time in ns from that edge
+  event carry_start;
+  logic carry_done = 1'b0;
+  integer carry_file;
+  initial begin
+    real edge_ps;
+    @(carry_start);
+    edge_ps = $realtime + PERIOD_PS;
+    #(PERIOD_PS);
+    for (int index = 0; index <= SAMPLES; index++) begin
+      dac.advance($realtime * 1.0e-3);
+      dac.publish();
+      $fwrite(carry_file, "%.4f %.12e %.12e\\n", ($realtime - edge_ps) * 1.0e-3, dac.ioutp_ma, dac.ioutn_ma);
+      #(SAMPLE_PS);
+    end
+    carry_done = 1'b1;
+  end
+
+  integer static_file, record_file, two_tone_file;
   initial begin
     static_file = $fopen("model_static.txt", "w");
     record_file = $fopen("model_record.txt", "w");
+    two_tone_file = $fopen("model_two_tone.txt", "w");
+    carry_file = $fopen("model_carry.txt", "w");
     last[0] = 0.0;
     last[1] = 0.0;
     repeat (2) @(posedge clk);
@@ -456,12 +589,49 @@ module model_bench;
       period_mean();
       if (index >= 0) $fwrite(record_file, "%0d %.12e %.12e\\n", index, mean_ma[0], mean_ma[1]);
     end
+
+    // two tones, run in the same way
+    for (int index = -LEAD; index < POINTS; index++) begin
+      @(negedge clk) d = two_tone[(index + POINTS) % POINTS];
+      @(posedge clk);
+      period_mean();
+      if (index >= 0) $fwrite(two_tone_file, "%0d %.12e %.12e\\n", index, mean_ma[0], mean_ma[1]);
+    end
+
+    // zeros, then the major carry {' '.join(str(EDGE_CODES[index]) for index in CARRY_EDGES)} as on the transistors
+    for (int index = 0; index < CARRY_LEAD; index++) begin
+      @(negedge clk) d = 8'd0;
+      @(posedge clk);
+    end
+{carry_lines()}
+    wait (carry_done);
     $fclose(static_file);
     $fclose(record_file);
+    $fclose(two_tone_file);
+    $fclose(carry_file);
     $finish(0);
   end
 endmodule
 """
+
+
+def carry_lines():
+    """Testbench lines of the major-carry codes, the first registered as the sampling starts"""
+    lines = []
+    for order, index in enumerate(CARRY_EDGES):
+        lines += [f"    @(negedge clk) d = 8'd{EDGE_CODES[index]};", "    @(posedge clk);"]
+        if order == 0:
+            lines.append("    // dac_logic has taken the first code, the drivers' latches take it a period later")
+            lines.append("    -> carry_start;")
+    return "\n".join(lines)
+
+
+def two_tone_codes():
+    """Tones of 121 and 133 cycles whose sum spans full scale"""
+    first, second = spectrum.TONES
+    return [round(127.5 + 63.75 * (math.sin(2 * math.pi * first * index / spectrum.POINTS) +
+                                   math.sin(2 * math.pi * second * index / spectrum.POINTS)))
+            for index in range(spectrum.POINTS)]
 
 
 def sine_codes():
@@ -478,6 +648,10 @@ def run_model(folder, range_ma):
         raise BenchError(f"{include / 'centroid.svh'} is missing, make views builds it")
     (folder / "model_bench.sv").write_text(testbench(range_ma))
     (folder / "sine_codes.txt").write_text("".join(f"{code:02x}\n" for code in sine_codes()))
+    codes = two_tone_codes()
+    if min(codes) < 0 or max(codes) > 255:
+        raise BenchError("the two-tone codes leave 0 to 255")
+    (folder / "two_tone_codes.txt").write_text("".join(f"{code:02x}\n" for code in codes))
     sources = [folder / "model_bench.sv", ROOT / "rtl/dac_logic.sv", ROOT / "model/glassbias_model.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-I", str(include), "-o", str(folder / "model_bench.vvp"), *map(str, sources)],
                            capture_output=True, text=True)
@@ -503,6 +677,29 @@ def read_static(path):
         raise BenchError(f"{path}: {error}")
 
 
+def read_carry(path):
+    """Time in ns from the first latching edge and IOUTP in mA of the model's major carry"""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no carry waveform")
+    times, ioutp = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {error}")
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: expected a time and two finite currents")
+        if times and values[0] <= times[-1]:
+            raise BenchError(f"{path}:{number}: time does not rise")
+        times.append(values[0])
+        ioutp.append(values[1])
+    stop = len(CARRY_EDGES) * PERIOD_NS
+    if not times or times[0] > 0 or times[-1] < stop - SAMPLE_BEFORE_NS:
+        raise BenchError(f"{path}: the waveform does not span 0 to {stop - SAMPLE_BEFORE_NS:g} ns")
+    return times, ioutp
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     range_ma = float(environment("SIGNOFF_RANGE_MA"))
@@ -523,13 +720,24 @@ def main():
         records = spectrum.read_record(folder / "model_record.txt")
         lsb = (static[0][-1] - static[0][0]) / (linearity.CODES - 1)
         _, dynamic = spectrum.figures(records, spectrum.CYCLES, lsb)
+        _, imd3 = spectrum.two_tone_figures(spectrum.read_record(folder / "model_two_tone.txt"))
     except (linearity.SweepError, spectrum.SpectrumError) as error:
         raise BenchError(str(error))
+    times, ioutp = read_carry(folder / "model_carry.txt")
+    model_carry = carry_steps(times, ioutp, [index * PERIOD_NS for index in range(len(CARRY_EDGES))])
+    transistor_lsb = (sweep[0][-1] - sweep[0][0]) / (linearity.CODES - 1) * 1e3
+    carry_level, carry_charge = carry_comparison(extra["carry"], model_carry, transistor_lsb)
 
     print(f"sfdr_dbc = {dynamic['sfdr_dbc']:.3f}")
     print(f"sndr_db = {dynamic['sndr_db']:.3f}")
     print(f"thd_db = {dynamic['thd_db']:.3f}")
     print(f"enob = {dynamic['enob']:.3f}")
+    print(f"imd3_dbc = {imd3:.3f}")
+    print(f"carry_level_error_lsb = {carry_level:.4f}")
+    print(f"carry_charge_error_share = {carry_charge:.3f}")
+    for name, steps in (("transistor", extra["carry"]), ("model", model_carry)):
+        for direction, step in zip(("up", "down"), steps):
+            print(f"{name}_carry_{direction}_charge_pc = {step['charge_pc']:.5f}")
     print(f"inl_agreement_lsb = {abs(model['inl_lsb'] - transistors['inl_lsb']):.5f}")
     print(f"model_inl_lsb = {model['inl_lsb']:.4f}")
     print(f"model_dnl_lsb = {model['dnl_lsb']:.4f}")

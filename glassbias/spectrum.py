@@ -5,6 +5,7 @@ the record rules its section 2.2: a whole number of cycles that shares no
 factor with the number of points. ENOB comes from the closed-form coherent
 sine fit of section 2.4.2. The document treats a converter from analog to
 digital, and the same definitions are applied here to a DAC's output record.
+A coherent two-tone record gives the third-order intermodulation.
 """
 
 import argparse
@@ -19,6 +20,8 @@ CYCLES = 127
 # bins left out on each side of the fundamental
 GUARD = 3
 HARMONICS = range(2, 7)
+# two-tone record of the imd3 row
+TONES = (121, 133)
 # a coherent record has its neighbours of the fundamental at the noise floor
 LEAKAGE_DBC = -40.0
 
@@ -64,10 +67,15 @@ def bin_powers(record):
     return powers
 
 
+def alias(place, count):
+    """Bin of a frequency in cycles a record, folded into the first Nyquist zone."""
+    place %= count
+    return count - place if place > count // 2 else place
+
+
 def harmonic_bin(harmonic, cycles, count):
     """Bin of a harmonic after aliasing into the first Nyquist zone."""
-    place = harmonic * cycles % count
-    return count - place if place > count // 2 else place
+    return alias(harmonic * cycles, count)
 
 
 def worst_spur(powers, cycles):
@@ -85,10 +93,7 @@ def fft_figures(record, cycles):
     signal = powers[cycles]
     if not signal > 0:
         raise SpectrumError("the record has no power at its fundamental")
-    for neighbour in (cycles - 1, cycles + 1):
-        if 10 * math.log10(max(powers[neighbour], 1e-300) / signal) > LEAKAGE_DBC:
-            raise SpectrumError(f"bin {neighbour} is within {-LEAKAGE_DBC:g} dB of the fundamental, "
-                                f"so the record does not hold {cycles} whole cycles")
+    check_leakage(powers, cycles)
     rest = sum(powers[index] for index in range(1, len(powers)) if abs(index - cycles) > GUARD)
     spur, spur_bin = worst_spur(powers, cycles)
     harmonics = sum(powers[harmonic_bin(harmonic, cycles, count)] for harmonic in HARMONICS)
@@ -97,6 +102,49 @@ def fft_figures(record, cycles):
         "sfdr_dbc": 10 * math.log10(signal / spur) if spur > 0 else math.inf,
         "spur_bin": spur_bin,
         "thd_db": 10 * math.log10(harmonics / signal) if harmonics > 0 else -math.inf,
+    }
+
+
+def check_leakage(powers, cycles):
+    """Refuse a tone whose neighbours are near it, as from a record of other cycles than stated."""
+    for neighbour in (cycles - 1, cycles + 1):
+        if 10 * math.log10(max(powers[neighbour], 1e-300) / powers[cycles]) > LEAKAGE_DBC:
+            raise SpectrumError(f"bin {neighbour} is within {-LEAKAGE_DBC:g} dB of the tone, "
+                                f"so the record does not hold {cycles} whole cycles")
+
+
+def product_bins(first, second, count):
+    """Bins of 2 f1 - f2 and 2 f2 - f1 in the first Nyquist zone."""
+    return alias(2 * first - second, count), alias(2 * second - first, count)
+
+
+def imd3_figures(record, tones=TONES):
+    """Third-order intermodulation of a coherent two-tone record.
+
+    imd3_dbc is the weaker tone over the larger of the products at 2 f1 - f2
+    and 2 f2 - f1, in dB, so a product 60 dB below that tone gives 60.
+    """
+    count = len(record)
+    first, second = (check_coherent(count, cycles) for cycles in tones)
+    if first == second:
+        raise SpectrumError(f"both tones lie at {first} cycles")
+    products = product_bins(first, second, count)
+    for product in products:
+        if product <= GUARD or any(abs(product - tone) <= GUARD for tone in (first, second)):
+            raise SpectrumError(f"a third-order product of {first} and {second} cycles falls on bin {product}, "
+                                f"within {GUARD} bins of a tone or of DC")
+    powers = bin_powers(record)
+    weaker = min(powers[first], powers[second])
+    if not weaker > 0:
+        raise SpectrumError("the record has no power at one of its tones")
+    for tone in (first, second):
+        check_leakage(powers, tone)
+    worst = max(powers[product] for product in products)
+    return {
+        "imd3_dbc": 10 * math.log10(weaker / worst) if worst > 0 else math.inf,
+        "lower_dbc": 10 * math.log10(max(powers[products[0]], 1e-300) / weaker),
+        "upper_dbc": 10 * math.log10(max(powers[products[1]], 1e-300) / weaker),
+        "product_bins": products,
     }
 
 
@@ -179,15 +227,32 @@ def figures(records, cycles, lsb):
     return results, worst(results)
 
 
+def two_tone_figures(records, tones=TONES):
+    """imd3_dbc of each record, and the worst over the records."""
+    if not records:
+        raise SpectrumError("no records")
+    results = [imd3_figures(record, tones) for record in records]
+    return results, min(result["imd3_dbc"] for result in results)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SNDR, SFDR, THD and ENOB of a coherent sine record")
+    parser = argparse.ArgumentParser(description="SNDR, SFDR, THD and ENOB of a coherent sine record, "
+                                                 "or the IMD3 of a two-tone record")
     parser.add_argument("record", help="file of index and one value an output, one line a sample")
-    parser.add_argument("--lsb", type=float, required=True, help="one LSB in the record's unit")
+    parser.add_argument("--lsb", type=float, help="one LSB in the record's unit, for a sine record")
     parser.add_argument("--cycles", type=float, default=CYCLES)
+    parser.add_argument("--tones", type=float, nargs=2, help="cycles of the two tones of a two-tone record")
     parser.add_argument("--points", type=int, default=POINTS)
     arguments = parser.parse_args(argv)
+    if (arguments.tones is None) == (arguments.lsb is None):
+        parser.error("give --lsb for a sine record or --tones for a two-tone record")
     try:
-        _, result = figures(read_record(arguments.record, arguments.points), arguments.cycles, arguments.lsb)
+        records = read_record(arguments.record, arguments.points)
+        if arguments.tones:
+            _, imd3 = two_tone_figures(records, arguments.tones)
+            print(f"imd3_dbc = {imd3:.3f}")
+            return 0
+        _, result = figures(records, arguments.cycles, arguments.lsb)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

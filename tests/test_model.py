@@ -40,7 +40,7 @@ def gates(times, on, off):
 def drivers(times, switching):
     columns = {"v(dclk)": clock(times)}
     for cell, (on, off) in enumerate(switching):
-        columns[f"v(dswp{cell})"], columns[f"v(dswn{cell})"] = gates(times, on, off)
+        columns[f"v(swp{cell})"], columns[f"v(swn{cell})"] = gates(times, on, off)
     return columns
 
 
@@ -75,8 +75,8 @@ def test_a_channel_that_never_switches_fails():
     times = grid()
     switching = [(model.CLOCK_RISES[0] + 0.8, model.CLOCK_RISES[1] + 0.8)] * model.CELLS
     columns = drivers(times, switching)
-    columns["v(dswp5)"] = [VDD] * len(times)
-    columns["v(dswn5)"] = [0.0] * len(times)
+    columns["v(swp5)"] = [VDD] * len(times)
+    columns["v(swn5)"] = [0.0] * len(times)
     edges = model.clock_edges(times, columns["v(dclk)"], VDDD)
     with pytest.raises(model.BenchError, match="channel 5 did not switch"):
         model.channel_delays(times, columns, edges, VDD)
@@ -218,3 +218,88 @@ def test_step_charges_stop_at_the_next_clock_edge():
     edges = {"rise_on": model.CLOCK_RISES[0], "rise_off": model.CLOCK_RISES[1], "fall_off": model.CLOCK_FALLS[1]}
     result = model.step_response(times, [ioutp, ioutn], edges, [{"on": up, "off": down}] * model.CELLS)
     assert abs(result["glitch_on_pc"]) < 1e-3 and abs(result["glitch_off_pc"]) < 1e-3
+
+
+# Major carry, the model against the transistors
+
+def carry_waveform(up_dip, down_bump, lsb=1 / 255):
+    """IOUTP of 127, 128, 127 latched at 0, 10 and 20 ns, in mA, with a triangle against each step
+
+    Each triangle, 1 ns wide of height h and holding h / 2 pC, ends as the level steps.
+    """
+    times = [index * 0.01 for index in range(3001)]
+
+    def triangle(time, start, height):
+        return max(0.0, height * (1 - abs(time - start - 0.5) / 0.5))
+
+    values = []
+    for time in times:
+        level = 127 * lsb if time < 11.2 or time >= 21.2 else 128 * lsb
+        values.append(level - triangle(time, 10.2, up_dip) + triangle(time, 20.2, down_bump))
+    return times, values
+
+
+@pytest.mark.parametrize("up_dip, down_bump", [(0.02, 0.006), (0.006, 0.02)])
+def test_carry_levels_and_charges_in_both_orders(up_dip, down_bump):
+    times, ioutp = carry_waveform(up_dip, down_bump)
+    up, down = model.carry_steps(times, ioutp, [0.0, 10.0, 20.0])
+    assert up["level_ma"] == pytest.approx(128 / 255, abs=1e-9)
+    assert down["level_ma"] == pytest.approx(127 / 255, abs=1e-9)
+    assert up["charge_pc"] == pytest.approx(up_dip / 2, rel=1e-3)
+    assert down["charge_pc"] == pytest.approx(down_bump / 2, rel=1e-3)
+
+
+def test_carry_excursions_with_the_step_are_not_counted():
+    # a dip on the falling step and a bump on the rising one go with the step
+    times, ioutp = carry_waveform(-0.02, -0.02)
+    up, down = model.carry_steps(times, ioutp, [0.0, 10.0, 20.0])
+    assert up["charge_pc"] == pytest.approx(0.0, abs=1e-9)
+    assert down["charge_pc"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_carry_comparison_takes_the_worst_step(order):
+    lsb = 1 / 255
+    transistor = [{"level_ma": 128 * lsb, "charge_pc": 0.1}, {"level_ma": 127 * lsb, "charge_pc": 0.002}]
+    # 0.02 LSB and 0.6 of 0.03 pC on the first step, 0.04 LSB and 0.8 of the 0.01 pC floor on the second
+    ours = [{"level_ma": 128.02 * lsb, "charge_pc": 0.118}, {"level_ma": 126.96 * lsb, "charge_pc": 0.010}]
+    level, charge = model.carry_comparison([transistor[index] for index in order], [ours[index] for index in order], lsb)
+    assert level == pytest.approx(0.04, abs=1e-9)
+    assert charge == pytest.approx(0.8, abs=1e-9)
+    level, charge = model.carry_comparison(transistor, [ours[0], {"level_ma": 127 * lsb, "charge_pc": -0.02}], lsb)
+    assert charge == pytest.approx(2.2, abs=1e-9)
+
+
+def test_carry_waveform_file_must_be_whole(tmp_path):
+    times, ioutp = carry_waveform(0.02, 0.0)
+    rows = [f"{time:.4f} {value:.12e} {1 - value:.12e}" for time, value in zip(times, ioutp)]
+    (tmp_path / "whole.txt").write_text("\n".join(rows) + "\n")
+    assert len(model.read_carry(tmp_path / "whole.txt")[0]) == len(times)
+    (tmp_path / "short.txt").write_text("\n".join(rows[:2000]) + "\n")
+    with pytest.raises(model.BenchError, match="does not span"):
+        model.read_carry(tmp_path / "short.txt")
+    rows[99] = "0.9900 5.0e-0x 0.5"
+    (tmp_path / "garbled.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.BenchError, match="could not convert"):
+        model.read_carry(tmp_path / "garbled.txt")
+    with pytest.raises(model.BenchError, match="no carry waveform"):
+        model.read_carry(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("late", ["on", "off"])
+def test_model_carry_charge_of_a_late_unary_channel(tmp_path, late):
+    # the binary cells leave (or arrive) 1 ns before unary channel 0 arrives (or leaves),
+    # so IOUTP runs 15 LSB against the step for 1 ns, less a few pole times
+    rows = [(name, index, 0.01 if name in ("pole_ns", "glitch_ns") else value) for name, index, value in nominal_rows()]
+    early, slow = ("delay_off_ns", "delay_on_ns") if late == "on" else ("delay_on_ns", "delay_off_ns")
+    rows = [(name, index, 0.5 if (name == early and index >= model.UNARY) else 1.5 if (name, index) == (slow, 0) else value)
+            for name, index, value in rows]
+    model.write_parameters(tmp_path / "parameters.txt", rows)
+    model.run_model(tmp_path, 1.0)
+    times, ioutp = model.read_carry(tmp_path / "model_carry.txt")
+    up, down = model.carry_steps(times, ioutp, [0.0, 10.0, 20.0])
+    against, other = (up, down) if late == "on" else (down, up)
+    assert against["charge_pc"] == pytest.approx(15 / 255 * 1.0, rel=0.01)
+    assert other["charge_pc"] == pytest.approx(0.0, abs=1e-6)
+    assert up["level_ma"] == pytest.approx(128 / 255, rel=1e-6)
+    assert down["level_ma"] == pytest.approx(127 / 255, rel=1e-6)

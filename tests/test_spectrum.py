@@ -131,3 +131,84 @@ def test_record_file_round_trip(tmp_path, capsys):
     assert len(outputs) == 2 and outputs[1][5] == 255 - outputs[0][5]
     assert spectrum.main([str(tmp_path / "record.txt"), "--lsb", "1"]) == 0
     assert "sndr_db = 49.9" in capsys.readouterr().out
+
+
+# Two-tone intermodulation
+
+LOWER, UPPER = 2 * 121 - 133, 2 * 133 - 121
+
+
+def two_tone(first=1.0, second=1.0, lower_dbc=None, upper_dbc=None, weaker=None):
+    """Tones of 121 and 133 cycles, with products planted below the weaker tone (or below weaker)"""
+    weaker = weaker if weaker is not None else min(first, second)
+    parts = [sine(121, first), sine(133, second, phase=0.4)]
+    if lower_dbc is not None:
+        parts.append(tone(LOWER, weaker * 10 ** (lower_dbc / 20)))
+    if upper_dbc is not None:
+        parts.append(tone(UPPER, weaker * 10 ** (upper_dbc / 20)))
+    return [sum(values) for values in zip(*parts)]
+
+
+def test_products_alias_into_the_first_zone():
+    assert spectrum.product_bins(121, 133, POINTS) == (109, 145)
+    # 2 f2 - f1 of 1501 and 1901 lies at 2301 and folds to 4096 - 2301
+    assert spectrum.product_bins(1501, 1901, POINTS) == (1101, 1795)
+
+
+@pytest.mark.parametrize("lower, upper", [(-60, -66), (-66, -60)])
+def test_worst_product_of_equal_tones_in_both_orders(lower, upper):
+    result = spectrum.imd3_figures(two_tone(lower_dbc=lower, upper_dbc=upper), (121, 133))
+    assert result["imd3_dbc"] == pytest.approx(60.0, abs=0.1)
+    assert result["lower_dbc"] == pytest.approx(lower, abs=0.1)
+    assert result["upper_dbc"] == pytest.approx(upper, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_unequal_tones_are_taken_against_the_weaker(first, second):
+    # 60 dB below the weaker tone is 66 dB below the stronger
+    record = two_tone(first, second, lower_dbc=-60, upper_dbc=-80)
+    assert spectrum.imd3_figures(record, (121, 133))["imd3_dbc"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_quantized_two_tone_of_the_model_bench():
+    codes = [round(127.5 + 63.75 * (math.sin(2 * math.pi * 121 * index / POINTS) + math.sin(2 * math.pi * 133 * index / POINTS)))
+             for index in range(POINTS)]
+    assert min(codes) == 0 and max(codes) == 255
+    # quantization alone leaves the products far below the row's 52 dBc
+    assert spectrum.imd3_figures(codes)["imd3_dbc"] > 60
+
+
+@pytest.mark.parametrize("tones", [(121.5, 133), (121, 133.5)])
+def test_two_tones_of_broken_cycles_are_refused(tones):
+    record = [a + b for a, b in zip(sine(tones[0]), sine(tones[1]))]
+    with pytest.raises(spectrum.SpectrumError, match="not a whole number"):
+        spectrum.imd3_figures(record, tones)
+
+
+def test_a_record_of_other_cycles_than_its_tones_is_refused():
+    record = [a + b for a, b in zip(sine(121.5), sine(133))]
+    with pytest.raises(spectrum.SpectrumError, match="whole cycles"):
+        spectrum.imd3_figures(record, (121, 133))
+
+
+@pytest.mark.parametrize("tones", [(101, 303), (303, 101), (101, 101)])
+def test_a_product_on_a_tone_is_refused(tones):
+    # 2 x 101 - 303 folds onto 101
+    record = [a + b for a, b in zip(sine(tones[0]), sine(tones[1]))]
+    with pytest.raises(spectrum.SpectrumError, match="falls on bin 101|both tones"):
+        spectrum.imd3_figures(record, tones)
+
+
+def test_truncated_two_tone_file_fails(capsys):
+    with pytest.raises(spectrum.SpectrumError, match="1000 samples, expected 4096"):
+        spectrum.read_record(CASES / "two_tone_truncated.txt")
+    assert spectrum.main([str(CASES / "two_tone_truncated.txt"), "--tones", "121", "133"]) == 1
+    assert "imd3_dbc" not in capsys.readouterr().out
+
+
+def test_two_tone_file_round_trip(tmp_path, capsys):
+    record = two_tone(lower_dbc=-60, upper_dbc=-66)
+    rows = [f"{index} {value:.12e} {-value:.12e}" for index, value in enumerate(record)]
+    (tmp_path / "two_tone.txt").write_text("\n".join(rows) + "\n")
+    assert spectrum.main([str(tmp_path / "two_tone.txt"), "--tones", "121", "133"]) == 0
+    assert "imd3_dbc = 60.0" in capsys.readouterr().out

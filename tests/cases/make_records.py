@@ -11,6 +11,10 @@ def main():
     # an ideal 8-bit coherent sine, cut off after 1000 of its 4096 samples
     codes = [round(127.5 + 127.5 * math.sin(2 * math.pi * 127 * index / 4096)) for index in range(1000)]
     (HERE / "record_truncated.txt").write_text(HEADER + "".join(f"{index} {code}\n" for index, code in enumerate(codes)))
+    # the model bench's two-tone codes of 121 and 133 cycles, cut off the same way
+    codes = [round(127.5 + 63.75 * (math.sin(2 * math.pi * 121 * index / 4096) + math.sin(2 * math.pi * 133 * index / 4096)))
+             for index in range(1000)]
+    (HERE / "two_tone_truncated.txt").write_text(HEADER + "".join(f"{index} {code}\n" for index, code in enumerate(codes)))
 
 
 if __name__ == "__main__":
