@@ -67,9 +67,15 @@ The corners of the results below are tt (typical MOS, resistors and capacitors, 
 
 ## Operation
 
-After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
+After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, the trim shifters hold code 16, the range shifters hold the 1 mA range and the comparator stays off, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A RANGE pin that is already high when VDDD arrives moves the bias from 1 mA to 4 mA at that moment, and IOUTN then passes full scale for about the bias's settling time. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
 
 While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high.
+
+## Layout and supply
+
+The array is drawn at 112.3 um by 93.8 um (picture in `doc/cell_array.png`). VDDA reaches the units through a TopMetal1 mesh, a 2 um strap over each row of units fed from 10 um bars on both sides and from bars at the top and bottom, with three via stacks from each unit's source up to its strap. The VDDA pin is the mesh's bottom bar. The level above must connect VDDA on TopMetal1 or TopMetal2 across that bar or the side bars, sized for 5 mA. The master of bias_mirror must take its VDDA from the same mesh, because the units' current follows their source-gate voltage against the master's, so a drop between the master and the array moves full scale by about 0.4% a millivolt.
+
+IOUTP, IOUTN and the CAL bus are Metal2 lines 2.6 um wide, with pins as wide as the lines. Every path of these nets and of VDDA is sized for 5 mA, and each cell's own paths for its current at trim code 31 on the 4 mA range, at the maximum current densities of the kit's SG13G2 Process Specification (section 2.15, 11 years at 105 C). `make rules` holds the drawn GDS to them.
 
 ## Production trim
 
@@ -79,7 +85,7 @@ The trim compares the array's full scale, steered through the CAL bus into an rp
 2. Set RANGE low for the 1 mA range and raise CAL. The search starts on the rising edge, clears TRIM_DONE and tries one bit every 64 cycles, MSB first, keeping a bit where CMP is low. Both outputs carry nothing while CAL is high.
 3. Hold CAL high until TRIM_DONE rises, about 320 cycles after the edge (3.2 us at 100 MHz). A CAL falling edge before then aborts the search and keeps the stored code.
 4. Read TRIM[4:0] and store it as the 1 mA code. While CAL stays high the comparator stays on, so the tester may load codes with TRIM_SET and TRIM_LOAD and read CMP to check the decision at neighbouring codes.
-5. Set RANGE high. A RANGE edge during CAL restarts the search on the 4 mA range. Wait for TRIM_DONE, read TRIM and store it as the 4 mA code.
+5. Set RANGE high with CAL still high. A RANGE edge while CAL is high starts a search on the newly selected range, or restarts one that runs, and TRIM_DONE stays low until that search completes. Wait for TRIM_DONE, read TRIM and store it as the 4 mA code. The 1 mA register keeps its code.
 6. Drop CAL.
 
 In the application, after every reset, select each range in turn, put its stored code on TRIM_SET and raise TRIM_LOAD for one clock cycle with CAL low. The trim registers hold their codes until the next reset.
