@@ -340,18 +340,29 @@ def clock_edges(times, clock, vddd):
     return edges
 
 
-def channel_delays(times, columns, edges, vdd):
+def channel_delays(times, columns, edges, vdd, levels=None):
     """Latching phase, the switching times onto IOUTP and back, and the delays from the latching edge
+
+    Without levels a channel switches at the midpoint of its two gates'
+    crossings of half VDDA. With levels, the pair that conduction_levels
+    gives, it switches where its IOUTP gate falls past the first and rises
+    past the second, the levels at which the switch takes and drops its
+    cell's current.
 
     A channel whose latch takes the data on the falling clock edge switches
     half a period before the others, and the model latches it so.
     """
     result = []
     for cell in range(CELLS):
-        swp, swn = columns[f"v(swp{cell})"], columns[f"v(swn{cell})"]
-        # onto IOUTP the p gate falls and the n gate rises
-        on = switching_times(times, swn, swp, vdd / 2, DATA_NS[0], edges["fall_off"])
-        off = switching_times(times, swp, swn, vdd / 2, DATA_NS[1], FIT_STOP_NS)
+        swp = columns[f"v(swp{cell})"]
+        if levels is None:
+            # onto IOUTP the p gate falls and the n gate rises
+            swn = columns[f"v(swn{cell})"]
+            on = switching_times(times, swn, swp, vdd / 2, DATA_NS[0], edges["fall_off"])
+            off = switching_times(times, swp, swn, vdd / 2, DATA_NS[1], FIT_STOP_NS)
+        else:
+            on = crossing(times, swp, levels[0], -1, DATA_NS[0], edges["fall_off"])
+            off = crossing(times, swp, levels[1], 1, DATA_NS[1], FIT_STOP_NS)
         if on is None or off is None:
             raise BenchError(f"driver channel {cell} did not switch {'on' if on is None else 'off'}")
         if on >= edges["rise_on"] and off >= edges["rise_off"]:
@@ -362,6 +373,49 @@ def channel_delays(times, columns, edges, vdd):
             raise BenchError(f"driver channel {cell} switched at {on:.3f} and {off:.3f} ns, on no one clock phase")
         result.append({"phase": phase, "on": on, "off": off, "delay_on": on - on_edge, "delay_off": off - off_edge})
     return result
+
+
+def conduction_levels(times, columns, ioutp, edges, vdd, pole_ns):
+    """IOUTP gate levels at which the switches take and drop their current, from the full-scale step
+
+    The turning-on gate falls slowly through its 3 kohm pull-down and the
+    switch conducts only near its end, while the turning-off gate rises fast
+    and cuts the current early. Switching at half VDDA put the major carry's
+    cells in the wrong order. Each level is the one at which the channels'
+    median crossing lies one pole's half-rise before IOUTP passes the middle
+    of the full-scale step, found by bisection.
+    """
+    levels = []
+    for direction, start, stop in ((-1, edges["rise_on"], edges["fall_off"]), (1, edges["rise_off"], FIT_STOP_NS)):
+        before, after = waveform.at(times, ioutp, start - 0.1), waveform.at(times, ioutp, stop - 0.1)
+        middle = crossing(times, ioutp, (before + after) / 2, -direction, start, stop)
+        if middle is None:
+            raise BenchError("IOUTP did not pass the middle of the full-scale step")
+        target = middle - pole_ns * math.log(2)
+        first = next(index for index, time in enumerate(times) if time >= start - 1.0)
+        last = next((index for index, time in enumerate(times) if time > stop), len(times))
+        window = times[first:last]
+        gates = [columns[f"v(swp{cell})"][first:last] for cell in range(CELLS)]
+
+        def median(level):
+            found = [crossing(window, gate, level, direction, start - 1.0, stop) for gate in gates]
+            if None in found:
+                return None
+            return sorted(found)[CELLS // 2]
+
+        # a falling gate passes a lower level later, a rising one earlier
+        low, high = 0.02 * vdd, 0.98 * vdd
+        for _ in range(30):
+            level = (low + high) / 2
+            time = median(level)
+            if time is None:
+                raise BenchError(f"a driver channel did not pass {level:.3f} V on the full-scale step")
+            if (time > target) == (direction < 0):
+                low = level
+            else:
+                high = level
+        levels.append((low + high) / 2)
+    return levels
 
 
 def step_response(times, outputs, edges, channels):
@@ -473,8 +527,11 @@ def parameters(folder, range_ma, vdd, vddd, full_scale_trim):
     times = [time * 1e9 for time in times]
     columns = dict(zip(PROBES, values))
     edges = clock_edges(times, columns["v(dclk)"], vddd)
-    channels = channel_delays(times, columns, edges, vdd)
     outputs = [[value * 1e3 for value in columns[name]] for name in ("i(vsensep)", "i(vsensen)")]
+    # the pole from a first fit, then the switching at the levels where the switches conduct
+    pole_ns = step_response(times, outputs, edges, channel_delays(times, columns, edges, vdd))["pole_ns"]
+    levels = conduction_levels(times, columns, outputs[0], edges, vdd, pole_ns)
+    channels = channel_delays(times, columns, edges, vdd, levels)
     step = step_response(times, outputs, edges, channels)
     carry = carry_steps(times, outputs[0], carry_edges(times, columns["v(dclk)"], vddd))
 
@@ -488,7 +545,7 @@ def parameters(folder, range_ma, vdd, vddd, full_scale_trim):
                  ("falling_phase", cell, channel["phase"]), ("glitch_share", cell, SWITCH_UM[cell] / widths)]
     unit_sweep = (sweep[0][1] - sweep[0][0]) * 1e6
     return rows, sweep, {"unit_weight_sweep_ua": unit_sweep, "unit_weight_alone_ua": cells[UNARY] * 1e3,
-                         "step_full_scale_ma": step["full_scale_ma"], "carry": carry}
+                         "step_full_scale_ma": step["full_scale_ma"], "carry": carry, "levels": levels}
 
 
 def write_parameters(path, rows):
@@ -749,6 +806,8 @@ def main():
     print(f"pole_ns = {values['pole_ns']:.4f}")
     print(f"glitch_on_pc = {values['glitch_on_pc']:.4f}")
     print(f"glitch_off_pc = {values['glitch_off_pc']:.4f}")
+    print(f"conduction_on_v = {extra['levels'][0]:.3f}")
+    print(f"conduction_off_v = {extra['levels'][1]:.3f}")
     delays = [value for name, index, value in rows if name in ("delay_on_ns", "delay_off_ns")]
     print(f"delay_spread_ns = {max(delays) - min(delays):.4f}")
     print(f"falling_phase_channels = {sum(int(value) for name, index, value in rows if name == 'falling_phase')}")

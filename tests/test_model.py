@@ -303,3 +303,43 @@ def test_model_carry_charge_of_a_late_unary_channel(tmp_path, late):
     assert other["charge_pc"] == pytest.approx(0.0, abs=1e-6)
     assert up["level_ma"] == pytest.approx(128 / 255, rel=1e-6)
     assert down["level_ma"] == pytest.approx(127 / 255, rel=1e-6)
+
+
+def ramp_gate(times, fall, fall_ns, rise, rise_ns):
+    """IOUTP gate falling linearly from VDD over fall_ns and rising back over rise_ns"""
+    def level(time):
+        if time < fall:
+            return VDD
+        if time < fall + fall_ns:
+            return VDD * (1 - (time - fall) / fall_ns)
+        if time < rise:
+            return 0.0
+        return VDD * min((time - rise) / rise_ns, 1.0)
+    return [level(time) for time in times]
+
+
+def test_conduction_levels_of_a_slow_fall_and_a_fast_rise():
+    times = grid()
+    fall, rise = model.CLOCK_RISES[0] + 0.5, model.CLOCK_RISES[1] + 0.5
+    columns = {"v(dclk)": clock(times)}
+    for cell in range(model.CELLS):
+        columns[f"v(swp{cell})"] = ramp_gate(times, fall, 1.0, rise, 0.2)
+    # IOUTP takes the current 0.8 ns into the fall and drops it 0.05 ns into the rise
+    ioutp = step_outputs(times, fall + 0.8, rise + 0.05, 1.0, 0.04, 0.0, 0.0)[0]
+    edges = model.clock_edges(times, columns["v(dclk)"], VDDD)
+    on, off = model.conduction_levels(times, columns, ioutp, edges, VDD, 0.04)
+    assert on == pytest.approx(0.2 * VDD, abs=0.02)
+    assert off == pytest.approx(0.25 * VDD, abs=0.02)
+    channels = model.channel_delays(times, columns, edges, VDD, (on, off))
+    assert channels[0]["delay_on"] == pytest.approx(fall + 0.8 - edges["rise_on"], abs=0.01)
+    assert channels[0]["delay_off"] == pytest.approx(rise + 0.05 - edges["rise_off"], abs=0.01)
+
+
+def test_conduction_levels_need_a_full_scale_step():
+    times = grid()
+    columns = {"v(dclk)": clock(times)}
+    for cell in range(model.CELLS):
+        columns[f"v(swp{cell})"] = ramp_gate(times, model.CLOCK_RISES[0] + 0.5, 1.0, model.CLOCK_RISES[1] + 0.5, 0.2)
+    edges = model.clock_edges(times, columns["v(dclk)"], VDDD)
+    with pytest.raises(model.BenchError, match="middle of the full-scale step"):
+        model.conduction_levels(times, columns, [0.0] * len(times), edges, VDD, 0.04)

@@ -152,3 +152,24 @@ The first run of make comparator-offset (32 samples at ss_cold, both ranges) gav
 
 ## Cheaper trim and static sweeps that were not
 Two cuts of CI time were tried and dropped. A steer step of 1/16 in the trim bench, against 1/8, took 44% fewer Newton iterations at tt but 15% more at ss_cold with mismatch, with the same codes and full scale in six samples. Half-code steps in the static sweep gave DNL and INL equal to four decimals at ss_cold but took four to five times as long as quarter-code steps, since the sweep fell back to gmin stepping again.
+
+## The rc extraction's singular node
+The array's rc extraction was first reported to fail its operating point at tt on a singular node inside a unit (a PSP internal source node). It did not fail again, on the old array or on the one with the mesh, with four samples or nominal devices, on both ranges. Every static sweep, the capacitance-only ones too, first warns of a singular node (a unit's internal source node, a switch gate or IOUTP) and completes after gmin stepping. The node's unit is tied to its Metal1 source strip by eight contacts, so there is no split terminal, loop or floating piece. Magic's rc netlist does put resistors of up to 3e11 ohm on the dummies' vdda, which worsens the matrix's conditioning and may have tipped the earlier run.
+
+## Two vdda labels in the rc extraction
+Magic places a net's port at its label. With the mesh's pin on TopMetal1 and a second vdda label left on the Metal1 tie ring, the rc netlist fed the array from the ring's corner and showed 5.7 mV to 7.3 mV of drop. With the ring's label removed the drop is 0.54 mV to 0.70 mV, as the hand calculation of the drawn metal gives. Each supply net carries one label, on its pin.
+
+## One via stack a unit
+A uniform drop below the pin lowers full scale by about 0.4% a millivolt in simulation, where the bias master's VDDA is the ideal pin. With one via stack a unit down to its row's source track the units sat 0.9 mV to 1.1 mV below the pin, so each unit now has three.
+
+## The model's transient on a second array
+The model bench first stepped a second cell_array through switch_drivers, which draws its own mismatch, so its major-carry levels would differ from the model's weights by about the INL at code 127. Joining the drivers and the sweep's gate sources on one array through resistors switched by alter did not work either. A 1 Tohm to 1 Mohm link stopped the cold operating point at code 255 after gmin and source stepping, 1 mohm stopped the transient at 0.6 ps, and 10 ohm ran about 15 times slower. The transient now runs in a second deck with the same instances in the same order, which draws the same mismatch, and its levels agree with the sweep's to 0.03 LSB.
+
+## Drivers powered from zero in the model's transient
+With the drivers powered up from 0 V at the start of the model bench's transient, the array's level at code 0 sat 0.1 LSB above its static value on the 4 mA range for the whole run, at reltol 1e-5 as at 3e-4. The drivers now start powered with reset low, which gives the static value before the first step. After a large step the transistors still keep a tail of 0.05 to 0.1 LSB on the 4 mA range for tens of nanoseconds, so the carry levels are taken at least 20 ns after the last large step.
+
+## The model's major carry
+Held to the major carry from 127 to 128 and back, the model first passed 0.0005 pC against the step up on the 4 mA range where the transistors pass 0.014 pC, 1.4 to 1.6 times the allowance at tt. The model switched each cell at the midpoint of its two gates' crossings of half VDDA. The turning-on gate falls slowly through its 3 kohm pull-down and the switch takes the current only near 0.5 V, while the turning-off gate rises fast and cuts its switch's current near 0.3 V. So at the carry up the binary cells leave IOUTP about 0.15 ns before the unary cell arrives. The model bench now fits the two gate levels at which the switches take and drop their current from the full-scale step, and switches each cell where its IOUTP gate passes them.
+
+## Trim of both ranges under one CAL
+The search first started only on a CAL rising edge or on a RANGE edge during a search, so the datasheet's procedure left the 4 mA range untrimmed after the 1 mA range's TRIM_DONE. A RANGE edge while CAL is high now starts a search on the new range, running or not. TRIM_DONE is held low from that edge until the search takes over at the next clock, so an earlier done flag never shows on the new range.
