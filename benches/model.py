@@ -235,7 +235,9 @@ def transient_deck(range_ma):
 
 {drivers()}
 
-.option klu
+* rshunt as in the clocked decks. Without it the operating point failed at
+* tt on the 1 mA range, sample 2, with a driver channel clocked on the other edge.
+.option klu rshunt=1e12
 .control
 * full-scale step of the array, a rise and fall of every driver, and the major carry
 option reltol=3e-4 abstol=1e-12 vntol=1e-6

@@ -173,3 +173,6 @@ Held to the major carry from 127 to 128 and back, the model first passed 0.0005 
 
 ## Trim of both ranges under one CAL
 The search first started only on a CAL rising edge or on a RANGE edge during a search, so the datasheet's procedure left the 4 mA range untrimmed after the 1 mA range's TRIM_DONE. A RANGE edge while CAL is high now starts a search on the new range, running or not. TRIM_DONE is held low from that edge until the search takes over at the next clock, so an earlier done flag never shows on the new range.
+
+## Operating point of the model's transient
+With the drivers powered at the start, the model bench's transient deck once failed its operating point (timestep too small at the first time point, trouble at IREF) at tt on the 1 mA range, sample 2, in the copy with the planted early-clocked channel, so the fault's run gave no figure. The clocked decks already set rshunt to 1e12 ohm, and the transient deck now does too. The same deck then converged, and 3 pA a node is far below an LSB.
