@@ -11,6 +11,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_rule_layouts import write  # noqa: E402
+
 ACTIV = (1, 0)
 CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -109,23 +112,12 @@ SWEEPS = {
 }
 
 
-def write_layout(name, shapes, folder):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for (layer, datatype), shape in shapes:
-        top.shapes(layout.layer(layer, datatype)).insert(shape)
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cases = {}
     for name, (shapes, *rest) in {**LAYOUTS, **BROKEN_LAYOUTS}.items():
-        cases[name] = (write_layout(name, shapes, folder), *rest)
+        cases[name] = (write(name, shapes, folder), *rest)
     for name, (plain, wired, *rest) in SWEEPS.items():
         (folder / f"{name}_c.dat").write_text(plain)
         (folder / f"{name}_rc.dat").write_text(wired)
