@@ -388,19 +388,21 @@ def conduction_levels(times, columns, ioutp, edges, vdd, pole_ns):
     of the full-scale step, found by bisection.
     """
     levels = []
-    for direction, start, stop in ((-1, edges["rise_on"], edges["fall_off"]), (1, edges["rise_off"], FIT_STOP_NS)):
+    # the gates are searched over channel_delays' windows, which hold a channel on the falling edge too
+    for direction, data, start, stop in ((-1, DATA_NS[0], edges["rise_on"], edges["fall_off"]),
+                                         (1, DATA_NS[1], edges["rise_off"], FIT_STOP_NS)):
         before, after = waveform.at(times, ioutp, start - 0.1), waveform.at(times, ioutp, stop - 0.1)
         middle = crossing(times, ioutp, (before + after) / 2, -direction, start, stop)
         if middle is None:
             raise BenchError("IOUTP did not pass the middle of the full-scale step")
         target = middle - pole_ns * math.log(2)
-        first = next(index for index, time in enumerate(times) if time >= start - 1.0)
+        first = next(index for index, time in enumerate(times) if time >= data)
         last = next((index for index, time in enumerate(times) if time > stop), len(times))
         window = times[first:last]
         gates = [columns[f"v(swp{cell})"][first:last] for cell in range(CELLS)]
 
         def median(level):
-            found = [crossing(window, gate, level, direction, start - 1.0, stop) for gate in gates]
+            found = [crossing(window, gate, level, direction, data, stop) for gate in gates]
             if None in found:
                 return None
             return sorted(found)[CELLS // 2]

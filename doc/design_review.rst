@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, and the search and the drawn array's power-up cases 22 to 24. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, and a review of the finished design cases 25 to 31. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,41 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - minor
      - A steer sweep that stops short is run again with half the step, at most three times, and CMP is read only from a sweep that reached its end.
      - fs_error_trimmed row. The same CI run, where none of the 18 runs needed a sweep run again.
+   * - 25
+     - IOUTP and IOUTN were Metal2 lines 0.3 um wide carrying up to 4.28 mA of DC on the 4 mA range at trim code 31, and VDDA reached the array through the 0.6 um Metal1 of its tie ring, about 7 times over the maximum current densities of the kit's SG13G2 Process Specification (section 2.15).
+     - major
+     - IOUTP, IOUTN and the CAL bus are 2.6 um Metal2 lines with pins as wide as the lines, and VDDA feeds the units from a TopMetal1 mesh whose pin is its bottom bar (row 26). Each cell's own paths already carried its 0.27 mA within the rules. The project's rule script checks every path of these nets and each cell's drain net against a table of currents, and names any path too narrow or short of cuts.
+     - make rules in the CI run of commit 6fd1178: 7680 paths and no fault on the drawn array. On the array before the change it names the three 0.3 um lines with their boxes and the vdda pin on Metal1. Its tests hold a drawn case with IOUTP at 0.3 um of Metal2, which fails, and a missing or unreadable GDS, which fails. DRC and LVS pass and the gradient rows hold in the same run.
+   * - 26
+     - VDDA entered the array at one corner and reached each row's 0.2 um Metal2 source track through the Metal1 ring, which put the unit sources 4.9 mV to 26.9 mV below the pin on the 4 mA range and pulled full scale 6% low, a drop that the capacitance-only extraction never showed.
+     - major
+     - A TopMetal1 strap over each row of units, fed from bars on both sides, with three via stacks from each unit's source to its strap. The datasheet asks for the master of bias_mirror to take its VDDA from the same mesh. signoff's rc extraction of the array ran this time, and the singular node reported before did not come back (design notes).
+     - python3 -m glassbias.wiring drop on the drawn GDS of commit 36e7771: the unit sources sit 0.532 mV to 0.686 mV below the pin at full scale on the 4 mA range, a spread of 0.155 mV, and Magic's rc netlist of the same GDS gives 0.541 mV to 0.695 mV. make wiring on the same commit, tt, 4 mA, sample 1 of both runs: DNL 0.1190 and 0.1186 LSB, INL 0.1229 and 0.1233 LSB, full scale 4.0119 and 4.0029 mA (0.22% lower) without and with the wiring's resistance.
+   * - 27
+     - The datasheet's production trim raises RANGE after the 1 mA range's TRIM_DONE with CAL still high, but a search started only on a CAL edge or on a RANGE edge during a search, so the 4 mA range shipped at code 16.
+     - major
+     - A RANGE edge while CAL is high starts a search on the new range, or restarts one that runs, and TRIM_DONE stays low from that edge until the search takes over.
+     - logic_bench row, case production_trim, both ranges trimmed under one CAL pulse in either order: 0 failures in 4565 checks in the CI run of commit 6fd1178. make trim-rtl, the same sequence through d_cosim on the transistors at tt (circuits of commit 92bdce3, 40.8 CPU-minutes): code 15 on both ranges with the same CMP at every bit as the trim bench with nominal devices, which also ends on 15 on both.
+   * - 28
+     - The model's INL agreed with the transistors by construction, since its cell weights come from the same sweep, and its delays, pole and glitch were never held to a transient they were not fitted on.
+     - minor
+     - Two project rows hold the model to the major carry from 127 to 128 and back, run through switch_drivers on the same array and draw as the sweep: the settled levels within 0.05 LSB and the glitch charge within 30% or 0.01 pC. The first model missed the charge on the 4 mA range (1.38 to 1.58 of the allowance at tt, signoff sim on commit 30c05b0), because it switched each cell at half VDDA on its gates. It now switches each cell where its IOUTP gate passes the levels at which the switches take and drop their current, fitted on the full-scale step (design notes).
+     - carry_level and carry_charge rows in the CI run of commit 6fd1178: the settled levels within 0.036 LSB and the charge within 0.86 of its allowance, at tt on both ranges with two samples (0.63 to 0.79 on the 4 mA range). The two-tone imd3 row is met there at every corner.
+   * - 29
+     - The d_cosim bridges drove their high level from the vddd parameter, so TRIM[4] sat at 1.2 V while VDDD was 0, and on the chip the trim and range shifters had no defined state without VDDD.
+     - minor
+     - trim_dac, bias_mirror and trim_comparator each have a VDDD detector like that of switch_drivers, which holds the trim at code 16, the range at 1 mA and the comparator off while VDDD is absent. The RTL view's pins follow the VDDD node.
+     - powerup_ioutp row. signoff sim at tt gave 0.41472 and 0.10364 LSB on the 1 mA and 4 mA ranges before (commit 50a3638) and 0.41465 and 0.10362 LSB after (commit 92bdce3), and at ss_cold 0.35467 and 0.088656 LSB before and 0.35547 and 0.099423 LSB after. The detectors draw about 0.5 uA each.
+   * - 30
+     - A full-scale step overshoots by 43% of full scale on the 1 mA range and 24% on the 4 mA range at tt, which a VCSEL sees as optical overshoot, and no bench printed it.
+     - minor
+     - The settling bench prints the overshoot of both full-scale steps, and the datasheet gives it at each corner with the glitch charge and reversed peak.
+     - Settling bench in the CI run of commit 6fd1178, and make crossings (table below).
+   * - 31
+     - CI took 161 CPU-minutes, about 81 minutes on a 2-core machine against 120, before the two-tone check and a third range.
+     - minor
+     - .ci/run prints its wall time and CPU-minutes. The model bench's transient runs on the sweep's own array in a second deck instead of a second array in the sweep's deck, which halves its cost, and the planted circuit fault is judged on one function run. A finer trim steer step and half-code static sweeps were tried and dropped (design notes).
+     - {CPU}
 
 CPU time
 --------
@@ -244,7 +279,7 @@ Mismatch and crossings
 
 Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-``make crossings`` ran compliance, settling and trim once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit 045d30e, with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim column comes from signoff sim of the trim bench at each crossing on the circuits of commit 4393ed2, after the comparator's bias diode and the stronger vbnc diode.
+``make crossings`` ran compliance and settling once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit bd2898d (the wide output lines, the rest-state detectors and the comparator's split input pair), with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim column comes from signoff sim of the trim bench at each crossing on the circuits of commit 4393ed2 and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -252,22 +287,47 @@ Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. 
    * - Crossing
      - Droop at 1.8 V, worst trim code, 1 mA and 4 mA (LSB)
      - Settling, 1 mA and 4 mA (ns)
+     - Overshoot of the step up, 1 mA and 4 mA (% of full scale)
      - Trimmed full-scale error, 1 mA and 4 mA (%)
    * - ss, -40 C, VDDA 3.6 V, VDDD 1.32 V
      - 0.009 and 0.051
      - 2.44 and 1.78
+     - 61.0 and 30.9
      - 0.369 and 0.365
    * - ff, 95 C, VDDA 3.0 V, VDDD 1.08 V
      - 0.023 and 0.309
      - 2.49 and 1.78
+     - 52.5 and 24.4
      - 0.442 and 0.427
    * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
      - 0.020 and 0.434
      - 3.02 and 2.32
+     - 47.3 and 19.1
      - 0.464 and 0.016
    * - ff MOS, wcs resistors and capacitors, -40 C, VDDA 3.6 V
      - 0.014 and 0.063
-     - 2.17 and 1.55
+     - 2.17 and 1.56
+     - 57.1 and 33.0
      - 0.324 and 0.326
 
-Every droop and settling time meets its row, and every crossing trims to within 0.47% of full scale. On the circuits of commit 045d30e the trim bench had no figure at two crossings, the first operating point failing at the slow, cold and high-supply one on the 4 mA range and the run passing its 10-minute limit at the fast, hot and low-supply one on the 1 mA range (design notes). The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), against 0.11 pC and 0.81 mA with the 12 um switches.
+Every droop and settling time meets its row, and every crossing trims to within 0.47% of full scale. The droop and settling figures equal those of the first run on commit 045d30e to the digits shown. The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), and the overshoot of the step down is within 1.2 points of the step up's at every crossing.
+
+``make comparator-offset`` ran the comparator alone with its bias mirror, CAL high, at ss_cold on both ranges with 32 fixed-seed samples on commit 6fd1178, and took the input difference at which CMP trips. The trim budget allows 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Mean (mV)
+     - Standard deviation (mV)
+     - Worst (mV)
+   * - 1 mA
+     - 0.07
+     - 1.51
+     - 3.87 (sample 2)
+   * - 4 mA
+     - 0.07
+     - 1.51
+     - 3.82 (sample 2)
+
+The first run of it gave 2.03 mV of spread and 5.7 mV at worst, because each side of the input pair was one instance with m=4, which draws one mismatch value for all four fingers (design notes). Three times the spread is now 4.5 mV.

@@ -343,3 +343,19 @@ def test_conduction_levels_need_a_full_scale_step():
     edges = model.clock_edges(times, columns["v(dclk)"], VDDD)
     with pytest.raises(model.BenchError, match="middle of the full-scale step"):
         model.conduction_levels(times, columns, [0.0] * len(times), edges, VDD, 0.04)
+
+
+def test_conduction_levels_with_a_channel_on_the_falling_edge():
+    times = grid()
+    fall, rise = model.CLOCK_RISES[0] + 0.5, model.CLOCK_RISES[1] + 0.5
+    columns = {"v(dclk)": clock(times)}
+    for cell in range(model.CELLS):
+        columns[f"v(swp{cell})"] = ramp_gate(times, fall, 1.0, rise, 0.2)
+    columns["v(swp7)"] = ramp_gate(times, model.CLOCK_FALLS[0] + 0.5, 1.0, model.CLOCK_FALLS[1] + 0.5, 0.2)
+    ioutp = step_outputs(times, fall + 0.8, rise + 0.05, 1.0, 0.04, 0.0, 0.0)[0]
+    edges = model.clock_edges(times, columns["v(dclk)"], VDDD)
+    on, off = model.conduction_levels(times, columns, ioutp, edges, VDD, 0.04)
+    assert on == pytest.approx(0.2 * VDD, abs=0.02)
+    assert off == pytest.approx(0.25 * VDD, abs=0.02)
+    channels = model.channel_delays(times, columns, edges, VDD, (on, off))
+    assert channels[7]["phase"] == 1

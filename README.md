@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 104.7 um by 93.8 um, and every row of the whole DAC simulates its extraction.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 112.3 um by 93.8 um. Its outputs, CAL bus and VDDA are sized for 5 mA at the kit's current densities, VDDA feeds every unit from a TopMetal1 mesh, and every row of the whole DAC simulates its extraction.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -57,7 +57,7 @@ On a fresh machine with those tools, this builds everything and runs the main jo
 
     make main
 
-This runs the Python tests, the project's own check of two layout rules on the drawn array (LU.b and wide-line spacing, `make rules`), and then both sign-off runs, which is the test command that CI runs:
+This runs the Python tests, the project's own check of two layout rules and of the current density on the drawn array (LU.b, wide-line spacing and the current of every output, CAL bus and VDDA path, `make rules`), and then both sign-off runs, which is the test command that CI runs:
 
     make test
 
@@ -73,7 +73,9 @@ These targets run outside CI and their results are recorded in `doc/design_revie
 | `make timing CORNER=ss_cold` | one run of each bench, with its CPU time |
 | `make picture` | `doc/cell_array.png` from the drawn array |
 | `make trim-steps` | full scale at every trim code at tt on both ranges |
-| `make trim-rtl` | the RTL search through d_cosim on the clocked whole DAC at tt, both ranges |
+| `make trim-rtl` | the production trim through d_cosim on the clocked whole DAC at tt, 1 mA and then 4 mA under one CAL pulse |
+| `make wiring` | the VDDA drop at every unit from the drawn metal, and the static sweep with the array's wiring resistance against the capacitance-only one, tt, 4 mA |
+| `make comparator-offset` | the comparator's input offset with 32 fixed-seed samples at ss_cold on both ranges |
 | `make plots` | the datasheet's plots from the last sign-off run and make trim-steps |
 
 The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.

@@ -92,7 +92,7 @@ In the application, after every reset, select each range in turn, put its stored
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit d46d0ca, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner. SFDR, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+The figures below come from the whole `signoff run` of `make test` on commit 6fd1178, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner unless the row names a range. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
@@ -100,23 +100,28 @@ The figures below come from the whole `signoff run` of `make test` on commit d46
 | Endpoint INL (LSB) | at most 1.0 | 0.384 | 0.435 | 0.341 | 4 |
 | Monotonic on both ranges | every step rises | yes | yes | yes | 4 |
 | Full-scale error before trim (%) | reported | 1.58 | 1.79 | 1.43 | 3 |
-| Full-scale error after the search (%) | within 3 | 0.484 | 0.427 | 0.459 | 3 |
-| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.37 | 2.77 | 2.18 | nominal |
+| Full-scale error after the search (%) | within 3 | 0.678 | 0.704 | 0.680 | 3 |
+| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.41 | 2.80 | 2.21 | nominal |
 | Glitch charge of a full-scale step (pC) | reported | 0.077 | 0.068 | 0.087 | nominal |
 | Reversed peak of a full-scale step (mA) | reported | 0.33 | 0.29 | 0.37 | nominal |
+| Overshoot of a full-scale step, 1 mA, worst of up and down (% of full scale) | reported | 44.3 | 43.8 | 44.4 | nominal |
+| Overshoot of a full-scale step, 4 mA, worst of up and down (% of full scale) | reported | 26.0 | 23.7 | 27.7 | nominal |
 | Code errors at 100 MS/s | 0 | 0 | 0 | 0 | nominal |
-| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.415 | 0.355 | 0.351 | nominal |
+| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 | 0.264 | 0.265 | nominal |
 | Compliance droop from 0.5 V to 1.8 V, 4 mA, trim codes 0, 16 and 31 (LSB) | at most 1 | | 0.168 | | nominal |
-| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 0.957 | | | nominal |
-| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 62.5 | 61.9 | 63.3 | 2 |
-| SNDR, model (dB) | reported | 50.16 | 50.36 | 50.12 | 2 |
-| THD, model (dB) | reported | -59.8 | -59.6 | -60.2 | 2 |
-| ENOB, model (bits) | reported | 8.05 | 8.08 | 8.04 | 2 |
+| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 0.965 | | | nominal |
+| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 57.1 | 57.3 | 57.1 | 2 |
+| Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 62.5 | 61.6 | 63.2 | 2 |
+| SNDR, model (dB) | reported | 49.29 | 49.46 | 49.25 | 2 |
+| THD, model (dB) | reported | -55.5 | -55.4 | -55.7 | 2 |
+| ENOB, model (bits) | reported | 7.90 | 7.93 | 7.90 | 2 |
 | Model maximum INL against the transistors (LSB) | at most 0.2 | 0.0002 | 0.0003 | 0.0002 | 2 |
+| Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.036 | | | 2 |
+| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.86 | | | 2 |
 | Unit current spread, 1 mA (%) | at most 2.5 | | 2.10 | | 2 |
-| Spread of the IREF copy into R_REF (%) | at most 0.5 | | 0.45 | | 2 |
+| Spread of the IREF copy into R_REF (%) | at most 0.5 | | 0.38 | | 2 |
 
-Both stretch rows hold in this run, DNL under 0.3 LSB and SFDR above 58 dBc in every sample. Power is 0.556 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.324 mW. The search's last trial leaves the comparator within 4 mV of balance in every run, and IOUTP carries under 0.01 uA while CAL is high.
+The DNL stretch row holds in every sample, under 0.3 LSB. The SFDR stretch row of 58 dBc is missed in sample 2 on the 1 mA range at all three corners, at 57.1 dBc to 57.3 dBc, where the model now carries the later arrival of the turning-on cells' current, and it holds in every other run. Power is 0.564 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.327 mW. The search's last trial leaves the comparator within 5.2 mV of balance in every run. IOUTP carries at most 0.002 uA while CAL is high in every run but one (ff_hot, 4 mA, sample 2), where the comparator stands 0.19 mV from balance and the DC solution of IOUTP scatters between 0.06 uA and 7.6 uA over the last points of the steer sweep. The cause of that scatter was not found.
 
 ### Logic
 
@@ -124,12 +129,12 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 
 | Figure | Value |
 |---|---|
-| Standard cells | 321 |
-| Cell area | 4879 um^2 |
-| Setup slack, slow and fast | 3.836 ns and 4.978 ns |
-| Hold slack, slow and fast | 0.374 ns and 0.117 ns |
+| Standard cells | 364 |
+| Cell area | 5220 um^2 |
+| Setup slack, slow and fast | 3.564 ns and 4.868 ns |
+| Hold slack, slow and fast | 0.380 ns and 0.115 ns |
 | Routing violations | 0 |
-| Logic bench, failures in 4519 checks | 0 |
+| Logic bench, failures in 4565 checks | 0 |
 | Unknown outputs after reset | 0 |
 
 ### Mismatch and crossings
@@ -143,21 +148,27 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 
 Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-The blocks were also run with nominal devices at the four crossings of the specification's ranges (`make crossings`, schematic array), compliance and settling on the circuits of commit 045d30e and the trim bench on those of commit 4393ed2. Every crossing meets the compliance and settling rows and trims to within 0.47% of full scale. The largest droop is 0.434 LSB on the 4 mA range with ss MOS, bcs passives, 95 C and 3.0 V, and the longest settling 3.02 ns at the same crossing on the 1 mA range. The design review and the design notes give each crossing.
+The blocks were also run with nominal devices at the four crossings of the specification's ranges (`make crossings`, schematic array), compliance and settling on the circuits of commit bd2898d and the trim bench on those of commit 4393ed2. Every crossing meets the compliance and settling rows and trims to within 0.47% of full scale. The largest droop is 0.434 LSB on the 4 mA range with ss MOS, bcs passives, 95 C and 3.0 V, and the longest settling 3.02 ns at the same crossing on the 1 mA range. The largest overshoot is 61% of full scale on the 1 mA range with ss MOS, -40 C and 3.6 V. The design review gives each crossing.
+
+The comparator's input offset over 32 fixed-seed samples at ss_cold (`make comparator-offset` on commit 6fd1178, schematic) has a mean of 0.07 mV, a spread of 1.51 mV and a worst sample of 3.87 mV, within the 5 mV that the trim's error budget allows.
+
+`make wiring` simulated the static sweep at tt on the 4 mA range with the resistance of the array's drawn wiring, from signoff's rc extraction, on commit 36e7771. Against the capacitance-only extraction of the same sample, DNL moved by 0.0004 LSB, INL by 0.0004 LSB and full scale by 0.22%. A resistance calculation of the drawn metal puts every unit's source 0.53 mV to 0.69 mV below the VDDA pin at full scale.
 
 ## Model
 
-`model/glassbias_model.sv` is a real-number SystemVerilog model of the analog blocks for Icarus Verilog and other SystemVerilog simulators. It takes dac_logic's outputs (the thermometer and binary lines, CAL, TRIM and RANGE) and gives the two output currents and CMP. Each of the 19 cells has its current and its switching delay from the clock edge, the output follows one pole with a glitch charge at every switch, and full scale moves with the trim code. Its parameters come from a file of `name index value` lines that the model bench writes from one transistor run of a corner and sample. Without a file it takes nominal values.
+`model/glassbias_model.sv` is a real-number SystemVerilog model of the analog blocks for Icarus Verilog and other SystemVerilog simulators. It takes dac_logic's outputs (the thermometer and binary lines, CAL, TRIM and RANGE) and gives the two output currents and CMP. Each of the 19 cells has its current and its switching delay from the clock edge, the output follows one pole with a glitch charge at every switch, and full scale moves with the trim code. A cell's current arrives when its IOUTP switch's gate falls past the level at which the switch conducts and leaves when it rises past the level at which it cuts off, both fitted on the full-scale step. Because the turning-on gate falls slowly, the binary cells leave IOUTP about 0.15 ns before the unary cell arrives at the major carry, and the model shows that dip. Its parameters come from a file of `name index value` lines that the model bench writes from one transistor run of a corner and sample. Without a file it takes nominal values.
+
+The model bench checks the model against the transistors on the major carry from code 127 to 128 and back, a transient it is not fitted on, and runs the two-tone record of 121 and 133 cycles in 4096 points in the same Icarus run as the sine. The third-order products at 2f1 - f2 and 2f2 - f1 are taken against the weaker tone.
 
 ## Plots
 
-`make plots` draws these from the sign-off run of the results and from make trim-steps (`glassbias/plots.py`).
+`make plots` draws these from the sign-off run of the results (commit 6fd1178) and from make trim-steps on commit 4393ed2 (`glassbias/plots.py`).
 
 DNL and INL against code at ss_cold on the 1 mA range, sample 2, the run with the worst INL (extracted array):
 
 ![DNL and INL](linearity.png)
 
-Spectrum of the model's output at 100 MS/s with the coherent sine, at the same corner and sample, the run with the lowest SFDR:
+Spectrum of the model's output at 100 MS/s with the coherent sine at ff_hot on the 1 mA range, sample 2, the run with the lowest SFDR:
 
 ![Spectrum](spectrum.png)
 

@@ -176,3 +176,6 @@ The search first started only on a CAL rising edge or on a RANGE edge during a s
 
 ## Operating point of the model's transient
 With the drivers powered at the start, the model bench's transient deck once failed its operating point (timestep too small at the first time point, trouble at IREF) at tt on the 1 mA range, sample 2, in the copy with the planted early-clocked channel, so the fault's run gave no figure. The clocked decks already set rshunt to 1e12 ohm, and the transient deck now does too. The same deck then converged, and 3 pA a node is far below an LSB.
+
+## The conduction levels and a channel on the other clock edge
+The first fit of the switches' conduction levels searched every gate from 1 ns before the full-scale step's clock edge. In the copy with the planted early-clocked channel, that channel's gate had already passed by then, the fit stopped with no level and the fault's runs gave no figure. The fit now searches the same windows as the channel delays, from the data change on, and takes the median channel, so one channel on the other edge leaves the levels as they were. In that copy SFDR is 42.8 dBc at tt on the 1 mA range.
