@@ -136,7 +136,7 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - IOUTP and IOUTN were Metal2 lines 0.3 um wide carrying up to 4.28 mA of DC on the 4 mA range at trim code 31, and VDDA reached the array through the 0.6 um Metal1 of its tie ring, about 7 times over the maximum current densities of the kit's SG13G2 Process Specification (section 2.15).
      - major
      - IOUTP, IOUTN and the CAL bus are 2.6 um Metal2 lines with pins as wide as the lines, and VDDA feeds the units from a TopMetal1 mesh whose pin is its bottom bar (row 26). Each cell's own paths already carried its 0.27 mA within the rules. The project's rule script checks every path of these nets and each cell's drain net against a table of currents, and names any path too narrow or short of cuts.
-     - make rules in the CI run of commit 6fd1178: 7680 paths and no fault on the drawn array. On the array before the change it names the three 0.3 um lines with their boxes and the vdda pin on Metal1. Its tests hold a drawn case with IOUTP at 0.3 um of Metal2, which fails, and a missing or unreadable GDS, which fails. DRC and LVS pass and the gradient rows hold in the same run.
+     - make rules in the CI run of commit d8cf2ef: 7680 paths and no fault on the drawn array. On the array before the change it names the three 0.3 um lines with their boxes and the vdda pin on Metal1. Its tests hold a drawn case with IOUTP at 0.3 um of Metal2, which fails, and a missing or unreadable GDS, which fails. DRC and LVS pass and the gradient rows hold in the same run.
    * - 26
      - VDDA entered the array at one corner and reached each row's 0.2 um Metal2 source track through the Metal1 ring, which put the unit sources 4.9 mV to 26.9 mV below the pin on the 4 mA range and pulled full scale 6% low, a drop that the capacitance-only extraction never showed.
      - major
@@ -146,12 +146,12 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - The datasheet's production trim raises RANGE after the 1 mA range's TRIM_DONE with CAL still high, but a search started only on a CAL edge or on a RANGE edge during a search, so the 4 mA range shipped at code 16.
      - major
      - A RANGE edge while CAL is high starts a search on the new range, or restarts one that runs, and TRIM_DONE stays low from that edge until the search takes over.
-     - logic_bench row, case production_trim, both ranges trimmed under one CAL pulse in either order: 0 failures in 4565 checks in the CI run of commit 6fd1178. make trim-rtl, the same sequence through d_cosim on the transistors at tt (circuits of commit 92bdce3, 40.8 CPU-minutes): code 15 on both ranges with the same CMP at every bit as the trim bench with nominal devices, which also ends on 15 on both.
+     - logic_bench row, case production_trim, both ranges trimmed under one CAL pulse in either order: 0 failures in 4565 checks in the CI run of commit d8cf2ef. make trim-rtl, the same sequence through d_cosim on the transistors at tt (circuits of commit 92bdce3, 40.8 CPU-minutes): code 15 on both ranges with the same CMP at every bit as the trim bench with nominal devices, which also ends on 15 on both.
    * - 28
      - The model's INL agreed with the transistors by construction, since its cell weights come from the same sweep, and its delays, pole and glitch were never held to a transient they were not fitted on.
      - minor
      - Two project rows hold the model to the major carry from 127 to 128 and back, run through switch_drivers on the same array and draw as the sweep: the settled levels within 0.05 LSB and the glitch charge within 30% or 0.01 pC. The first model missed the charge on the 4 mA range (1.38 to 1.58 of the allowance at tt, signoff sim on commit 30c05b0), because it switched each cell at half VDDA on its gates. It now switches each cell where its IOUTP gate passes the levels at which the switches take and drop their current, fitted on the full-scale step (design notes).
-     - carry_level and carry_charge rows in the CI run of commit 6fd1178: the settled levels within 0.036 LSB and the charge within 0.86 of its allowance, at tt on both ranges with two samples (0.63 to 0.79 on the 4 mA range). The two-tone imd3 row is met there at every corner.
+     - carry_level and carry_charge rows in the CI run of commit d8cf2ef: the settled levels within 0.036 LSB and the charge within 0.86 of its allowance, at tt on both ranges with two samples (0.63 to 0.79 on the 4 mA range). The two-tone imd3 row is met there at every corner.
    * - 29
      - The d_cosim bridges drove their high level from the vddd parameter, so TRIM[4] sat at 1.2 V while VDDD was 0, and on the chip the trim and range shifters had no defined state without VDDD.
      - minor
@@ -161,17 +161,17 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - A full-scale step overshoots by 43% of full scale on the 1 mA range and 24% on the 4 mA range at tt, which a VCSEL sees as optical overshoot, and no bench printed it.
      - minor
      - The settling bench prints the overshoot of both full-scale steps, and the datasheet gives it at each corner with the glitch charge and reversed peak.
-     - Settling bench in the CI run of commit 6fd1178, and make crossings (table below).
+     - Settling bench in the CI run of commit d8cf2ef, and make crossings (table below).
    * - 31
      - CI took 161 CPU-minutes, about 81 minutes on a 2-core machine against 120, before the two-tone check and a third range.
      - minor
      - .ci/run prints its wall time and CPU-minutes. The model bench's transient runs on the sweep's own array in a second deck instead of a second array in the sweep's deck, which halves its cost, and the planted circuit fault is judged on one function run. A finer trim steer step and half-code static sweeps were tried and dropped (design notes).
-     - {CPU}
+     - CI run of commit d8cf2ef in a clean clone: 23.3 minutes of wall time and 129 CPU-minutes on 8 cores, against 25.8 minutes and 161 CPU-minutes on commit ff0c324. The model bench takes 1.6 to 2.0 CPU-minutes a run, against 2.5 to 3.9. Its figures moved by at most 0.06 dB of SFDR at tt with the single array, before the later change of its switching levels (row 28).
 
 CPU time
 --------
 
-Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
+The whole CI run on commit d8cf2ef took 129 CPU-minutes (row 31), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints. Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cel
 | CLK | input | VDDD | sample clock, rising edge, up to 100 MHz |
 | RST_N | input | VDDD | asynchronous reset, active low, also clears the driver latches |
 | D[7:0] | input | VDDD | offset-binary code, taken on the rising edge of CLK |
-| RANGE | input | VDDD | 0 selects 1 mA full scale, 1 selects 4 mA |
+| RANGE | input | VDDD | 0 selects 1 mA full scale, 1 selects 4 mA, and an edge while CAL is high starts a search on the new range |
 | IREF | input | VDDA | 100 uA sourced into the pin |
 | CAL | input | VDDD | a rising edge starts the trim search, and while high the array feeds the CAL bus and the comparator is on |
 | TRIM_SET[4:0] | input | VDDD | trim code for TRIM_LOAD |
@@ -92,7 +92,7 @@ In the application, after every reset, select each range in turn, put its stored
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit 6fd1178, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner unless the row names a range. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+The figures below come from the whole `signoff run` of `make test` on commit d8cf2ef, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner unless the row names a range. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
@@ -162,7 +162,7 @@ The model bench checks the model against the transistors on the major carry from
 
 ## Plots
 
-`make plots` draws these from the sign-off run of the results (commit 6fd1178) and from make trim-steps on commit 4393ed2 (`glassbias/plots.py`).
+`make plots` draws these from the sign-off run on commit 6fd1178, whose figures equal those of d8cf2ef, and from make trim-steps on commit 4393ed2 (`glassbias/plots.py`).
 
 DNL and INL against code at ss_cold on the 1 mA range, sample 2, the run with the worst INL (extracted array):
 
