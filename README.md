@@ -64,7 +64,7 @@ This runs the Python tests, the project's own check of two layout rules and of t
 
     make test
 
-`make test` took 23.3 minutes of wall time and 129 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, so a 2-core machine needs about 65 minutes. The planted faults took 4.0 of those minutes. The circuit fault is judged on the project's row function_typical_1ma and the model fault on sfdr_typical, each the typical runs of a locked row on the 1 mA range, because a fault reruns its row alone after the sign-off.
+`make test` took 23.3 minutes of wall time and 129 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, so a 2-core machine needs at least 65 minutes. The planted faults took 4.0 of those minutes. The circuit fault is judged on the project's row function_typical_1ma and the model fault on sfdr_typical, each the typical runs of a locked row on the 1 mA range, because a fault reruns its row alone after the sign-off.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
