@@ -34,6 +34,7 @@ METALS = {
     "metal3": (30, 0),
     "metal4": (50, 0),
     "metal5": (67, 0),
+    "topmetal1": (126, 0),
     "topmetal2": (134, 0),
 }
 
@@ -58,13 +59,13 @@ DISTANCE_STEPS = 24
 
 
 # Current density, SG13G2 Process Specification, section 2.15 (Maximum Current
-# Densities, 11 years at 105 C). Conductor: GDS layer, least drawn width (um),
-# widest narrow line (um) and what it carries (mA), then mA/um above that width.
+# Densities, 11 years at 105 C). Conductor: least drawn width (um), widest
+# narrow line (um) and what it carries (mA), then mA/um above that width.
 CONDUCTORS = {
-    "metal1": ((8, 0), 0.16, 0.36, 0.36, 1.0),
-    **{f"metal{n}": ((layer, 0), 0.2, 0.3, 0.6, 2.0) for n, layer in ((2, 10), (3, 30), (4, 50), (5, 67))},
-    "topmetal1": ((126, 0), 1.64, 0.0, 0.0, 15.0),
-    "topmetal2": ((134, 0), 2.0, 0.0, 0.0, 16.0),
+    "metal1": (0.16, 0.36, 0.36, 1.0),
+    **{f"metal{n}": (0.2, 0.3, 0.6, 2.0) for n in range(2, 6)},
+    "topmetal1": (1.64, 0.0, 0.0, 15.0),
+    "topmetal2": (2.0, 0.0, 0.0, 16.0),
 }
 # cut: GDS layer, the conductor below (None for diffusion or poly), the one above, mA a cut
 CUTS = {
@@ -225,13 +226,13 @@ def measure(layout, cell):
 
 def capacity_ma(conductor, width_um):
     """Current that a line of this width may carry"""
-    _, _, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
+    _, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
     return narrow_ma if width_um <= narrow_um + 1e-9 else density * width_um
 
 
 def required_width_um(conductor, current_ma, dbu):
     """Least width that carries the current"""
-    _, least_um, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
+    least_um, narrow_um, narrow_ma, density = CONDUCTORS[conductor]
     if current_ma <= narrow_ma:
         return least_um
     return max(least_um, current_ma / density, narrow_um + dbu)
@@ -254,7 +255,8 @@ def nets_of(layout, cell):
     """Net of each labelled piece of metal: contacts join Metal1, and nothing joins diffusion"""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
-    for name, (layer, *_) in CONDUCTORS.items():
+    for name in CONDUCTORS:
+        layer = METALS[name]
         layers[name] = l2n.make_polygon_layer(layout.layer(*layer), name)
         text = l2n.make_text_layer(layout.layer(layer[0], TEXT_DATATYPE), f"{name}_text")
         l2n.connect(layers[name])
@@ -315,7 +317,7 @@ def current_density(layout, cell):
             current, why = current_of(net, conductor)
             width = required_width_um(conductor, current, dbu)
             judged += len(pieces[conductor])
-            narrow = metal.width_check(round(width / dbu) - 0, False, db.Region.Projection)
+            narrow = metal.width_check(round(width / dbu), False, db.Region.Projection)
             for pair in narrow.each():
                 faults.append(f"{conductor} {net} {place(pair.bbox(), dbu)}: {pair.distance() * dbu:.3f} um wide, "
                               f"{width:.3f} um for {current:.3f} mA ({why})")
@@ -337,8 +339,8 @@ def current_density(layout, cell):
                         box += each
                     faults.append(f"{cut} {net} {place(box, dbu)}: {len(boxes)} cuts, "
                                   f"{needed} for {current:.3f} mA at {per_cut} mA a cut")
-    for conductor, (layer, *_) in CONDUCTORS.items():
-        index = layout.find_layer(layer[0], TEXT_DATATYPE)
+    for conductor in CONDUCTORS:
+        index = layout.find_layer(METALS[conductor][0], TEXT_DATATYPE)
         if index is None:
             continue
         for shape in cell.begin_shapes_rec(index).each():
