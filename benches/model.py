@@ -117,14 +117,10 @@ def clock_points():
 
 def centroid_ranks():
     """Step of the thermometer count at which each unary channel turns on"""
-    ranks = {}
-    for line in (ROOT / "build/spice/centroid.spice").read_text().splitlines():
-        match = re.match(r"^\.param centroid_rank(\d+)=(\d+)\s*$", line)
-        if match:
-            ranks[int(match.group(1))] = int(match.group(2))
-    if sorted(ranks) != list(range(UNARY)) or sorted(ranks.values()) != list(range(UNARY)):
-        raise BenchError("build/spice/centroid.spice does not rank the 15 unary channels once each")
-    return [ranks[cell] for cell in range(UNARY)]
+    try:
+        return centroid.read(ROOT / "design/centroid.txt").ranks
+    except centroid.CentroidError as error:
+        raise BenchError(str(error))
 
 
 def channel_bits(code, ranks):
