@@ -5,17 +5,18 @@ VA vdda 0 {vdd}
 VD vddd 0 {vddd}
 IREF 0 iref 100u
 VCAL cal 0 {vddd}
-* Only the 1 mA and 4 mA ranges are built. Any other range_ma divides by zero
-* here, so ngspice stops at parse time instead of running the 1 mA range.
-VRANGE range 0 {range_ma == 4 ? vddd : range_ma == 1 ? 0 : 1 / 0}
-XBIAS vdda vddd 0 iref range vbp vbc vbnc bias_mirror
+* RANGE[1:0] gives 2^RANGE mA. Any range_ma but 1, 2 and 4 divides by zero
+* here, so ngspice stops at parse time instead of running another range.
+VRANGE0 range0 0 {range_ma == 2 ? vddd : range_ma == 1 || range_ma == 4 ? 0 : 1 / 0}
+VRANGE1 range1 0 {range_ma == 4 ? vddd : 0}
+XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc bias_mirror
 
 * Full scale into the CAL bus, swept across the trip point
 * 3% each side of the nominal covers 24 mV at the inputs, and a step of
 * 0.01% of full scale resolves 0.08 mV.
 VSCALE scale 0 1
 BCAL vdda calbus I={range_ma * 1e-3} * v(scale)
-XC vdda vddd 0 calbus range cal iref vbnc cmp trim_comparator
+XC vdda vddd 0 calbus range0 range1 cal iref vbnc cmp trim_comparator
 CCMP cmp 0 20f
 
 .option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu

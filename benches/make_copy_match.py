@@ -19,14 +19,15 @@ def deck(pairs=PAIRS):
         f"copy_match: copy of IREF into R_REF against IREF, {pairs} independent pairs",
         "VA vdda 0 {vdd}",
         "VD vddd 0 {vddd}",
-        "VRANGE range 0 {range_ma > 2 ? vddd : 0}",
+        "VRANGE0 range0 0 {range_ma == 2 ? vddd : 0}",
+        "VRANGE1 range1 0 {range_ma == 4 ? vddd : 0}",
         "VCAL cal 0 {vddd}",
     ]
     for pair in range(pairs):
         lines += [
             f"IREF{pair} 0 iref{pair} {IREF:g}",
-            f"XB{pair} vdda vddd 0 iref{pair} range vbp{pair} vbc{pair} vbnc{pair} bias_mirror",
-            f"XC{pair} vdda vddd 0 calbus{pair} range cal iref{pair} vbnc{pair} cmp{pair} trim_comparator",
+            f"XB{pair} vdda vddd 0 iref{pair} range0 range1 vbp{pair} vbc{pair} vbnc{pair} bias_mirror",
+            f"XC{pair} vdda vddd 0 calbus{pair} range0 range1 cal iref{pair} vbnc{pair} cmp{pair} trim_comparator",
         ]
     lines += [".option klu", ".control", "op"]
     # current of the grounded R_REF unit over IREF

@@ -13,9 +13,10 @@ def deck():
         "VA vdda 0 {vdd}",
         "VD vddd 0 {vddd}",
         "IREF 0 iref 100u",
-        "VRANGE range 0 {range_ma > 2 ? vddd : 0}",
-        "XBIAS vdda vddd 0 iref range vbp vbc vbnc bias_mirror",
-        "XTRIM vdda vddd 0 range 0 0 0 0 vddd iref vbnc vbp trim_dac",
+        "VRANGE0 range0 0 {range_ma == 2 ? vddd : 0}",
+        "VRANGE1 range1 0 {range_ma == 4 ? vddd : 0}",
+        "XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc bias_mirror",
+        "XTRIM vdda vddd 0 range0 range1 0 0 0 0 vddd iref vbnc vbp trim_dac",
         ".include $ROOT/spice/cell_array.spice",
     ]
     for unit in range(UNITS):

@@ -22,6 +22,8 @@ SWITCH_UM = [centroid.SWITCH_WIDTH_UM[name] for name in sorted(centroid.SWITCH_W
 PERIOD_NS = 10.0
 OUTPUT_STEP_V = 0.4
 TRIM_CODES = (0, 31)
+# RANGE[1:0] of each full scale in mA
+RANGE_CODES = {1.0: 0, 2.0: 1, 4.0: 2}
 
 # Transient schedule, in ns
 # Reset is low at the start. The clock starts high, so a latch on either edge
@@ -576,7 +578,7 @@ module model_bench;
   initial $readmemh("sine_codes.txt", sine);
   initial $readmemh("two_tone_codes.txt", two_tone);
 
-  logic clk = 1'b0, rst_n = 1'b0, range = 1'b{int(range_ma > 2)};
+  logic clk = 1'b0, rst_n = 1'b0, range = 2'd{RANGE_CODES[range_ma]};
   logic [7:0] d = '0;
   logic [14:0] therm;
   logic [3:0] lsb;

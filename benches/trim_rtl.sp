@@ -20,7 +20,7 @@ RCAL_DRIVE cal_source cal 10
 * The run starts on 1 mA, where clocked_core holds RANGE low through 100 ohm,
 * and this driver of 1 ohm takes the pin to 99% of VDDD.
 VRANGE_STEP range_step 0 PWL(0 0 3300n 0 3300.1n {vddd})
-RRANGE_DRIVE range_step range 1
+RRANGE_DRIVE range_step range1 1
 
 * Eased from the clocked benches' 3e-4, as in the function bench
 .option method=gear reltol=1e-3 rshunt=1e12 klu

@@ -13,7 +13,7 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
     input  logic [3:0]  lsb,
     input  logic        cal,
     input  logic [4:0]  trim,
-    input  logic        range,
+    input  logic [1:0]  range,   // full scale 2^range mA, code 3 as code 2
     output logic        cmp);
 
   localparam int CELLS = 19;
@@ -99,8 +99,12 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
   end
 
   // Full scale at IOUTP, code 255, of IREF times the range ratio, trim and untrimmed error
+  function automatic real range_ma();
+    return range[1] ? 4.0 : range[0] ? 2.0 : 1.0;
+  endfunction
+
   function automatic real full_scale_ma();
-    return (range ? 4.0 : 1.0) * (1.0 + fs_error_pct / 100.0) * (1.0 + trim_step_pct / 100.0 * (real'(trim) - 16.0));
+    return range_ma() * (1.0 + fs_error_pct / 100.0) * (1.0 + trim_step_pct / 100.0 * (real'(trim) - 16.0));
   endfunction
 
   function automatic real cell_sum_ma();
@@ -215,7 +219,7 @@ module glassbias_model #(parameter string PARAMETER_FILE = "") (
   always @(posedge clk or negedge cal) begin
     if (!cal) cmp <= 1'b0;
     else if ($realtime * PS - changed_ns >= cal_settle_ns)
-      cmp <= full_scale_ma() > (range ? 4.0 : 1.0) * (1.0 + offset_pct / 100.0);
+      cmp <= full_scale_ma() > range_ma() * (1.0 + offset_pct / 100.0);
   end
 
 endmodule

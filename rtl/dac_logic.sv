@@ -10,7 +10,7 @@ module dac_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [7:0]  d,
-    input  logic        range,
+    input  logic [1:0]  range,
     input  logic        cal,
     input  logic        cmp,
     input  logic [4:0]  trim_set,
@@ -90,13 +90,12 @@ module dac_logic (
   end
 
   // Selected range
-  // The pin is taken as it is. An acceptance of RANGE after equal samples
-  // would drive range_selected, and everything below follows it.
+  // The 4 mA bit is taken as it is, so 2 mA shares the 1 mA register for now.
   logic range_selected;
   logic range_last;
   logic range_change;
 
-  assign range_selected = range;
+  assign range_selected = range[1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) range_last <= 1'b0;

@@ -8,14 +8,14 @@
 `timescale 1ps / 1ps
 
 module dac_logic_cosim (
-    input  wire [18:0] pins_in,
+    input  wire [19:0] pins_in,
     output wire [25:0] pins_out
 );
 
   wire        clk;
   wire        rst_n;
   wire [7:0]  d;
-  wire        range;
+  wire [1:0]  range;
   wire        cal;
   wire        cmp;
   wire [4:0]  trim_set;

@@ -2,18 +2,33 @@
 
 * The IREF pin is also vbn, the gate line of every NMOS copy, because the
 * input diode takes its gate from the top of its cascode.
-.subckt bias_mirror vdda vddd vss iref range vbp vbc vbnc
+.subckt bias_mirror vdda vddd vss iref range0 range1 vbp vbc vbnc
 
-* RANGE inverter on VDDD
-XMRN range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRP range_b range vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* RANGE decode on VDDD, no clock
+* range2 is RANGE_2 (2 mA or more), range1 itself is RANGE_4. The decode sits
+* before the shifters, so the bias follows the pins from the operating point on.
+* The gates sit at the rails, where their mismatch moves nothing.
+XNORN0 range2_b range0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORN1 range2_b range1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORP0 nor_mid range0 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+XNORP1 range2_b range1 nor_mid vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+XNORIN range2 range2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORIP range2 range2_b vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
+XMRN range_b range1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP range_b range1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* RANGE shifter to VDDA, static
+* RANGE_4 shifter to VDDA, static
 * wide inputs against long loads, so it flips at 1.08 V and -40 C
-XMSN1 shift_b range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN1 shift_b range1 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSN2 range_h range_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP1 shift_b range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSP2 range_h shift_b vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* RANGE_2 shifter to VDDA, as the RANGE_4 one
+XM2SN1 shift2_b range2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+XM2SN2 range2_h range2_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+XM2SP1 shift2_b range2_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XM2SP2 range2_h shift2_b vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
 
 * Input diode, 51 units of 1.96 uA
 * W/L 1 keeps the units near 0.2 V of overdrive. 4u by 4u puts the copy of
@@ -46,14 +61,19 @@ XMM3C vbp vbc master_mid3 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps
 XMM4S master_mid4 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XMM4C vbp vbc master_mid4 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 
-* Master legs, 8 units always and 24 more on the 4 mA range
+* Master legs, 8 units always, 8 more on RANGE_2 and 16 more on RANGE_4
+* 8, 16 and 32 of the input's 51 units give 2^RANGE times 15.7 uA at 100 uA IREF.
 XML1 leg_low iref vss vss sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML1C vbp vbnc leg_low vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XML2 leg_high iref vss vss sg13_hv_nmos w=4u l=4u m=24 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=4u l=2u m=24 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2 leg_high iref vss vss sg13_hv_nmos w=4u l=4u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2C leg_high_drain vbnc leg_high vss sg13_hv_nmos w=4u l=2u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML2S vbp range_h leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* idle on 1 mA, dumped into VDDA so its cascode stays biased
+* idle below 4 mA, dumped into VDDA so its cascode stays biased
 XML2D vdda shift_b leg_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML3 leg_middle iref vss vss sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML3C leg_middle_drain vbnc leg_middle vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML3S vbp range2_h leg_middle_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML3D vdda shift2_b leg_middle_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Cascode gate vbc, 2 units and 1 more on the 4 mA range
 * One more unit rather than three on the 4 mA range splits the headroom at
@@ -85,4 +105,5 @@ XDETECTP vddd_low vddd vdda vdda sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p p
 * 1 mA range, so the VCSEL never sees the 4 mA full scale before the logic is powered
 * W/L 2.2 at the gate drive of VDDA overpowers a 0.5u/2u shifter load.
 XRESTrange range_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
+XRESTrange2 range2_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
 .ends bias_mirror

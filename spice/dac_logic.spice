@@ -7,7 +7,7 @@
 * The bridges read and drive against ground, so vddd and vss must be the
 * deck's supply and ground.
 
-.subckt dac_logic vddd vss clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range cal cmp trim_set0
+.subckt dac_logic vddd vss clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 range0 range1 cal cmp trim_set0
 + trim_set1 trim_set2 trim_set3 trim_set4 trim_load therm0 therm1 therm2 therm3 therm4
 + therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 lsb0 lsb1
 + lsb2 lsb3 cal_out trim0 trim1 trim2 trim3 trim4 trim_done
@@ -15,10 +15,10 @@
 * Input bridges
 * in_low equals in_high so no input ever passes through X. A clock through X
 * gives the RTL two rising edges, which a counter in the search would count twice.
-Ainputs [ clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 range cal cmp trim_set4 trim_set3 trim_set2
+Ainputs [ clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 range1 range0 cal cmp trim_set4 trim_set3 trim_set2
 + trim_set1 trim_set0 trim_load
 + ] [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 event_d2 event_d1
-+ event_d0 event_range event_cal event_cmp event_trim_set4 event_trim_set3 event_trim_set2
++ event_d0 event_range1 event_range0 event_cal event_cmp event_trim_set4 event_trim_set3 event_trim_set2
 + event_trim_set1 event_trim_set0 event_trim_load
 + ] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
@@ -28,7 +28,7 @@ Ainputs [ clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 range cal cmp trim_set4 trim_set3 tr
 * Bracket order follows the vectors of dac_logic_cosim, MSB first.
 * 200 ps here, 50 ps in and half the 100 ps edge out make CLK to pin about 300 ps.
 Alogic [ event_clk event_rst_n event_d7 event_d6 event_d5 event_d4 event_d3 event_d2
-+ event_d1 event_d0 event_range event_cal event_cmp event_trim_set4 event_trim_set3
++ event_d1 event_d0 event_range1 event_range0 event_cal event_cmp event_trim_set4 event_trim_set3
 + event_trim_set2 event_trim_set1 event_trim_set0 event_trim_load
 + ] [ event_therm14 event_therm13 event_therm12 event_therm11 event_therm10 event_therm9
 + event_therm8 event_therm7 event_therm6 event_therm5 event_therm4 event_therm3

@@ -1,6 +1,6 @@
 * trim_comparator
 
-.subckt trim_comparator vdda vddd vss calbus range cal vbn vbnc cmp
+.subckt trim_comparator vdda vddd vss calbus range0 range1 cal vbn vbnc cmp
 
 * CAL shifter to VDDA
 * static, cal_b_h is high while CAL is low and holds the block off
@@ -11,15 +11,31 @@ XSCN2 cal_h cal_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 XSCP1 cal_b_h cal_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSCP2 cal_h cal_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* RANGE shifter to VDDA
-XIRN range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIRP range_b range vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSRN1 range_b_h range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* RANGE decode on VDDD, as in bias_mirror
+XNORN0 range2_b range0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORN1 range2_b range1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORP0 nor_mid range0 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+XNORP1 range2_b range1 nor_mid vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+XNORIN range2 range2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XNORIP range2 range2_b vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
+
+* RANGE_4 shifter to VDDA
+XIRN range_b range1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIRP range_b range1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSRN1 range_b_h range1 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSRN2 range_h range_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSRP1 range_b_h range_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSRP2 range_h range_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* RANGE_2 shifter to VDDA
+XSR2N1 range2_b_h range2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+XSR2N2 range2_h range2_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+XSR2P1 range2_b_h range2_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+XSR2P2 range2_h range2_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok=0
+
 * R_FS, four 800 ohm units
+* 1, 2 and 4 units in parallel give 800, 400 and 200 ohm, so 2^RANGE mA
+* senses 0.8 V on every range. Unit 2 joins on RANGE_2, units 3 and 4 on RANGE_4.
 * W 6u puts the rppd sheet mismatch of one unit near 0.15% sigma and its self
 * heating at 1 mA under 0.02%.
 * The force switches drop about 50 mV at 1 mA and sit outside the Kelvin taps.
@@ -27,9 +43,9 @@ XSRP2 range_h range_b_h vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=
 XFS1 fs_top1 vdda calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRF1 fs_top1 vss vss rppd w=6u l=18.23u
 XTS1 fs_sense vdda fs_top1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XFS2 fs_top2 range_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XFS2 fs_top2 range2_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRF2 fs_top2 vss vss rppd w=6u l=18.23u
-XTS2 fs_sense range_h fs_top2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTS2 fs_sense range2_h fs_top2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFS3 fs_top3 range_h calbus vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRF3 fs_top3 vss vss rppd w=6u l=18.23u
 XTS3 fs_sense range_h fs_top3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -150,5 +166,6 @@ XDETECTP vddd_low vddd vdda vdda sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p p
 * leaves vbnc alone
 * W/L 2.2 at the gate drive of VDDA overpowers a 0.5u/2u shifter load.
 XRESTrange range_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
+XRESTrange2 range2_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
 XRESTcal cal_h vddd_low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
 .ends trim_comparator

@@ -24,7 +24,7 @@ module power_bench;
       .clk,
       .rst_n,
       .d,
-      .range(1'b0),
+      .range(2'd0),
       .cal(1'b0),
       .cmp(1'b0),
       .trim_set(5'd0),
