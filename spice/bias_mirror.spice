@@ -62,7 +62,8 @@ XMM4S master_mid4 vbp vdda vdda sg13_hv_pmos w=2.7u l=0.9u as=0.918p ad=0.918p p
 XMM4C vbp vbc master_mid4 vdda sg13_hv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 
 * Master legs, 8 units always, 8 more on RANGE_2 and 16 more on RANGE_4
-* 8, 16 and 32 of the input's 51 units give 2^RANGE times 15.7 uA at 100 uA IREF.
+* 8, 16 and 32 units of 1.96 uA into the master's four array units give
+* 3.92, 7.84 and 15.7 uA a unit, so 255 units make 1, 2 and 4 mA.
 XML1 leg_low iref vss vss sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML1C vbp vbnc leg_low vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML2 leg_high iref vss vss sg13_hv_nmos w=4u l=4u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -75,17 +76,19 @@ XML3C leg_middle_drain vbnc leg_middle vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p a
 XML3S vbp range2_h leg_middle_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML3D vdda shift2_b leg_middle_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Cascode gate vbc, 2 units and 1 more on the 4 mA range
+* Cascode gate vbc, 2 units and 1 more on RANGE_2
 * One more unit rather than three on the 4 mA range splits the headroom at
 * 1.8 V out between the array's sources and cascodes. Slow and hot at 3.0 V
 * with bcs passives, 2 more units starved the sources (1.43 LSB droop at
 * trim code 31) and none starved the cascodes (1.43 LSB too).
+* The extra unit joins from 2 mA up. On 2 mA it takes the droop at code 31
+* from 0.053 to 0.024 LSB at ss_cold and from 0.069 to 0.047 LSB slow and hot.
 XMC1 vbc_low iref vss vss sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1C vbc vbnc vbc_low vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 vbc_high iref vss vss sg13_hv_nmos w=4u l=4u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2C vbc_high_drain vbnc vbc_high vss sg13_hv_nmos w=4u l=2u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2S vbc range_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2D vdda shift_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2S vbc range2_h vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2D vdda shift2_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * weak diode, W/L 1/3
 XMCD vbc vbc vdda vdda sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

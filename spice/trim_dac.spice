@@ -6,7 +6,8 @@
 * back through a cascoded PMOS mirror, so the master gains (t - 16) units and code
 * 16 leaves it where bias_mirror sets it. A trim unit is 1/25 of a bias unit
 * (0.5% of I_M), and every set doubles its units on RANGE_2 and again on
-* RANGE_4, as the master does.
+* RANGE_4, as the master does. A step of 1, 2 and 4 trim units against a
+* master of 200, 400 and 800 stays 0.5% on every range.
 * An idle set dumps its current into VDDA instead of being cut off. A starved
 * cascode node has no operating point but leakage, and it stalled the static
 * sweep's Newton iterations and would slow the bias after a trim step.
