@@ -116,20 +116,20 @@ mismatch: all
 	signoff sim -j $(or $(JOBS),2) --out build/mismatch signoff/glassbias.toml linearity --corner ss_cold --at range_ma=1 --samples $(MISMATCH_SAMPLES); \
 	status=$$?; $(PYTHON) -m glassbias.mismatch build/mismatch/spec/values.csv --samples $(MISMATCH_SAMPLES) && exit $$status
 
-# Input offset of trim_comparator with 32 fixed-seed samples at ss_cold on both
-# ranges, against the 5 mV of the trim budget. Its results are recorded.
+# Input offset of trim_comparator with 32 fixed-seed samples at ss_cold on every
+# range, against the 5 mV of the trim budget. Its results are recorded.
 OFFSET_SAMPLES ?= 32
 .PHONY: comparator-offset
 comparator-offset: views
-	signoff sim -j $(or $(JOBS),2) --out build/comparator_offset benches/comparator_offset.toml comparator_offset --corner ss_cold --at range_ma=1,4 --samples $(OFFSET_SAMPLES); \
-	status=$$?; for range in 1.0 4.0; do \
+	signoff sim -j $(or $(JOBS),2) --out build/comparator_offset benches/comparator_offset.toml comparator_offset --corner ss_cold --at range_ma=1,2,4 --samples $(OFFSET_SAMPLES); \
+	status=$$?; for range in 1.0 2.0 4.0; do \
 	  $(PYTHON) -m glassbias.mismatch build/comparator_offset/spec/values.csv --samples $(OFFSET_SAMPLES) --rows comparator_offset_signed --at range_ma=$$range --unit mv || exit 1; \
 	done; exit $$status
 
 # Full scale at each trim code at tt, for the datasheet, outside CI
 .PHONY: trim-steps
 trim-steps: all
-	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,4
+	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,2,4
 
 # The RTL search through d_cosim on the clocked whole DAC at tt, outside CI, as
 # the datasheet's production trim: 1 mA, then RANGE raised under the same CAL
