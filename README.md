@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. A range bit switches the bias mirror between 1 mA and 4 mA full scale, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 112.3 um by 93.8 um. Its outputs, CAL bus and VDDA are sized for 5 mA at the kit's current densities, VDDA feeds every unit from a TopMetal1 mesh, and every row of the whole DAC simulates its extraction.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. Two range pins select 1 mA, 2 mA or 4 mA full scale in the bias mirror, so any current from 0.5 mA to 4 mA lies in the upper half of a range, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 112.3 um by 93.8 um. Its outputs, CAL bus and VDDA are sized for 5 mA at the kit's current densities, VDDA feeds every unit from a TopMetal1 mesh, and every row of the whole DAC simulates its extraction.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -12,7 +12,7 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
  TRIM_LOAD->|           |--TRIM[4:0]--> trim_dac --> bias_mirror --VBP, VBC--^    | CAL bus
  TRIM <-----|           |<--CMP------------------------------- trim_comparator <--+
  TRIM_DONE<-+-----------+                IREF --> bias_mirror, trim_comparator
- RANGE ----> dac_logic, bias_mirror, trim_dac, trim_comparator
+ RANGE[1:0] -> dac_logic, bias_mirror, trim_dac, trim_comparator
 ```
 
 | Port | Direction | Function |
@@ -20,7 +20,7 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 | VDDA, VDDD, VSS | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 | CLK, RST_N | input | sample clock up to 100 MHz (rising edge), asynchronous reset that also clears the driver latches |
 | D[7:0] | input | offset-binary code, at the switches one clock after it is taken |
-| RANGE | input | 0 for 1 mA, 1 for 4 mA full scale |
+| RANGE[1:0] | input | full scale 2^RANGE mA (0 for 1 mA, 1 for 2 mA, 2 for 4 mA), and code 3 is reserved and acts as 2 |
 | IREF | input | 100 uA sourced into the pin |
 | CAL | input | while high the array feeds R_FS and the comparator is on |
 | TRIM_SET[4:0], TRIM_LOAD | input | a trim code written into the selected range's register |
@@ -72,13 +72,13 @@ These targets run outside CI and their results are recorded in `doc/design_revie
 |---|---|
 | `make mismatch` | the static sweep with 32 fixed-seed samples at ss_cold on the 1 mA range, with the mean, spread and worst of DNL and INL |
 | `make crossings` | compliance, settling and trim at the four crossings of the specification's ranges (`benches/crossings.toml`) |
-| `make static-check` | the static sweep against the clocked DAC's settled currents at tt on both ranges |
+| `make static-check` | the static sweep against the clocked DAC's settled currents at tt on the 1 mA and 4 mA ranges |
 | `make timing CORNER=ss_cold` | one run of each bench, with its CPU time |
 | `make picture` | `doc/cell_array.png` from the drawn array |
-| `make trim-steps` | full scale at every trim code at tt on both ranges |
-| `make trim-rtl` | the production trim through d_cosim on the clocked whole DAC at tt, 1 mA and then 4 mA under one CAL pulse |
+| `make trim-steps` | full scale at every trim code at tt on each range |
+| `make trim-rtl` | the production trim through d_cosim on the clocked whole DAC at tt, 1 mA, 2 mA and then 4 mA under one CAL pulse |
 | `make wiring` | the VDDA drop at every unit from the drawn metal, and the static sweep with the array's wiring resistance against the capacitance-only one, tt, 4 mA |
-| `make comparator-offset` | the comparator's input offset with 32 fixed-seed samples at ss_cold on both ranges |
+| `make comparator-offset` | the comparator's input offset with 32 fixed-seed samples at ss_cold on each range |
 | `make plots` | the datasheet's plots from the last sign-off run and make trim-steps |
 
 The static sweep can be rerun at ten times tighter tolerances with `signoff sim signoff/glassbias.toml linearity -D precision=_precision --corner tt`.
