@@ -1,6 +1,6 @@
 # glassbias datasheet
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. It takes an offset-binary code at up to 100 MS/s and steers a full scale of 1 mA or 4 mA between two complementary outputs, each into 50 ohm with 1 pF. A five-bit trim on each range sets full scale against a 100 uA reference current, and an on-chip successive-approximation search finds the trim code in 3.2 us.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. It takes an offset-binary code at up to 100 MS/s and steers a full scale of 1 mA, 2 mA or 4 mA between two complementary outputs, each into 50 ohm with 1 pF. The ranges fall an octave apart, so any current from 0.5 mA to 4 mA lies in the upper half of one of them. A five-bit trim on each range sets full scale against a 100 uA reference current, and an on-chip successive-approximation search finds the trim code in 3.2 us.
 
 The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cells of 8, 4, 2 and 1 units, all PMOS cascode units on the 3.3 V supply. The unary cells switch on in a centroid sequence that cancels linear and quadratic gradients across the 16 by 16 array. Each cell has three switches, to IOUTP, IOUTN and an internal CAL bus, and its drivers latch the code on the clock edge and shift it to the switch gates with a low crossing.
 
@@ -14,7 +14,7 @@ The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cel
  TRIM_LOAD->|           |--TRIM[4:0]--> trim_dac --> bias_mirror --VBP, VBC--^    | CAL bus
  TRIM <-----|           |<--CMP------------------------------- trim_comparator <--+
  TRIM_DONE<-+-----------+                IREF --> bias_mirror, trim_comparator
- RANGE ----> dac_logic, bias_mirror, trim_dac, trim_comparator
+ RANGE[1:0] -> dac_logic, bias_mirror, trim_dac, trim_comparator
 ```
 
 ## Pins
@@ -27,13 +27,13 @@ The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cel
 | CLK | input | VDDD | sample clock, rising edge, up to 100 MHz |
 | RST_N | input | VDDD | asynchronous reset, active low, also clears the driver latches |
 | D[7:0] | input | VDDD | offset-binary code, taken on the rising edge of CLK |
-| RANGE | input | VDDD | 0 selects 1 mA full scale, 1 selects 4 mA, and an edge while CAL is high starts a search on the new range |
+| RANGE[1:0] | input | VDDD | full scale 2^RANGE mA, 0 for 1 mA, 1 for 2 mA and 2 for 4 mA. Code 3 is reserved and acts as 2. The logic accepts a new code after two equal samples, and an accepted change while CAL is high starts a search on the new range |
 | IREF | input | VDDA | 100 uA sourced into the pin |
 | CAL | input | VDDD | a rising edge starts the trim search, and while high the array feeds the CAL bus and the comparator is on |
 | TRIM_SET[4:0] | input | VDDD | trim code for TRIM_LOAD |
-| TRIM_LOAD | input | VDDD | while high at a rising edge of CLK, writes TRIM_SET into the selected range's register and stops a running search |
+| TRIM_LOAD | input | VDDD | while high at a rising edge of CLK, writes TRIM_SET into the accepted range's register and stops a running search |
 | TRIM[4:0] | output | VDDD | trim code in use, the search's trial code while it runs |
-| TRIM_DONE | output | VDDD | the selected range's search has completed |
+| TRIM_DONE | output | VDDD | the accepted range's search has completed |
 | CMP | output | VDDD | comparator decision, high when full scale is above IREF times the range ratio |
 | IOUTP, IOUTN | output | VDDA | complementary output currents, 0.5 V to 1.8 V |
 
@@ -44,8 +44,10 @@ Every register clocks on the rising edge of CLK and clears on RST_N low.
 | Register | Width | Reset | Written by |
 |---|---|---|---|
 | code | 8 | 0 | D, every cycle |
-| trim of the 1 mA range | 5 | 16 | a completed search with RANGE low, or TRIM_LOAD with RANGE low |
-| trim of the 4 mA range | 5 | 16 | a completed search with RANGE high, or TRIM_LOAD with RANGE high |
+| accepted range | 2 | 1 mA | RANGE, once two samples in a row agree |
+| trim of the 1 mA range | 5 | 16 | a completed search or TRIM_LOAD on the 1 mA range |
+| trim of the 2 mA range | 5 | 16 | a completed search or TRIM_LOAD on the 2 mA range |
+| trim of the 4 mA range | 5 | 16 | a completed search or TRIM_LOAD on the 4 mA range (RANGE 2 or 3) |
 | search code | 5 | 16 | the search, one bit every 64 cycles |
 | done flag of each range | 1 | 0 | set when that range's search completes, cleared when one starts |
 
@@ -67,9 +69,9 @@ The corners of the results below are tt (typical MOS, resistors and capacitors, 
 
 ## Operation
 
-After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, the trim shifters hold code 16, the range shifters hold the 1 mA range and the comparator stays off, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A RANGE pin that is already high when VDDD arrives moves the bias from 1 mA to 4 mA at that moment, and IOUTN then passes full scale for about the bias's settling time. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
+After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, the trim shifters hold code 16, the range shifters hold the 1 mA range and the comparator stays off, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A RANGE code other than 0 at the pins when VDDD arrives moves the bias from 1 mA to its range at that moment, and IOUTN then passes full scale for about the bias's settling time. The analog blocks decode RANGE from the pins with no clock, so a change whose two bits arrive apart can pass code 0 or 3 for a moment, which dips full scale to 1 mA or holds it at 4 mA. The logic takes a RANGE code only once two samples in a row agree, so its trim register follows the pins two cycles later. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
 
-While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high.
+While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range, 400 ohm on the 2 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high.
 
 ## Layout and supply
 
@@ -79,16 +81,17 @@ IOUTP, IOUTN and the CAL bus are Metal2 lines 2.6 um wide, with pins as wide as 
 
 ## Production trim
 
-The trim compares the array's full scale, steered through the CAL bus into an rppd resistor, with IREF copied into a matched rppd resistor, at about 0.8 V. Each range is trimmed on its own and keeps its code in its own register.
+The trim compares the array's full scale, steered through the CAL bus into an rppd resistor, with IREF copied into a matched rppd resistor, at about 0.8 V on every range. Each range is trimmed on its own and keeps its code in its own register. RANGE must be stable for two cycles before CAL rises and before TRIM_LOAD, because the logic accepts a RANGE code after two equal samples. Code 3 is reserved.
 
 1. Apply VDDA and VDDD within their ranges, IREF at 100 uA and CLK at 100 MHz, and release RST_N once IREF has settled.
-2. Set RANGE low for the 1 mA range and raise CAL. The search starts on the rising edge, clears TRIM_DONE and tries one bit every 64 cycles, MSB first, keeping a bit where CMP is low. Both outputs carry nothing while CAL is high.
+2. Set RANGE to 0 for the 1 mA range, wait two cycles and raise CAL. The search starts on the rising edge, clears TRIM_DONE and tries one bit every 64 cycles, MSB first, keeping a bit where CMP is low. Both outputs carry nothing while CAL is high.
 3. Hold CAL high until TRIM_DONE rises, about 320 cycles after the edge (3.2 us at 100 MHz). A CAL falling edge before then aborts the search and keeps the stored code.
 4. Read TRIM[4:0] and store it as the 1 mA code. While CAL stays high the comparator stays on, so the tester may load codes with TRIM_SET and TRIM_LOAD and read CMP to check the decision at neighbouring codes.
-5. Set RANGE high with CAL still high. A RANGE edge while CAL is high starts a search on the newly selected range, or restarts one that runs, and TRIM_DONE stays low until that search completes. Wait for TRIM_DONE, read TRIM and store it as the 4 mA code. The 1 mA register keeps its code.
-6. Drop CAL.
+5. Set RANGE to 1 with CAL still high. Once the logic accepts the new range it starts a search on it, or restarts one that runs, and TRIM_DONE stays low until that search completes. Wait for TRIM_DONE, read TRIM and store it as the 2 mA code.
+6. Set RANGE to 2 and do the same for the 4 mA code. The registers of the other ranges keep their codes.
+7. Drop CAL.
 
-In the application, after every reset, select each range in turn, put its stored code on TRIM_SET and raise TRIM_LOAD for one clock cycle with CAL low. The trim registers hold their codes until the next reset.
+In the application, after every reset, select each range in turn, wait two cycles, put its stored code on TRIM_SET and raise TRIM_LOAD for one clock cycle with CAL low. The trim registers hold their codes until the next reset.
 
 ## Results
 

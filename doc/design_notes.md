@@ -179,3 +179,6 @@ With the drivers powered at the start, the model bench's transient deck once fai
 
 ## The conduction levels and a channel on the other clock edge
 The first fit of the switches' conduction levels searched every gate from 1 ns before the full-scale step's clock edge. In the copy with the planted early-clocked channel, that channel's gate had already passed by then, the fit stopped with no level and the fault's runs gave no figure. The fit now searches the same windows as the channel delays, from the data change on, and takes the median channel, so one channel on the other edge leaves the levels as they were. In that copy SFDR is 42.8 dBc at tt on the 1 mA range.
+
+## Operating point of the 2 mA static sweep
+With the 2 mA range built, the static sweep at tt on that range failed its operating point at code 0 in sample 4 (a singular node inside a unit, then gmin stepping, source stepping and the transient operating point all failed, trouble at IREF), so the run gave no figure. The sweep now sets rshunt to 1e12 ohm, as the clocked decks and the model's transient do. The same sample then converged, and samples 1 to 3 gave the same DNL and INL to four decimals with and without it.
