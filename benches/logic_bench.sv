@@ -1,8 +1,10 @@
 // Self-checking bench of dac_logic around the real-number model of glassbias.
-// It runs the full-scale search on both ranges against known full-scale
-// errors, interrupts it by RANGE, TRIM_LOAD and CAL, trims both ranges under
-// one CAL pulse as the datasheet's production trim does, loads codes as a
-// tester would after TRIM_DONE, and checks the code path to the thermometer
+// It runs the full-scale search on the three ranges against known full-scale
+// errors, interrupts it by RANGE, TRIM_LOAD and CAL, trims the three ranges
+// under one CAL pulse in several orders as the datasheet's production trim
+// does, changes RANGE with its two bits a cycle apart, loads codes two cycles
+// after a RANGE change and as a tester would after TRIM_DONE, checks that
+// RANGE code 3 acts as code 2, and checks the code path to the thermometer
 // lines.
 // Every failed check prints a FAIL line, and benches/logic_sim.py reads them.
 
@@ -17,15 +19,16 @@ module logic_bench;
   localparam int BITS = 5;
   localparam int BIT_CYCLES = 64;
   localparam int SEARCH_CYCLES = BITS * BIT_CYCLES;
-  // start edge, up to two cycles of CAL and RANGE sampling, and the done edge
+  // start edge and two cycles of range acceptance
   localparam int SEARCH_SLACK = 3;
   localparam int WATCHDOG_CYCLES = 40000;
   localparam real STEP = 0.005;
+  localparam int RANGES = 3;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [7:0]  d = '0;
-  logic        range = 1'b0;
+  logic [1:0]  range = 2'd0;
   logic        cal = 1'b0;
   logic [4:0]  trim_set = '0;
   logic        trim_load = 1'b0;
@@ -63,10 +66,11 @@ module logic_bench;
   // Full-scale error of each range, applied to the model while range_errors is set
   bit  range_errors = 1'b0;
   real error_1ma = 0.0;
+  real error_2ma = 0.0;
   real error_4ma = 0.0;
 
-  always @(range or range_errors or error_1ma or error_4ma)
-    if (range_errors) dac.fs_error_pct = range ? error_4ma : error_1ma;
+  always @(range or range_errors or error_1ma or error_2ma or error_4ma)
+    if (range_errors) dac.fs_error_pct = range[1] ? error_4ma : range[0] ? error_2ma : error_1ma;
 
   always @(posedge clk) begin
     cycle <= cycle + 1;
@@ -102,6 +106,16 @@ module logic_bench;
     repeat (count) @(negedge clk);
   endtask
 
+  // Range that a RANGE code selects, 0 to 2 for 1, 2 and 4 mA, code 3 as code 2
+  function automatic int range_index(input logic [1:0] code);
+    return code[1] ? 2 : int'(code[0]);
+  endfunction
+
+  function automatic string range_name(input logic [1:0] code);
+    if (code == 2'd3) return "code 3";
+    return $sformatf("%0d mA", 1 << code);
+  endfunction
+
   // Model's full scale at a trim code, relative to IREF times the range ratio
   function automatic real full_scale(input real error_pct, input int code);
     return (1.0 + error_pct / 100.0) * (1.0 + STEP * (code - 16));
@@ -136,8 +150,14 @@ module logic_bench;
     cycles(2);
   endtask
 
-  task automatic load(input bit load_range, input int code);
-    range = load_range;
+  // RANGE held two cycles, as the datasheet asks before TRIM_LOAD or CAL
+  task automatic select(input logic [1:0] code);
+    range = code;
+    cycles(2);
+  endtask
+
+  task automatic load(input logic [1:0] load_range, input int code);
+    select(load_range);
     trim_set = 5'(code);
     trim_load = 1'b1;
     cycles(1);
@@ -146,38 +166,42 @@ module logic_bench;
   endtask
 
   // Stored code of a range, read with RANGE
-  task automatic stored(input bit read_range, output int code);
-    range = read_range;
-    cycles(2);
+  task automatic stored(input logic [1:0] read_range, output int code);
+    select(read_range);
     code = trim;
   endtask
 
-  // Cycles from the CAL or RANGE edge, two cycles before the call, until TRIM_DONE rises; -1 where it does not
-  task automatic wait_done(input int limit, output int waited);
+  // Cycles from the start of a search until TRIM_DONE rises; -1 where it does not
+  // The start, a CAL or RANGE edge, came the given number of cycles before the call.
+  task automatic wait_done(input int limit, input int passed, output int waited);
     waited = -1;
     for (int count = 1; count <= limit; count++) begin
       cycles(1);
       if (trim_done === 1'b1) begin
-        waited = count + 2;
+        waited = count + passed;
         break;
       end
     end
   endtask
 
-  task automatic search(input bit search_range, input real error_pct);
-    int other_before, other_after, waited, code;
+  task automatic search(input logic [1:0] search_range, input real error_pct);
+    int earlier[RANGES];
+    int waited, code, other_code;
     string where;
-    where = $sformatf("range %0d, error %.1f%%", search_range, error_pct);
+    where = $sformatf("%s, error %.1f%%", range_name(search_range), error_pct);
     cal = 1'b0;
     dac.fs_error_pct = error_pct;
-    stored(!search_range, other_before);
-    range = search_range;
-    cycles(2);
+    for (int other = 0; other < RANGES; other++)
+      if (other != range_index(search_range)) begin
+        stored(2'(other), other_code);
+        earlier[other] = other_code;
+      end
+    select(search_range);
     cal = 1'b1;
     cycles(2);
     check(trim_done === 1'b0, $sformatf("%s: TRIM_DONE %b after CAL rose", where, trim_done));
     check(trim === 5'd16, $sformatf("%s: first trial code %0d, not 16", where, trim));
-    wait_done(SEARCH_CYCLES + 20, waited);
+    wait_done(SEARCH_CYCLES + 20, 2, waited);
     check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
           $sformatf("%s: TRIM_DONE after %0d cycles, not %0d", where, waited, SEARCH_CYCLES));
     code = trim;
@@ -191,178 +215,232 @@ module logic_bench;
     cycles(2);
     check(trim === 5'(code) && trim_done === 1'b1,
           $sformatf("%s: TRIM %0d and TRIM_DONE %b after CAL fell", where, trim, trim_done));
-    stored(!search_range, other_after);
-    check(other_after == other_before,
-          $sformatf("%s: the other range's code went from %0d to %0d", where, other_before, other_after));
-    range = search_range;
-    cycles(2);
+    for (int other = 0; other < RANGES; other++)
+      if (other != range_index(search_range)) begin
+        stored(2'(other), other_code);
+        check(other_code == earlier[other], $sformatf("%s: the %s range's code went from %0d to %0d", where,
+                                                      range_name(2'(other)), earlier[other], other_code));
+      end
+    select(search_range);
   endtask
 
-  // Production trim, both ranges under one CAL pulse
-  // A search of the second range in an earlier CAL pulse leaves its done flag
-  // high, and codes loaded afterwards mark both trim registers. The second
-  // range's code and TRIM_DONE are read right after the RANGE edge, before
-  // the search takes over at the next clock.
-  task automatic trim_both(input bit first_range, input real first_error, input real second_error);
-    int first_code, second_code, waited, code;
-    int first_loaded, second_loaded;
+  // One range of the production trim, started by CAL rising or, with CAL
+  // already high, by a RANGE change. The range's loaded code and its low
+  // TRIM_DONE are read once the range is accepted, before the search takes
+  // over at the next clock, and the found code is held for the given cycles.
+  task automatic trim_next(input logic [1:0] code, input int loaded, input real error_pct, input string where,
+                           input int hold, output int found);
+    int passed, waited;
+    string which;
+    which = $sformatf("%s, %s range", where, range_name(code));
+    if (cal) begin
+      select(code);
+      check(trim === 5'(loaded) && trim_done === 1'b0,
+            $sformatf("%s: TRIM %0d and TRIM_DONE %b once the range is accepted, loaded %0d", which, trim, trim_done,
+                      loaded));
+      cycles(1);
+      passed = 3;
+    end else begin
+      select(code);
+      check(trim === 5'(loaded) && trim_done === 1'b0,
+            $sformatf("%s: TRIM %0d and TRIM_DONE %b before CAL, loaded %0d", which, trim, trim_done, loaded));
+      cal = 1'b1;
+      cycles(2);
+      passed = 2;
+    end
+    check(trim_done === 1'b0 && trim === 5'd16,
+          $sformatf("%s: TRIM_DONE %b and trial code %0d after the start", which, trim_done, trim));
+    wait_done(SEARCH_CYCLES + 20, passed, waited);
+    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
+          $sformatf("%s: TRIM_DONE %0d cycles after the start, not %0d", which, waited, SEARCH_CYCLES));
+    found = trim;
+    check(found == rule_code(error_pct), $sformatf("%s: code %0d, the rule gives %0d", which, found, rule_code(error_pct)));
+    cycles(hold);
+    check(trim === 5'(found) && trim_done === 1'b1 && cal_out === 1'b1,
+          $sformatf("%s: TRIM %0d, TRIM_DONE %b and CAL out %b with CAL still high", which, trim, trim_done, cal_out));
+  endtask
+
+  // Production trim, the three ranges in the given order under one CAL pulse
+  // A search of the last range in an earlier CAL pulse leaves its done flag
+  // high, and codes loaded afterwards mark the three trim registers.
+  task automatic trim_ranges(input logic [1:0] first, input logic [1:0] second, input logic [1:0] third,
+                             input real first_error, input real second_error, input real third_error);
+    logic [1:0] order[RANGES];
+    real order_errors[RANGES];
+    int loaded[RANGES], found[RANGES];
+    int code;
     string where;
-    bit second_range;
-    second_range = !first_range;
-    first_loaded = 9;
-    second_loaded = 27;
-    where = $sformatf("first range %0d", first_range);
+    order = '{first, second, third};
+    order_errors = '{first_error, second_error, third_error};
+    loaded = '{6, 25, 3};
+    where = $sformatf("%s, %s and %s in turn", range_name(first), range_name(second), range_name(third));
     reset();
-    search(second_range, -6.0);
-    load(first_range, first_loaded);
-    load(second_range, second_loaded);
-    check(trim === 5'(second_loaded) && trim_done === 1'b1,
-          $sformatf("%s: TRIM %0d and TRIM_DONE %b before CAL on the second range", where, trim, trim_done));
-    range = first_range;
-    error_1ma = first_range ? second_error : first_error;
-    error_4ma = first_range ? first_error : second_error;
+    search(third, -6.0);
+    foreach (order[index]) load(order[index], loaded[index]);
+    check(trim === 5'(loaded[2]) && trim_done === 1'b1,
+          $sformatf("%s: TRIM %0d and TRIM_DONE %b on the last range before CAL", where, trim, trim_done));
+    foreach (order[index])
+      case (range_index(order[index]))
+        0: error_1ma = order_errors[index];
+        1: error_2ma = order_errors[index];
+        default: error_4ma = order_errors[index];
+      endcase
     range_errors = 1'b1;
-    cycles(2);
-    check(trim === 5'(first_loaded) && trim_done === 1'b0,
-          $sformatf("%s: TRIM %0d and TRIM_DONE %b before CAL", where, trim, trim_done));
+    foreach (order[index]) begin
+      trim_next(order[index], loaded[index], order_errors[index], where, index < 2 ? 3 : BIT_CYCLES, code);
+      found[index] = code;
+    end
 
-    // First range
-    cal = 1'b1;
-    cycles(2);
-    check(trim_done === 1'b0 && trim === 5'd16,
-          $sformatf("%s: TRIM_DONE %b and trial code %0d after CAL rose", where, trim_done, trim));
-    wait_done(SEARCH_CYCLES + 20, waited);
-    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
-          $sformatf("%s: first TRIM_DONE after %0d cycles, not %0d", where, waited, SEARCH_CYCLES));
-    first_code = trim;
-    check(first_code == rule_code(first_error),
-          $sformatf("%s: first range's code %0d, the rule gives %0d", where, first_code, rule_code(first_error)));
-    cycles(3);
-    check(trim === 5'(first_code) && trim_done === 1'b1 && cal_out === 1'b1,
-          $sformatf("%s: TRIM %0d, TRIM_DONE %b and CAL out %b before the RANGE edge", where, trim, trim_done, cal_out));
-
-    // Second range, CAL still high
-    range = second_range;
-    #1;
-    check(trim === 5'(second_loaded), $sformatf("%s: second range's code %0d after the first search, loaded %0d",
-                                                where, trim, second_loaded));
-    check(trim_done === 1'b0, $sformatf("%s: TRIM_DONE high on the second range before its search", where));
-    cycles(2);
-    check(trim_done === 1'b0 && trim === 5'd16,
-          $sformatf("%s: TRIM_DONE %b and trial code %0d after the RANGE edge", where, trim_done, trim));
-    wait_done(SEARCH_CYCLES + 20, waited);
-    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
-          $sformatf("%s: second TRIM_DONE %0d cycles after the RANGE edge, not %0d", where, waited, SEARCH_CYCLES));
-    second_code = trim;
-    check(second_code == rule_code(second_error),
-          $sformatf("%s: second range's code %0d, the rule gives %0d", where, second_code, rule_code(second_error)));
-    cycles(BIT_CYCLES);
-    check(trim === 5'(second_code) && trim_done === 1'b1 && cal_out === 1'b1,
-          $sformatf("%s: TRIM %0d, TRIM_DONE %b and CAL out %b with CAL still high", where, trim, trim_done, cal_out));
-
-    // Both registers after CAL fell
+    // The three registers after CAL fell
     cal = 1'b0;
     cycles(2);
-    check(trim === 5'(second_code) && trim_done === 1'b1,
+    check(trim === 5'(found[2]) && trim_done === 1'b1,
           $sformatf("%s: TRIM %0d and TRIM_DONE %b after CAL fell", where, trim, trim_done));
-    stored(first_range, code);
-    check(code == first_code && trim_done === 1'b1,
-          $sformatf("%s: first range holds %0d with TRIM_DONE %b, found %0d", where, code, trim_done, first_code));
-    stored(second_range, code);
-    check(code == second_code && trim_done === 1'b1,
-          $sformatf("%s: second range holds %0d with TRIM_DONE %b, found %0d", where, code, trim_done, second_code));
+    foreach (order[index]) begin
+      stored(order[index], code);
+      check(code == found[index] && trim_done === 1'b1,
+            $sformatf("%s: the %s range holds %0d with TRIM_DONE %b, found %0d", where, range_name(order[index]), code,
+                      trim_done, found[index]));
+    end
     range_errors = 1'b0;
+  endtask
+
+  // Stored code of each range, as the skew and load cases expect it
+  int held[RANGES];
+
+  // RANGE from one code to another with a passing code held for one cycle,
+  // CAL high and the present range's search completed. Only the final range
+  // may start a search, on the third edge after the final code or the second
+  // where the passing code selects the same range, and until then TRIM shows
+  // a stored code, never a trial code.
+  task automatic skew(input logic [1:0] passing, input logic [1:0] final_code, input real error_pct);
+    logic [1:0] old_code;
+    int start, waited, found;
+    bit trial;
+    string where;
+    old_code = range;
+    where = $sformatf("%s to %s passing %s", range_name(old_code), range_name(final_code), range_name(passing));
+    // start edge after the final code, one sooner where the passing code selects the final range
+    start = range_index(passing) == range_index(final_code) ? 2 : 3;
+    range = passing;
+    cycles(1);
+    range = final_code;
+    trial = 1'b0;
+    for (int count = 1; count < start; count++) begin
+      cycles(1);
+      if (trim === 5'd16 || (trim !== 5'(held[range_index(old_code)]) && trim !== 5'(held[range_index(final_code)])))
+        trial = 1'b1;
+    end
+    check(!trial, $sformatf("%s: TRIM showed a code of no accepted range before the search", where));
+    cycles(1);
+    check(trim === 5'd16 && trim_done === 1'b0,
+          $sformatf("%s: trial code %0d and TRIM_DONE %b %0d cycles after the final code", where, trim, trim_done, start));
+    wait_done(SEARCH_CYCLES + 20, start, waited);
+    check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
+          $sformatf("%s: TRIM_DONE %0d cycles after the final code, not %0d", where, waited, SEARCH_CYCLES));
+    found = trim;
+    check(found == rule_code(error_pct), $sformatf("%s: code %0d, the rule gives %0d", where, found, rule_code(error_pct)));
+    held[range_index(final_code)] = found;
+    cycles(3);
   endtask
 
   initial begin
     static real errors[8] = '{-7.0, -4.6, -2.2, -0.3, 0.7, 2.9, 5.3, 7.0};
-    int first_code, second_code, waited, code, held;
+    int first_code, second_code, waited, code, held_cycles;
+    real full_scale_2, full_scale_3;
 
     reset();
 
-    // Searches on both ranges
+    // Searches on the three ranges
     begin_case("search");
-    for (int search_range = 0; search_range < 2; search_range++)
-      foreach (errors[index]) search(1'(search_range), errors[index]);
+    for (int search_range = 0; search_range < RANGES; search_range++)
+      foreach (errors[index]) search(2'(search_range), errors[index]);
     end_case();
 
-    // RANGE edge mid-search
+    // RANGE change mid-search, 1 mA to 2 mA
     begin_case("range_change");
     reset();
-    load(1'b0, 7);
-    load(1'b1, 12);
+    load(2'd0, 7);
+    load(2'd1, 12);
+    load(2'd2, 23);
     dac.fs_error_pct = 1.9;
-    range = 1'b0;
-    cycles(2);
+    select(2'd0);
     cal = 1'b1;
     cycles(2 * BIT_CYCLES + 30);
-    range = 1'b1;
-    cycles(2);
-    check(trim === 5'd16, $sformatf("first trial code %0d after the RANGE edge, not 16", trim));
-    check(trim_done === 1'b0, "TRIM_DONE high after the RANGE edge");
-    wait_done(SEARCH_CYCLES + 20, waited);
+    range = 2'd1;
+    cycles(3);
+    check(trim === 5'd16, $sformatf("first trial code %0d after the RANGE change, not 16", trim));
+    check(trim_done === 1'b0, "TRIM_DONE high after the RANGE change");
+    wait_done(SEARCH_CYCLES + 20, 3, waited);
     check(waited >= SEARCH_CYCLES && waited <= SEARCH_CYCLES + SEARCH_SLACK,
-          $sformatf("TRIM_DONE %0d cycles after the RANGE edge, not %0d", waited, SEARCH_CYCLES));
+          $sformatf("TRIM_DONE %0d cycles after the RANGE change, not %0d", waited, SEARCH_CYCLES));
     code = trim;
     check(distance(code, ideal_code(1.9)) <= 1, $sformatf("code %0d on the new range, ideal %0d", code, ideal_code(1.9)));
     cal = 1'b0;
     cycles(2);
-    stored(1'b0, first_code);
+    stored(2'd0, first_code);
     check(first_code == 7, $sformatf("code %0d on the first range, loaded 7", first_code));
-    stored(1'b1, second_code);
+    stored(2'd1, second_code);
     check(second_code == code, $sformatf("code %0d on the new range after CAL fell, found %0d", second_code, code));
+    stored(2'd2, code);
+    check(code == 23, $sformatf("code %0d on the 4 mA range, loaded 23", code));
     end_case();
 
     // TRIM_LOAD mid-search
     begin_case("load_during_search");
     reset();
-    load(1'b0, 5);
+    load(2'd0, 5);
+    load(2'd1, 14);
     dac.fs_error_pct = -3.3;
-    range = 1'b1;
-    cycles(2);
+    select(2'd2);
     cal = 1'b1;
     cycles(2 * BIT_CYCLES + 10);
-    load(1'b1, 21);
+    load(2'd2, 21);
     check(trim === 5'd21, $sformatf("TRIM %0d after the load, loaded 21", trim));
-    held = 0;
+    held_cycles = 0;
     for (int count = 0; count < SEARCH_CYCLES + BIT_CYCLES; count++) begin
       cycles(1);
-      if (trim === 5'd21 && trim_done === 1'b0) held++;
+      if (trim === 5'd21 && trim_done === 1'b0) held_cycles++;
     end
-    check(held == SEARCH_CYCLES + BIT_CYCLES,
-          $sformatf("TRIM 21 with TRIM_DONE low in %0d of %0d cycles after the load", held, SEARCH_CYCLES + BIT_CYCLES));
+    check(held_cycles == SEARCH_CYCLES + BIT_CYCLES,
+          $sformatf("TRIM 21 with TRIM_DONE low in %0d of %0d cycles after the load", held_cycles,
+                    SEARCH_CYCLES + BIT_CYCLES));
     cal = 1'b0;
     cycles(2);
     check(trim === 5'd21 && trim_done === 1'b0, $sformatf("TRIM %0d and TRIM_DONE %b after CAL fell", trim, trim_done));
-    stored(1'b0, first_code);
-    check(first_code == 5, $sformatf("code %0d on the other range, loaded 5", first_code));
+    stored(2'd0, first_code);
+    check(first_code == 5, $sformatf("code %0d on the 1 mA range, loaded 5", first_code));
+    stored(2'd1, second_code);
+    check(second_code == 14, $sformatf("code %0d on the 2 mA range, loaded 14", second_code));
     end_case();
 
     // CAL cut short
     begin_case("cal_cut_short");
     reset();
-    load(1'b1, 26);
-    load(1'b0, 9);
+    load(2'd2, 26);
+    load(2'd1, 17);
+    load(2'd0, 9);
     dac.fs_error_pct = 4.1;
-    cycles(2);
     cal = 1'b1;
     cycles(3 * BIT_CYCLES + 20);
     cal = 1'b0;
     cycles(2);
     check(trim === 5'd9 && trim_done === 1'b0, $sformatf("TRIM %0d and TRIM_DONE %b after CAL fell, stored 9", trim, trim_done));
-    held = 0;
+    held_cycles = 0;
     for (int count = 0; count < SEARCH_CYCLES + BIT_CYCLES; count++) begin
       cycles(1);
-      if (trim === 5'd9 && trim_done === 1'b0) held++;
+      if (trim === 5'd9 && trim_done === 1'b0) held_cycles++;
     end
-    check(held == SEARCH_CYCLES + BIT_CYCLES,
-          $sformatf("TRIM 9 with TRIM_DONE low in %0d of %0d cycles after the abort", held, SEARCH_CYCLES + BIT_CYCLES));
-    stored(1'b1, first_code);
-    check(first_code == 26, $sformatf("code %0d on the other range, loaded 26", first_code));
-    range = 1'b0;
-    cycles(2);
+    check(held_cycles == SEARCH_CYCLES + BIT_CYCLES,
+          $sformatf("TRIM 9 with TRIM_DONE low in %0d of %0d cycles after the abort", held_cycles,
+                    SEARCH_CYCLES + BIT_CYCLES));
+    stored(2'd2, first_code);
+    check(first_code == 26, $sformatf("code %0d on the 4 mA range, loaded 26", first_code));
+    stored(2'd1, second_code);
+    check(second_code == 17, $sformatf("code %0d on the 2 mA range, loaded 17", second_code));
+    select(2'd0);
     // a search after the abort completes, and a second abort keeps its code
-    search(1'b0, 4.1);
+    search(2'd0, 4.1);
     code = trim;
     dac.fs_error_pct = -5.0;
     cal = 1'b1;
@@ -373,20 +451,168 @@ module logic_bench;
           $sformatf("TRIM %0d and TRIM_DONE %b after the second abort, stored %0d", trim, trim_done, code));
     end_case();
 
-    // Production trim, 1 mA then 4 mA and the reverse
+    // Production trim, the three ranges in three orders
     begin_case("production_trim");
-    trim_both(1'b0, -3.1, 4.4);
-    trim_both(1'b1, 2.6, -5.7);
+    trim_ranges(2'd0, 2'd1, 2'd2, -3.1, 4.4, 1.2);
+    trim_ranges(2'd2, 2'd0, 2'd1, 2.6, -5.7, 6.1);
+    trim_ranges(2'd1, 2'd2, 2'd0, -1.4, 3.3, -6.6);
+    end_case();
+
+    // RANGE changes with the two bits a cycle apart, under one CAL pulse
+    begin_case("range_skew");
+    reset();
+    held = '{5, 11, 29};
+    foreach (held[index]) load(2'(index), held[index]);
+    error_1ma = -3.1;
+    error_2ma = 4.4;
+    error_4ma = 1.2;
+    range_errors = 1'b1;
+    select(2'd0);
+    cal = 1'b1;
+    wait_done(SEARCH_CYCLES + 20, 0, waited);
+    check(waited > 0, "no TRIM_DONE on the 1 mA range");
+    held[0] = trim;
+    cycles(3);
+    skew(2'd2, 2'd1, 4.4);   // 1 mA to 2 mA through a transient 4 mA code
+    skew(2'd0, 2'd2, 1.2);   // 2 mA to 4 mA, bit 0 first
+    skew(2'd0, 2'd1, 4.4);   // 4 mA to 2 mA, bit 1 first
+    skew(2'd3, 2'd2, 1.2);   // 2 mA to 4 mA, bit 1 first through code 3
+    skew(2'd3, 2'd1, 4.4);   // 4 mA to 2 mA, bit 0 first through code 3
+    skew(2'd3, 2'd0, -3.1);  // 2 mA to 1 mA through a transient code 3
+    skew(2'd1, 2'd3, 1.2);   // 1 mA to code 3, bit 0 first
+    skew(2'd1, 2'd0, -3.1);  // code 3 to 1 mA, bit 1 first
+    cal = 1'b0;
+    cycles(2);
+    foreach (held[index]) begin
+      stored(2'(index), code);
+      check(code == held[index] && trim_done === 1'b1,
+            $sformatf("the %s range holds %0d with TRIM_DONE %b, found %0d", range_name(2'(index)), code, trim_done,
+                      held[index]));
+    end
+    range_errors = 1'b0;
+    end_case();
+
+    // TRIM_LOAD two cycles after a RANGE change writes the new range's register
+    begin_case("load_after_range_change");
+    reset();
+    held = '{5, 11, 29};
+    foreach (held[index]) load(2'(index), held[index]);
+    begin
+      static logic [1:0] from_codes[8] = '{2'd0, 2'd1, 2'd2, 2'd0, 2'd2, 2'd1, 2'd3, 2'd0};
+      static logic [1:0] to_codes[8] = '{2'd1, 2'd2, 2'd0, 2'd2, 2'd1, 2'd0, 2'd0, 2'd3};
+      foreach (from_codes[index]) begin
+        int wanted;
+        wanted = 2 + 3 * index;
+        select(from_codes[index]);
+        range = to_codes[index];
+        cycles(2);
+        trim_set = 5'(wanted);
+        trim_load = 1'b1;
+        cycles(1);
+        trim_load = 1'b0;
+        check(trim === 5'(wanted), $sformatf("%s to %s: TRIM %0d after the load, loaded %0d",
+                                             range_name(from_codes[index]), range_name(to_codes[index]), trim, wanted));
+        held[range_index(to_codes[index])] = wanted;
+        for (int other = 0; other < RANGES; other++) begin
+          stored(2'(other), code);
+          check(code == held[other], $sformatf("%s to %s: the %s range holds %0d, not %0d", range_name(from_codes[index]),
+                                               range_name(to_codes[index]), range_name(2'(other)), code, held[other]));
+        end
+      end
+    end
+    // With CAL high after TRIM_DONE the load stops the search that the change starts
+    dac.fs_error_pct = 2.9;
+    select(2'd1);
+    cal = 1'b1;
+    wait_done(SEARCH_CYCLES + 20, 0, waited);
+    check(waited > 0, "no TRIM_DONE on the 2 mA range");
+    range = 2'd2;
+    cycles(2);
+    trim_set = 5'd19;
+    trim_load = 1'b1;
+    cycles(1);
+    trim_load = 1'b0;
+    held_cycles = 0;
+    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
+      cycles(1);
+      if (trim === 5'd19) held_cycles++;
+    end
+    check(held_cycles == 2 * BIT_CYCLES,
+          $sformatf("TRIM 19 in %0d of %0d cycles after a load with CAL high", held_cycles, 2 * BIT_CYCLES));
+    cal = 1'b0;
+    cycles(2);
+    stored(2'd1, code);
+    check(code == rule_code(2.9), $sformatf("code %0d on the 2 mA range, found %0d", code, rule_code(2.9)));
+    stored(2'd0, code);
+    check(code == held[0], $sformatf("code %0d on the 1 mA range, not %0d", code, held[0]));
+    stored(2'd2, code);
+    check(code == 19, $sformatf("code %0d on the 4 mA range, loaded 19 with CAL high", code));
+    end_case();
+
+    // Code 3 acts as code 2, one register and one full scale
+    begin_case("range_code_3");
+    reset();
+    load(2'd0, 5);
+    load(2'd1, 11);
+    load(2'd3, 19);
+    stored(2'd2, code);
+    check(code == 19, $sformatf("code %0d on code 2 after loading 19 on code 3", code));
+    load(2'd2, 24);
+    stored(2'd3, code);
+    check(code == 24, $sformatf("code %0d on code 3 after loading 24 on code 2", code));
+    search(2'd3, 3.7);
+    code = trim;
+    stored(2'd2, first_code);
+    check(first_code == code && trim_done === 1'b1,
+          $sformatf("code %0d and TRIM_DONE %b on code 2 after the search on code 3 found %0d", first_code, trim_done, code));
+    // no search between codes 2 and 3 with CAL high
+    dac.fs_error_pct = -4.6;
+    cal = 1'b1;
+    cycles(2);
+    wait_done(SEARCH_CYCLES + 20, 2, waited);
+    code = trim;
+    check(waited > 0 && code == rule_code(-4.6),
+          $sformatf("code %0d on code 2 after %0d cycles, the rule gives %0d", code, waited, rule_code(-4.6)));
+    dac.fs_error_pct = 4.1;
+    range = 2'd3;
+    held_cycles = 0;
+    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
+      cycles(1);
+      if (trim === 5'(code) && trim_done === 1'b1) held_cycles++;
+    end
+    range = 2'd2;
+    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
+      cycles(1);
+      if (trim === 5'(code) && trim_done === 1'b1) held_cycles++;
+    end
+    check(held_cycles == 4 * BIT_CYCLES,
+          $sformatf("TRIM %0d with TRIM_DONE high in %0d of %0d cycles after changes between codes 2 and 3", code,
+                    held_cycles, 4 * BIT_CYCLES));
+    cal = 1'b0;
+    // full scale at code 255 on codes 2 and 3
+    d = 8'd255;
+    select(2'd2);
+    cycles(10);
+    full_scale_2 = dac.ioutp_ma;
+    select(2'd3);
+    cycles(10);
+    full_scale_3 = dac.ioutp_ma;
+    check(full_scale_3 > full_scale_2 - 1e-9 && full_scale_3 < full_scale_2 + 1e-9,
+          $sformatf("full scale %.6f mA on code 3 against %.6f mA on code 2", full_scale_3, full_scale_2));
+    check(full_scale_2 > 4.0 * full_scale(4.1, code) - 1e-6 && full_scale_2 < 4.0 * full_scale(4.1, code) + 1e-6,
+          $sformatf("full scale %.6f mA on code 2 at trim code %0d, the model gives %.6f mA", full_scale_2, code,
+                    4.0 * full_scale(4.1, code)));
+    d = 8'd0;
+    cycles(2);
     end_case();
 
     // Tester access after TRIM_DONE
     begin_case("tester_access");
     reset();
     dac.fs_error_pct = 2.4;
-    range = 1'b1;
-    cycles(2);
+    select(2'd2);
     cal = 1'b1;
-    wait_done(SEARCH_CYCLES + 20, waited);
+    wait_done(SEARCH_CYCLES + 20, 0, waited);
     check(waited > 0, "no TRIM_DONE");
     code = trim;
     begin
@@ -395,7 +621,7 @@ module logic_bench;
       foreach (codes[index]) begin
         int wanted;
         wanted = codes[index] < 0 ? 0 : codes[index] > 31 ? 31 : codes[index];
-        load(1'b1, wanted);
+        load(2'd2, wanted);
         cycles(BIT_CYCLES);
         check(trim === 5'(wanted), $sformatf("TRIM %0d after loading %0d", trim, wanted));
         check(cal_out === 1'b1 && trim_done === 1'b1,

@@ -14,7 +14,7 @@ module logic_reset;
   logic        clk = 1'bx;
   logic        rst_n = 1'bx;
   logic [7:0]  d = 'x;
-  logic        range = 1'bx;
+  logic [1:0]  range = 'x;
   logic        cal = 1'bx;
   logic        cmp = 1'bx;
   logic [4:0]  trim_set = 'x;

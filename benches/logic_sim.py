@@ -17,8 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/dac_logic.sv"
 INCLUDE = ROOT / "build/rtl"
-CASES = ("search", "range_change", "load_during_search", "cal_cut_short", "production_trim", "tester_access",
-         "code_path")
+CASES = ("search", "range_change", "load_during_search", "cal_cut_short", "production_trim", "range_skew",
+         "load_after_range_change", "range_code_3", "tester_access", "code_path")
 
 
 class LogicSimError(ValueError):

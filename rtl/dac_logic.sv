@@ -1,10 +1,11 @@
 // Logic of the glassbias DAC on VDDD. It registers the code, decodes its four
 // MSBs into the 15 unary cell lines in the centroid order of cell_array and
 // passes the four LSBs on, so the driver latches take the code one CLK later.
-// It holds one full-scale trim code for each range, drives TRIM from the one
-// that RANGE selects, and finds that code by a successive-approximation search
-// on the comparator. Under one CAL pulse a tester trims each range in turn,
-// since a RANGE edge while CAL is high starts a search on the new range.
+// It accepts RANGE[1:0] after two equal samples, holds one full-scale trim
+// code for each of the 1, 2 and 4 mA ranges, drives TRIM from the accepted
+// range's code, and finds that code by a successive-approximation search on
+// the comparator. Under one CAL pulse a tester trims the three ranges in turn,
+// since an accepted range change while CAL is high starts a search on it.
 
 module dac_logic (
     input  logic        clk,
@@ -53,24 +54,25 @@ module dac_logic (
 
   // Full-scale search
   //
-  // A CAL rising edge starts the search on the selected range and clears that
-  // range's TRIM_DONE. A RANGE edge while CAL is high does the same on the new
-  // range, whether a search runs or has completed, so the datasheet's trim of
-  // both ranges needs one CAL pulse. Each bit, MSB first, drives its trial
-  // code for BIT_CYCLES cycles, and the bit is kept where the synchronised CMP
-  // is low on the last of them, since CMP high means the array's full scale is
-  // above IREF times the range ratio. The two synchroniser flops take two of
-  // those cycles, so CMP is read from the comparator as it was two cycles
-  // before the end. Trial codes live in the search's own register and drive
-  // TRIM while it runs. A range's trim register is written only when its
-  // search completes, so an aborted search leaves the stored code intact. CAL
-  // falling aborts the search, so CAL must stay high until TRIM_DONE rises.
-  // TRIM_LOAD stops it, the loaded code stands and TRIM_DONE stays low.
-  // TRIM_DONE belongs to the range whose search completed and follows RANGE.
-  // It reads low from a start's edge, before the search takes over at the
-  // next clock, so a done flag of an earlier CAL pulse never shows on the new
-  // range. While CAL stays high after TRIM_DONE the comparator stays on, so a
-  // tester can load codes and read CMP.
+  // A CAL rising edge starts the search on the accepted range and clears that
+  // range's TRIM_DONE. An accepted range change while CAL is high does the
+  // same on the new range, whether a search runs or has completed, so the
+  // datasheet's trim of the three ranges needs one CAL pulse. Each bit, MSB
+  // first, drives its trial code for BIT_CYCLES cycles, and the bit is kept
+  // where the synchronised CMP is low on the last of them, since CMP high
+  // means the array's full scale is above IREF times the range ratio. The two
+  // synchroniser flops take two of those cycles, so CMP is read from the
+  // comparator as it was two cycles before the end. Trial codes live in the
+  // search's own register and drive TRIM while it runs. A range's trim
+  // register is written only when its search completes, so an aborted search
+  // leaves the stored code intact. CAL falling aborts the search, so CAL must
+  // stay high until TRIM_DONE rises. TRIM_LOAD stops it, the loaded code
+  // stands and TRIM_DONE stays low. TRIM_DONE belongs to the range whose
+  // search completed and follows the accepted range. It reads low from a
+  // start's edge, before the search takes over at the next clock, so a done
+  // flag of an earlier CAL pulse never shows on the new range. While CAL stays
+  // high after TRIM_DONE the comparator stays on, so a tester can load codes
+  // and read CMP.
   localparam int BIT_CYCLES = 64;
   localparam int CYCLE_WIDTH = $clog2(BIT_CYCLES);
   localparam logic [CYCLE_WIDTH-1:0] LAST_CYCLE = CYCLE_WIDTH'(BIT_CYCLES - 1);
@@ -89,17 +91,35 @@ module dac_logic (
     end
   end
 
-  // Selected range
-  // The 4 mA bit is taken as it is, so 2 mA shares the 1 mA register for now.
-  logic range_selected;
-  logic range_last;
-  logic range_change;
+  // Accepted range
+  // A new range is accepted only after two equal samples on consecutive edges,
+  // so a code that the pins pass while their two bits change a cycle apart
+  // never selects a register or starts a search. A search on the new range
+  // starts on the next edge, the third after the pins moved. Code 3 maps onto
+  // the 4 mA range before sampling, so a change between codes 2 and 3 is no
+  // change.
+  localparam int RANGES = 3;
+  localparam logic [1:0] RANGE_4MA = 2'd2;
 
-  assign range_selected = range[1];
+  logic [1:0] range_code;
+  logic [1:0] range_sample;
+  logic [1:0] range_selected;
+  logic [1:0] range_last;
+  logic       range_change;
+
+  // Range index, 0 to 2 for 1, 2 and 4 mA
+  assign range_code = range[1] ? RANGE_4MA : range;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) range_last <= 1'b0;
-    else range_last <= range_selected;
+    if (!rst_n) begin
+      range_sample   <= '0;
+      range_selected <= '0;
+      range_last     <= '0;
+    end else begin
+      range_sample <= range_code;
+      if (range_code == range_sample) range_selected <= range_code;
+      range_last <= range_selected;
+    end
   end
 
   assign range_change = range_selected != range_last;
@@ -113,7 +133,7 @@ module dac_logic (
   logic                            search_end;
   logic [4:0]                      decided_code;
 
-  // CAL rising or a RANGE edge under CAL, cal_out holding CAL of the last cycle
+  // CAL rising or an accepted range change under CAL, cal_out holding CAL of the last cycle
   assign search_start = cal && (!cal_out || range_change);
   assign bit_end      = searching && bit_cycle == LAST_CYCLE;
   assign search_end   = bit_end && search_bit == 3'd0;
@@ -152,36 +172,25 @@ module dac_logic (
   end
 
   // Trim registers and done flags, one a range
-  logic [4:0] trim_1ma;
-  logic [4:0] trim_4ma;
-  logic       done_1ma;
-  logic       done_4ma;
+  logic [RANGES-1:0][4:0] trim_stored;
+  logic [RANGES-1:0]      done;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim_1ma <= TRIM_RESET;
-      trim_4ma <= TRIM_RESET;
-      done_1ma <= 1'b0;
-      done_4ma <= 1'b0;
+      trim_stored <= {RANGES{TRIM_RESET}};
+      done        <= '0;
     end else if (trim_load) begin
-      if (range_selected) trim_4ma <= trim_set;
-      else trim_1ma <= trim_set;
+      trim_stored[range_selected] <= trim_set;
     end else if (search_start) begin
-      if (range_selected) done_4ma <= 1'b0;
-      else done_1ma <= 1'b0;
+      done[range_selected] <= 1'b0;
     end else if (cal && search_end) begin
-      if (range_selected) begin
-        trim_4ma <= decided_code;
-        done_4ma <= 1'b1;
-      end else begin
-        trim_1ma <= decided_code;
-        done_1ma <= 1'b1;
-      end
+      trim_stored[range_selected] <= decided_code;
+      done[range_selected]        <= 1'b1;
     end
   end
 
-  assign trim      = searching ? search_code : range_selected ? trim_4ma : trim_1ma;
+  assign trim      = searching ? search_code : trim_stored[range_selected];
   // low from the start's edge, before searching rises at the next clock
-  assign trim_done = !searching && !search_start && (range_selected ? done_4ma : done_1ma);
+  assign trim_done = !searching && !search_start && done[range_selected];
 
 endmodule
