@@ -132,9 +132,10 @@ trim-steps: all
 	signoff sim -j 2 --out build/trim_steps benches/plain_check.toml trim_steps --corner tt --samples 0 --at range_ma=1,2,4
 
 # The RTL search through d_cosim on the clocked whole DAC at tt, outside CI, as
-# the datasheet's production trim: 1 mA, then RANGE raised under the same CAL
-# pulse and 4 mA, in one run. It prints final_code_1ma and final_code_4ma,
-# which must equal the trim bench's. Its results are recorded.
+# the datasheet's production trim: 1 mA, then RANGE changed under the same CAL
+# pulse to 2 mA and then to 4 mA, in one run. It prints final_code_1ma,
+# final_code_2ma and final_code_4ma, which must equal the trim bench's. Its
+# results are recorded.
 .PHONY: trim-rtl
 trim-rtl: views rtl layout
 	signoff sim -j 1 --out build/trim_rtl benches/trim_rtl.toml trim_rtl --corner tt
