@@ -19,7 +19,9 @@ BCAL vdda calbus I={range_ma * 1e-3} * v(scale)
 XC vdda vddd 0 calbus range0 range1 cal iref vbnc cmp trim_comparator
 CCMP cmp 0 20f
 
-.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu
+* rshunt as in the clocked decks. Without it the operating point failed at
+* ss_cold on the 2 mA range in one of 32 samples.
+.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu rshunt=1e12
 
 * The offset is the difference of the two inputs where CMP passes half VDDD,
 * positive where the full-scale side must stand higher to trip.

@@ -51,7 +51,7 @@ Every register clocks on the rising edge of CLK and clears on RST_N low.
 | search code | 5 | 16 | the search, one bit every 64 cycles |
 | done flag of each range | 1 | 0 | set when that range's search completes, cleared when one starts |
 
-The code reaches the switches one clock after it is taken, since the driver latches of switch_drivers take the decoded lines on the next rising edge. Trim code 16 gives the nominal full scale and each code moves it by 0.485% of that at tt, from -7.76% at code 0 to +7.28% at code 31 on both ranges (make trim-steps on commit 4393ed2, nominal devices, extracted array).
+The code reaches the switches one clock after it is taken, since the driver latches of switch_drivers take the decoded lines on the next rising edge. Trim code 16 gives the nominal full scale and each code moves it by 0.485% of that at tt, from -7.76% at code 0 to +7.27% at code 31 on the 1 mA and 2 mA ranges and +7.28% on the 4 mA range (make trim-steps on commit 64aa5af, nominal devices, extracted array).
 
 ## Operating conditions
 
