@@ -7,7 +7,7 @@ VSENSEN ioutn loadn 0
 RLOADN loadn 0 50
 CLOADN loadn 0 1p
 
-.option reltol=1e-6 abstol=1e-13 vntol=1e-8
+.option reltol=1e-6 abstol=1e-13 vntol=1e-8 klu
 
 * The trim moves the array's current by -8% to +7.5% while VBC stays, so the
 * cascodes' headroom at 1.8 V is least at code 31.
