@@ -19,6 +19,10 @@ operating point to walk through between them.
 A sweep that stops short of its end, as at tt in one mismatch sample where
 Newton lost the step that half opens the output switches, is run again with half
 the step, at most three times. Only a sweep that reaches the end gives a reading.
+
+The search ends on the last trial code that it kept, so that code's sweep
+already holds every final reading, and full scale before trim is the first point
+of the middle code's sweep. Only a search that keeps no bit sweeps code 0 again.
 """
 
 import os
@@ -99,18 +103,29 @@ def calibrate(label):
             "end"]
 
 
+def keep_readings():
+    """Control lines that keep the last sweep's readings in shell variables, which outlive its plot"""
+    return [f"let difference = ({SENSE}[last] - {REFERENCE}[last]) * 1000", "set kept_difference = $&difference",
+            "let leak = abs(i(vsensep)[last])", "set kept_leak = $&leak",
+            "let value = abs(i(vsensep)[0])", "set kept_value = $&value"]
+
+
 def control(vddd):
-    lines = [f"set search_code = {MIDDLE_CODE}"] + set_code("search_code", vddd)
-    lines += ["op", "let value = abs(i(vsensep))", "echo full_scale_untrimmed = $&value", "set search_code = 0"]
+    if 2 ** (BITS - 1) != MIDDLE_CODE:
+        sys.exit("trim: the first trial code is not the middle code")
+    lines = ["set search_code = 0"]
     for bit in reversed(range(BITS)):
         lines += [f"let trial_vector = $search_code + {2 ** bit}", "set trial_code = $&trial_vector"]
         lines += set_code("trial_code", vddd) + calibrate(f"trial_{bit}")
+        if bit == BITS - 1:
+            lines += ["let value = abs(i(vsensep)[0])", "echo full_scale_untrimmed = $&value"]
         lines += ["let decision = v(cmp)[last]", f"echo cmp_trial_{bit} = $trial_code $&decision",
-                  f"if decision < {vddd / 2}", "  set search_code = $trial_code", "end"]
-    lines += set_code("search_code", vddd) + calibrate("final")
-    lines += [f"let difference = ({SENSE}[last] - {REFERENCE}[last]) * 1000", "let leak = abs(i(vsensep)[last])",
-              "let value = abs(i(vsensep)[0])", "echo comparator_input_mv = $&difference", "echo ioutp_during_cal = $&leak",
-              "echo final_code = $search_code", "echo full_scale_trimmed = $&value"]
+                  f"if decision < {vddd / 2}", "  set search_code = $trial_code"]
+        lines += ["  " + line for line in keep_readings()] + ["end"]
+    # a search that kept no bit ends on code 0, which no trial swept
+    lines += ["if $search_code < 1"] + ["  " + line for line in set_code("search_code", vddd) + calibrate("final") + keep_readings()]
+    lines += ["end", "echo comparator_input_mv = $kept_difference", "echo ioutp_during_cal = $kept_leak",
+              "echo final_code = $search_code", "echo full_scale_trimmed = $kept_value"]
     return "\n".join(lines)
 
 
@@ -158,7 +173,10 @@ def read(text):
     missing = [name for name in needed if name not in values]
     if missing or len(trials) != BITS:
         sys.exit(f"trim: ngspice printed no {', '.join(missing) or 'five search steps'}")
-    labels = [f"sweep_trial_{bit}" for bit in reversed(range(BITS))] + ["sweep_final"]
+    labels = [f"sweep_trial_{bit}" for bit in reversed(range(BITS))]
+    # only a search that kept no bit sweeps its final code again
+    if round(values["final_code"]) == 0:
+        labels.append("sweep_final")
     for label in labels:
         if label not in sweeps:
             sys.exit(f"trim: ngspice printed no {label}")
@@ -208,6 +226,9 @@ def main():
     print(f"sweeps_retried = {short}")
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
+    kept = [trial for trial, level in trials if level < vddd / 2]
+    if round(values["final_code"]) != (kept[-1] if kept else 0):
+        sys.exit(f"trim: final code {values['final_code']:g} is not the last trial code kept, see {folder / 'trim.log'}")
     ideal = range_ma * 1e-3
     for trial, level in trials:
         print(f"cmp_at_trim_{trial} = {int(level > vddd / 2)}")

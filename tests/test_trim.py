@@ -25,7 +25,7 @@ def sweeps(first_reached=1.0):
     lines = [f"sweep_trial_4 = 0.125 {first_reached}"]
     if first_reached < 1:
         lines.append("sweep_trial_4 = 0.0625 1")
-    lines += [f"sweep_trial_{bit} = 0.125 1" for bit in (3, 2, 1, 0)] + ["sweep_final = 0.125 1"]
+    lines += [f"sweep_trial_{bit} = 0.125 1" for bit in (3, 2, 1, 0)]
     return "\n".join(lines) + "\n"
 
 
@@ -54,14 +54,14 @@ def test_other_error_fails():
 
 
 def test_sweep_short_in_every_attempt_fails():
-    text = VALUES + TRIALS + sweeps().replace("sweep_final = 0.125 1", "sweep_final = 0.125 0.625\nsweep_final = 0.0625 0.75")
+    text = VALUES + TRIALS + sweeps().replace("sweep_trial_0 = 0.125 1", "sweep_trial_0 = 0.125 0.625\nsweep_trial_0 = 0.0625 0.75")
     with pytest.raises(SystemExit):
         trim.read(text)
 
 
 def test_missing_sweep_or_value_fails():
     with pytest.raises(SystemExit):
-        trim.read(VALUES + TRIALS + sweeps().replace("sweep_final = 0.125 1\n", ""))
+        trim.read(VALUES + TRIALS + sweeps().replace("sweep_trial_0 = 0.125 1\n", ""))
     with pytest.raises(SystemExit):
         trim.read(VALUES.replace("final_code = 13\n", "") + TRIALS + sweeps())
 
@@ -69,3 +69,22 @@ def test_missing_sweep_or_value_fails():
 def test_sweep_without_level_fails():
     with pytest.raises(SystemExit):
         trim.read(VALUES + TRIALS + sweeps() + "sweep_trial_4 = 0.125\n")
+
+
+def test_final_sweep_only_at_code_zero():
+    # the last kept trial's sweep holds the final readings, so a final sweep is unexpected
+    with pytest.raises(SystemExit):
+        trim.read(VALUES + TRIALS + sweeps() + "sweep_final = 0.125 1\n")
+    none_kept = VALUES.replace("final_code = 13", "final_code = 0")
+    trials = TRIALS.replace(" 0.0\n", " 1.2\n")
+    with pytest.raises(SystemExit):
+        trim.read(none_kept + trials + sweeps())
+    values, _, short = trim.read(none_kept + trials + sweeps() + "sweep_final = 0.125 1\n")
+    assert values["final_code"] == 0 and short == 0
+
+
+def test_deck_sweeps_the_final_code_only_when_no_bit_is_kept():
+    text = trim.control(1.2)
+    assert text.count("dc VSTEER") == trim.BITS + 1
+    assert text.index("if $search_code < 1") < text.index("sweep_final")
+    assert "\nop\n" not in text
