@@ -140,7 +140,10 @@ def deck(range_ma, vddd):
 * Code 255 at the pins
 VCODE code 0 255
 
-.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu
+* rshunt as in the clocked decks. Without it the operating point of a trial
+* code ran on for 30 minutes in the transient fallback with fast MOS, cold or
+* at the low supplies.
+.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu rshunt=1e12
 .control
 {control(vddd)}
 .endc

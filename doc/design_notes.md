@@ -182,3 +182,12 @@ The first fit of the switches' conduction levels searched every gate from 1 ns b
 
 ## Operating point of the 2 mA static sweep
 With the 2 mA range built, the static sweep at tt on that range failed its operating point at code 0 in sample 4 (a singular node inside a unit, then gmin stepping, source stepping and the transient operating point all failed, trouble at IREF), so the run gave no figure. The sweep now sets rshunt to 1e12 ohm, as the clocked decks and the model's transient do. The same sample then converged, and samples 1 to 3 gave the same DNL and INL to four decimals with and without it.
+
+## The trim bench's operating point at the fast crossings
+With the 2 mA range built, four trim runs at the crossings (fast MOS at 95 C and 3.0 V, and fast MOS with wcs passives at -40 C and 3.6 V, on all three ranges between them) ran past their 30 minutes. The operating point of the second trial code failed dynamic gmin, true gmin and source stepping, and the transient fallback then ran on. The trim deck now sets rshunt to 1e12 ohm, as the static sweep and the clocked decks do, and the same deck of the 2 mA range ends in about a minute with code 15. Its full scale before trim moved from 2.00141 mA to 2.00145 mA.
+
+## Icarus and a task's output into an array element
+vvp of Icarus 13 stopped with a segmentation fault before its first output when the logic bench passed an element of an automatic unpacked array as a task's output argument. The bench passes a scalar and copies it into the array.
+
+## Cheaper benches for the third range
+The 2 mA rows add about 32 CPU-minutes to CI, so three benches were made cheaper on unchanged circuits. The compliance deck now solves on KLU like the other static decks, 0.4 instead of 3.8 CPU-minutes at ss_cold with the same droop. The trim bench reads its final figures from the sweep of the last trial code it kept and full scale before trim from the first point of the middle code's sweep, so it solves five steer sweeps instead of an operating point and six, with the same figures in seven runs. The function bench sets ngspice's trtol back to 7 with xtrtol, since ngspice lowers it to 1 in any deck with XSPICE devices, which costs 40% less and raises the worst code error by at most 0.002 LSB. The same setting in the settling bench moved the settling time from 2.41 ns to 2.74 ns, and in the power and power-up benches it moved their figures in the third digit, so they keep trtol 1. One lead-in cycle in the settling bench instead of four moved the overshoot, and no solver setting of the trim bench was better at both tt and ss_cold.
