@@ -184,7 +184,7 @@ The first fit of the switches' conduction levels searched every gate from 1 ns b
 With the 2 mA range built, the static sweep at tt on that range failed its operating point at code 0 in sample 4 (a singular node inside a unit, then gmin stepping, source stepping and the transient operating point all failed, trouble at IREF), so the run gave no figure. The sweep now sets rshunt to 1e12 ohm, as the clocked decks and the model's transient do. The same sample then converged, and samples 1 to 3 gave the same DNL and INL to four decimals with and without it.
 
 ## The trim bench's operating point at the fast crossings
-With the 2 mA range built, four trim runs at the crossings (fast MOS at 95 C and 3.0 V, and fast MOS with wcs passives at -40 C and 3.6 V, on all three ranges between them) ran past their 30 minutes. The operating point of the second trial code failed dynamic gmin, true gmin and source stepping, and the transient fallback then ran on. The trim deck now sets rshunt to 1e12 ohm, as the static sweep and the clocked decks do, and the same deck of the 2 mA range ends in about a minute with code 15. Its full scale before trim moved from 2.00141 mA to 2.00145 mA.
+With the 2 mA range built, four trim runs at the crossings (fast MOS at 95 C and 3.0 V, and fast MOS with wcs passives at -40 C and 3.6 V, on all three ranges between them) ran past their 30 minutes. The operating point of the second trial code failed dynamic gmin, true gmin and source stepping, and the transient fallback then ran on. The trim deck now sets rshunt to 1e12 ohm, as the static sweep and the clocked decks do, and the same deck of the 2 mA range ends in about a minute with code 15. Its full scale before trim moved from 2.00141 mA to 2.00145 mA. At fast MOS, 95 C and 3.0 V on the 1 mA range, which had trimmed to code 15 after two retried sweeps without it, the first trial's steer sweep now stops at steer 0.5625 in all four attempts with trouble at IREF, and that crossing is listed without a trimmed figure.
 
 ## Icarus and a task's output into an array element
 vvp of Icarus 13 stopped with a segmentation fault before its first output when the logic bench passed an element of an automatic unpacked array as a task's output argument. The bench passes a scalar and copies it into the array.
