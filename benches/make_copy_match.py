@@ -29,7 +29,8 @@ def deck(pairs=PAIRS):
             f"XB{pair} vdda vddd 0 iref{pair} range0 range1 vbp{pair} vbc{pair} vbnc{pair} bias_mirror",
             f"XC{pair} vdda vddd 0 calbus{pair} range0 range1 cal iref{pair} vbnc{pair} cmp{pair} trim_comparator",
         ]
-    lines += [".option klu", ".control", "op"]
+    # rshunt as in the clocked decks, after a failed operating point at ss_cold in sample 2
+    lines += [".option klu rshunt=1e12", ".control", "op"]
     # current of the grounded R_REF unit over IREF
     for pair in range(pairs):
         device = f"@n.xc{pair}.xrr10.nr1"

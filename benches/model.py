@@ -578,7 +578,8 @@ module model_bench;
   initial $readmemh("sine_codes.txt", sine);
   initial $readmemh("two_tone_codes.txt", two_tone);
 
-  logic clk = 1'b0, rst_n = 1'b0, range = 2'd{RANGE_CODES[range_ma]};
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic [1:0] range = 2'd{RANGE_CODES[range_ma]};
   logic [7:0] d = '0;
   logic [14:0] therm;
   logic [3:0] lsb;

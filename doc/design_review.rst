@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, and a review of the finished design cases 25 to 31. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, a review of the finished design cases 25 to 31, and a review of the plan for the two-tone check and the third range cases 32 to 35. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,26 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - minor
      - .ci/run prints its wall time and CPU-minutes. The model bench's transient runs on the sweep's own array in a second deck instead of a second array in the sweep's deck, which halves its cost, and the planted circuit fault is judged on one function run. A finer trim steer step and half-code static sweeps were tried and dropped (design notes).
      - CI run of commit d8cf2ef in a clean clone: 23.3 minutes of wall time and 129 CPU-minutes on 8 cores, against 25.8 minutes and 161 CPU-minutes on commit ff0c324. The model bench takes 1.6 to 2.0 CPU-minutes a run, against 2.5 to 3.9. Its figures moved by at most 0.06 dB of SFDR at tt with the single array, before the later change of its switching levels (row 28).
+   * - 32
+     - The production trim of three ranges under one CAL pulse needs a search to start on the change to 2 mA and again on the change to 4 mA, after the previous range's TRIM_DONE, or the procedure waits for a TRIM_DONE that never comes.
+     - blocker
+     - An accepted range change while CAL is high starts a search on the new range, whether a search runs or has completed, and TRIM_DONE stays low from the start until that search completes.
+     - logic_bench row, case production_trim, the three ranges trimmed under one CAL pulse in three orders: 0 failures in @CHECKS@ checks in the CI run of commit @CI@. make trim-rtl, the same sequence through d_cosim on the transistors at tt on commit 08a974d (62 CPU-minutes): code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits, which also ends on 15 on each.
+   * - 33
+     - A RANGE register in dac_logic would start every clocked bench's bias on the reset range, since d_cosim's outputs are low at the operating point and the register loads at the first clock after reset. At tt the 4 mA full scale would still be 1.8 LSB off at the settling bench's edge, and settling would read 35 ns against 8 ns.
+     - major
+     - bias_mirror, trim_dac and trim_comparator each decode RANGE[1:0] from the pins in lv gates before their shifters, with no clock, into RANGE_2 (2 mA or more) and RANGE_4. Both shifters rest at 1 mA while VDDD is absent. dac_logic keeps its own accepted copy for the trim registers and the search.
+     - settling, settling_2ma and function rows on each range at every corner in the CI run of commit @CI@: @SETTLING@, and no code error. function_2ma at tt: 0 code errors, and the planted fault that switches the master's 2 mA leg by RANGE_4 gives @FAULT@ code errors there.
+   * - 34
+     - Every row on the 2 mA range would add about 63 CPU-minutes to a CI run of 161, against 170, and 37 minutes of wall time on 8 cores.
+     - major
+     - The 2 mA rows are the static, trim and settling rows at every corner and the function at tt, and the model's rows stay on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range. Three benches were made cheaper first on unchanged circuits (design notes), about 27 CPU-minutes a CI run: the compliance deck on KLU, the trim bench with five steer sweeps instead of an operating point and six, and the function bench at ngspice's trtol of 7.
+     - CI run of commit @CI@ in a clean clone: @CITIME@. Before and after each cut on commit c68486e (signoff sim, one thread a run): compliance 3.85 and 0.36 CPU-minutes at ss_cold with the same droop to every printed digit, trim 731 and 583 ngspice CPU-seconds over seven runs with the same figures, function 4.4 and 2.6 to 2.8 CPU-minutes with no code error and the worst code error 0.001 to 0.002 LSB higher.
+   * - 35
+     - A two-bit RANGE change sampled between its bits registers a passing code, which can start a search on the wrong range, and a controller that sets RANGE and raises TRIM_LOAD in the same cycle writes the previous range's register if the register choice lags the pins.
+     - minor
+     - dac_logic accepts a RANGE code only after two equal samples on consecutive edges and uses only that accepted range inside. Code 3 maps onto the 4 mA range before sampling, so a change between 2 and 3 is no change. The datasheet asks for RANGE to be stable two cycles before TRIM_LOAD or CAL.
+     - logic_bench row in the CI run of commit @CI@, cases range_skew (eight changes whose passing code lasts one cycle, among them 1 mA to 2 mA through a passing 4 mA code and 2 mA to 1 mA through code 3), load_after_range_change (eight pairs of ranges, and one load with CAL high) and range_code_3.
 
 CPU time
 --------
@@ -279,40 +299,40 @@ Mismatch and crossings
 
 Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-``make crossings`` ran compliance and settling once with nominal devices on both ranges at the four crossings of the specification's ranges, on 2026-12-24 on the circuits of commit bd2898d (the wide output lines, the rest-state detectors and the comparator's split input pair), with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). The trim column comes from signoff sim of the trim bench at each crossing on the circuits of commit 4393ed2 and was not run again.
+``make crossings`` ran compliance, settling and the trim bench once with nominal devices on the three ranges at the four crossings of the specification's ranges, on 2026-12-25 on the circuits of commit e132516 (the 2 mA range), with the array as a schematic without wire loads (``benches/crossings.toml`` has no layout key). Settling came from the first run on commit ea75a19, whose circuits are the same, and compliance and the trim from reruns with the cheaper compliance deck and the trim deck with rshunt. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Droop at 1.8 V, worst trim code, 1 mA and 4 mA (LSB)
-     - Settling, 1 mA and 4 mA (ns)
-     - Overshoot of the step up, 1 mA and 4 mA (% of full scale)
-     - Trimmed full-scale error, 1 mA and 4 mA (%)
+     - Droop at 1.8 V, worst trim code (LSB)
+     - Settling (ns)
+     - Overshoot of the step up (% of full scale)
+     - Trimmed full-scale error (%)
    * - ss, -40 C, VDDA 3.6 V, VDDD 1.32 V
-     - 0.009 and 0.051
-     - 2.44 and 1.78
-     - 61.0 and 30.9
-     - 0.369 and 0.365
+     - 0.009, 0.010 and 0.051
+     - 2.44, 2.12 and 1.78
+     - 61.1, 47.2 and 30.9
+     - 0.365, 0.387 and 0.363
    * - ff, 95 C, VDDA 3.0 V, VDDD 1.08 V
-     - 0.023 and 0.309
-     - 2.49 and 1.78
-     - 52.5 and 24.4
-     - 0.442 and 0.427
+     - 0.023, 0.044 and 0.309
+     - 2.49, 2.22 and 1.78
+     - 52.5, 38.3 and 24.4
+     - none, 0.434 and 0.425
    * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
-     - 0.020 and 0.434
-     - 3.02 and 2.32
-     - 47.3 and 19.1
-     - 0.464 and 0.016
+     - 0.020, 0.047 and 0.434
+     - 3.02, 2.69 and 2.32
+     - 47.2, 31.6 and 19.1
+     - 0.460, 0.463 and 0.018
    * - ff MOS, wcs resistors and capacitors, -40 C, VDDA 3.6 V
-     - 0.014 and 0.063
-     - 2.17 and 1.56
-     - 57.1 and 33.0
-     - 0.324 and 0.326
+     - 0.014, 0.015 and 0.063
+     - 2.17, 1.76 and 1.57
+     - 57.3, 47.1 and 33.0
+     - 0.319, 0.354 and 0.323
 
-Every droop and settling time meets its row, and every crossing trims to within 0.47% of full scale. The droop and settling figures equal those of the first run on commit 045d30e to the digits shown. The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), and the overshoot of the step down is within 1.2 points of the step up's at every crossing.
+Every droop and settling time meets its row. The droop and settling figures of the 1 mA and 4 mA ranges equal those of the run on commit bd2898d to the digits shown, and the 2 mA range lies between them. Eleven of the twelve trim runs trim to within 0.47% of full scale. At ff, 95 C and 3.0 V on the 1 mA range the trim bench's first steer sweep stops short in all four attempts, so that run gives no figure, and signoff/pending lists it. It trimmed to code 15 and 0.442% there before the trim deck took rshunt (design notes). The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), and the overshoot of the step down is within 1.7 points of the step up's at every crossing.
 
-``make comparator-offset`` ran the comparator alone with its bias mirror, CAL high, at ss_cold on both ranges with 32 fixed-seed samples on commit 6fd1178, and took the input difference at which CMP trips. The trim budget allows 5 mV.
+``make comparator-offset`` ran the comparator alone with its bias mirror, CAL high, at ss_cold on each range with 32 fixed-seed samples on commit ea75a19, and took the input difference at which CMP trips. The trim budget allows 5 mV. The deck sets rshunt, since one sample on the 2 mA range failed its operating point without it, and the 1 mA figures moved by 0.0002 mV at most.
 
 .. list-table::
    :header-rows: 1
@@ -322,12 +342,16 @@ Every droop and settling time meets its row, and every crossing trims to within 
      - Standard deviation (mV)
      - Worst (mV)
    * - 1 mA
-     - 0.07
-     - 1.51
-     - 3.87 (sample 2)
+     - -0.31
+     - 1.63
+     - 4.31 (sample 4)
+   * - 2 mA
+     - -0.30
+     - 1.63
+     - 4.35 (sample 4)
    * - 4 mA
-     - 0.07
-     - 1.51
-     - 3.82 (sample 2)
+     - -0.30
+     - 1.62
+     - 4.27 (sample 4)
 
-The first run of it gave 2.03 mV of spread and 5.7 mV at worst, because each side of the input pair was one instance with m=4, which draws one mismatch value for all four fingers (design notes). Three times the spread is now 4.5 mV.
+The spread is 1.63 mV against 1.51 mV in the run on commit 6fd1178, with other fixed-seed draws, since the devices of the 2 mA range come before the comparator's in the netlist. The worst sample keeps 0.65 mV of the budget. The first run of it gave 2.03 mV of spread and 5.7 mV at worst, because each side of the input pair was one instance with m=4, which draws one mismatch value for all four fingers (design notes).

@@ -191,3 +191,9 @@ vvp of Icarus 13 stopped with a segmentation fault before its first output when 
 
 ## Cheaper benches for the third range
 The 2 mA rows add about 32 CPU-minutes to CI, so three benches were made cheaper on unchanged circuits. The compliance deck now solves on KLU like the other static decks, 0.4 instead of 3.8 CPU-minutes at ss_cold with the same droop. The trim bench reads its final figures from the sweep of the last trial code it kept and full scale before trim from the first point of the middle code's sweep, so it solves five steer sweeps instead of an operating point and six, with the same figures in seven runs. The function bench sets ngspice's trtol back to 7 with xtrtol, since ngspice lowers it to 1 in any deck with XSPICE devices, which costs 40% less and raises the worst code error by at most 0.002 LSB. The same setting in the settling bench moved the settling time from 2.41 ns to 2.74 ns, and in the power and power-up benches it moved their figures in the third digit, so they keep trtol 1. One lead-in cycle in the settling bench instead of four moved the overshoot, and no solver setting of the trim bench was better at both tt and ss_cold.
+
+## The model bench's RANGE of one bit
+The model bench's testbench declared RANGE in the same `logic` list as CLK and RST_N, so it stayed one bit wide and the 4 mA code 2 reached the model as 0. The model then ran at 1 mA full scale on the 4 mA runs and its major-carry levels missed the transistors' by 96 LSB (carry_level row in the CI run of commit ec9a2fa). RANGE now has its own two-bit declaration, and the same runs agree within 0.020 LSB.
+
+## Operating point of the copy bench
+The copy bench of 64 bias_mirror and trim_comparator pairs failed its operating point at ss_cold in sample 2 once the 2 mA range was built, after gmin and source stepping. Its deck now sets rshunt to 1e12 ohm as the other decks do. Sample 1 gives the same spread of 0.4259% with and without it.
