@@ -171,27 +171,27 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - The production trim of three ranges under one CAL pulse needs a search to start on the change to 2 mA and again on the change to 4 mA, after the previous range's TRIM_DONE, or the procedure waits for a TRIM_DONE that never comes.
      - blocker
      - An accepted range change while CAL is high starts a search on the new range, whether a search runs or has completed, and TRIM_DONE stays low from the start until that search completes.
-     - logic_bench row, case production_trim, the three ranges trimmed under one CAL pulse in three orders: 0 failures in @CHECKS@ checks in the CI run of commit @CI@. make trim-rtl, the same sequence through d_cosim on the transistors at tt on commit 08a974d (62 CPU-minutes): code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits, which also ends on 15 on each.
+     - logic_bench row, case production_trim, the three ranges trimmed under one CAL pulse in three orders: 0 failures in 4787 checks in the CI run of commit de44160. make trim-rtl, the same sequence through d_cosim on the transistors at tt on commit 08a974d (62 CPU-minutes): code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits, which also ends on 15 on each.
    * - 33
      - A RANGE register in dac_logic would start every clocked bench's bias on the reset range, since d_cosim's outputs are low at the operating point and the register loads at the first clock after reset. At tt the 4 mA full scale would still be 1.8 LSB off at the settling bench's edge, and settling would read 35 ns against 8 ns.
      - major
      - bias_mirror, trim_dac and trim_comparator each decode RANGE[1:0] from the pins in lv gates before their shifters, with no clock, into RANGE_2 (2 mA or more) and RANGE_4. Both shifters rest at 1 mA while VDDD is absent. dac_logic keeps its own accepted copy for the trim registers and the search.
-     - settling, settling_2ma and function rows on each range at every corner in the CI run of commit @CI@: @SETTLING@, and no code error. function_2ma at tt: 0 code errors, and the planted fault that switches the master's 2 mA leg by RANGE_4 gives @FAULT@ code errors there.
+     - settling and settling_2ma rows at every corner in the CI run of commit de44160: at most 2.80 ns, 2.47 ns and 2.15 ns on the 1 mA, 2 mA and 4 mA ranges, all at ss_cold. function rows on the 1 mA and 4 mA ranges at every corner and function_2ma at tt: no code error. The planted fault that switches the master's 2 mA leg by RANGE_4 gives 68 code errors on function_2ma.
    * - 34
      - Every row on the 2 mA range would add about 63 CPU-minutes to a CI run of 161, against 170, and 37 minutes of wall time on 8 cores.
      - major
      - The 2 mA rows are the static, trim and settling rows at every corner and the function at tt, and the model's rows stay on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range. Three benches were made cheaper first on unchanged circuits (design notes), about 27 CPU-minutes a CI run: the compliance deck on KLU, the trim bench with five steer sweeps instead of an operating point and six, and the function bench at ngspice's trtol of 7.
-     - CI run of commit @CI@ in a clean clone: @CITIME@. Before and after each cut on commit c68486e (signoff sim, one thread a run): compliance 3.85 and 0.36 CPU-minutes at ss_cold with the same droop to every printed digit, trim 731 and 583 ngspice CPU-seconds over seven runs with the same figures, function 4.4 and 2.6 to 2.8 CPU-minutes with no code error and the worst code error 0.001 to 0.002 LSB higher.
+     - CI run of commit de44160 in a clean clone, with the 2 mA rows: 21.4 minutes of wall time and 129.4 CPU-minutes on 8 cores, against 23.3 minutes and 129 CPU-minutes on commit d8cf2ef without them. Before and after each cut on commit c68486e (signoff sim, one thread a run): compliance 3.85 and 0.36 CPU-minutes at ss_cold with the same droop to every printed digit, trim 731 and 583 ngspice CPU-seconds over seven runs with the same figures, function 4.4 and 2.6 to 2.8 CPU-minutes with no code error and the worst code error 0.001 to 0.002 LSB higher.
    * - 35
      - A two-bit RANGE change sampled between its bits registers a passing code, which can start a search on the wrong range, and a controller that sets RANGE and raises TRIM_LOAD in the same cycle writes the previous range's register if the register choice lags the pins.
      - minor
      - dac_logic accepts a RANGE code only after two equal samples on consecutive edges and uses only that accepted range inside. Code 3 maps onto the 4 mA range before sampling, so a change between 2 and 3 is no change. The datasheet asks for RANGE to be stable two cycles before TRIM_LOAD or CAL.
-     - logic_bench row in the CI run of commit @CI@, cases range_skew (eight changes whose passing code lasts one cycle, among them 1 mA to 2 mA through a passing 4 mA code and 2 mA to 1 mA through code 3), load_after_range_change (eight pairs of ranges, and one load with CAL high) and range_code_3.
+     - logic_bench row in the CI run of commit de44160, cases range_skew (eight changes whose passing code lasts one cycle, among them 1 mA to 2 mA through a passing 4 mA code and 2 mA to 1 mA through code 3), load_after_range_change (eight pairs of ranges, and one load with CAL high) and range_code_3.
 
 CPU time
 --------
 
-The whole CI run on commit d8cf2ef took 129 CPU-minutes (row 31), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints. Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
+The whole CI run on commit de44160, with the three ranges, took 129.4 CPU-minutes (row 34), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints, and after the cuts of row 34 a run of compliance takes 0.4 CPU-minutes at ss_cold, of trim 1.2 to 1.4 at tt and 1.9 to 2.1 at ss_cold, and of function 2.6 at tt and 2.8 at ss_cold (signoff sim on commit c68486e, one thread a run). Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
 
 .. list-table::
    :header-rows: 1

@@ -95,36 +95,35 @@ In the application, after every reset, select each range in turn, wait two cycle
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit d8cf2ef, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds, and each entry is the worst of both ranges and of the row's samples at that corner unless the row names a range. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+The figures below come from the whole `signoff run` of `make test` on commit de44160, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn, each the worst of the row's samples at that corner, and a dash marks a range that the row does not run. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range, and the 2 mA range's function row runs at tt. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
-| DNL (LSB) | at most 0.6 | 0.241 | 0.271 | 0.215 | 4 |
-| Endpoint INL (LSB) | at most 1.0 | 0.384 | 0.435 | 0.341 | 4 |
-| Monotonic on both ranges | every step rises | yes | yes | yes | 4 |
-| Full-scale error before trim (%) | reported | 1.58 | 1.79 | 1.43 | 3 |
-| Full-scale error after the search (%) | within 3 | 0.678 | 0.704 | 0.680 | 3 |
-| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.41 | 2.80 | 2.21 | nominal |
-| Glitch charge of a full-scale step (pC) | reported | 0.077 | 0.068 | 0.087 | nominal |
-| Reversed peak of a full-scale step (mA) | reported | 0.33 | 0.29 | 0.37 | nominal |
-| Overshoot of a full-scale step, 1 mA, worst of up and down (% of full scale) | reported | 44.3 | 43.8 | 44.4 | nominal |
-| Overshoot of a full-scale step, 4 mA, worst of up and down (% of full scale) | reported | 26.0 | 23.7 | 27.7 | nominal |
-| Code errors at 100 MS/s | 0 | 0 | 0 | 0 | nominal |
-| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 | 0.264 | 0.265 | nominal |
-| Compliance droop from 0.5 V to 1.8 V, 4 mA, trim codes 0, 16 and 31 (LSB) | at most 1 | | 0.168 | | nominal |
-| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 0.965 | | | nominal |
-| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 57.1 | 57.3 | 57.1 | 2 |
-| Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 62.5 | 61.6 | 63.2 | 2 |
-| SNDR, model (dB) | reported | 49.29 | 49.46 | 49.25 | 2 |
-| THD, model (dB) | reported | -55.5 | -55.4 | -55.7 | 2 |
-| ENOB, model (bits) | reported | 7.90 | 7.93 | 7.90 | 2 |
-| Model maximum INL against the transistors (LSB) | at most 0.2 | 0.0002 | 0.0003 | 0.0002 | 2 |
-| Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.036 | | | 2 |
-| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.86 | | | 2 |
-| Unit current spread, 1 mA (%) | at most 2.5 | | 2.10 | | 2 |
-| Spread of the IREF copy into R_REF (%) | at most 0.5 | | 0.38 | | 2 |
+| DNL (LSB) | at most 0.6 | 0.340 / 0.257 / 0.184 | 0.374 / 0.280 / 0.195 | 0.309 / 0.237 / 0.173 | 4 |
+| Endpoint INL (LSB) | at most 1.0 | 0.259 / 0.206 / 0.153 | 0.278 / 0.217 / 0.155 | 0.243 / 0.196 / 0.150 | 4 |
+| Monotonic | every step rises | yes / yes / yes | yes / yes / yes | yes / yes / yes | 4 |
+| Full-scale error before trim (%) | reported | 1.38 / 0.83 / 0.76 | 1.56 / 0.87 / 0.81 | 1.26 / 0.81 / 0.70 | 3 |
+| Full-scale error after the search (%) | within 3 | 0.441 / 0.226 / 0.276 | 0.237 / 0.362 / 0.361 | 0.363 / 0.653 / 0.283 | 3 |
+| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.40 / 2.12 / 1.71 | 2.80 / 2.47 / 2.15 | 2.21 / 1.96 / 1.50 | nominal |
+| Glitch charge of a full-scale step (pC) | reported | 0.077 / 0.076 / 0.075 | 0.068 / 0.067 / 0.067 | 0.087 / 0.086 / 0.085 | nominal |
+| Reversed peak of a full-scale step (mA) | reported | 0.31 / 0.31 / 0.33 | 0.26 / 0.26 / 0.29 | 0.37 / 0.37 / 0.37 | nominal |
+| Overshoot of a full-scale step, worst of up and down (% of full scale) | reported | 44.2 / 36.3 / 26.0 | 43.8 / 34.5 / 23.7 | 44.4 / 37.4 / 27.6 | nominal |
+| Code errors at 100 MS/s | 0 | 0 / 0 / 0 | 0 / - / 0 | 0 / - / 0 | nominal |
+| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 / - / 0.076 | 0.264 / - / 0.067 | 0.265 / - / 0.066 | nominal |
+| Compliance droop from 0.5 V to 1.8 V, trim codes 0, 16 and 31 (LSB) | at most 1 | | - / - / 0.168 | | nominal |
+| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 1.027 / - / 1.030 | | | nominal |
+| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 66.6 / - / 68.7 | 66.2 / - / 69.2 | 66.8 / - / 68.4 | 2 |
+| Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 64.2 / - / 66.6 | 64.0 / - / 66.8 | 64.5 / - / 66.7 | 2 |
+| SNDR, model (dB) | reported | 50.13 / - / 50.50 | 50.42 / - / 50.76 | 49.98 / - / 50.37 | 2 |
+| THD, model (dB) | reported | -63.9 / - / -69.1 | -64.6 / - / -66.8 | -63.2 / - / -68.9 | 2 |
+| ENOB, model (bits) | reported | 8.04 / - / 8.10 | 8.09 / - / 8.15 | 8.02 / - / 8.08 | 2 |
+| Model maximum INL against the transistors (LSB) | at most 0.2 | under 0.0001 | under 0.0001 | under 0.0001 | 2 |
+| Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.034 / - / 0.020 | | | 2 |
+| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.84 / - / 0.80 | | | 2 |
+| Unit current spread, 1 mA (%) | at most 2.5 | | 2.12 / - / - | | 2 |
+| Spread of the IREF copy into R_REF, 1 mA (%) | at most 0.5 | | 0.43 / - / - | | 2 |
 
-The DNL stretch row holds in every sample, under 0.3 LSB. The SFDR stretch row of 58 dBc is missed in sample 2 on the 1 mA range at all three corners, at 57.1 dBc to 57.3 dBc, where the model now carries the later arrival of the turning-on cells' current, and it holds in every other run. Power is 0.564 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.327 mW. The search's last trial leaves the comparator within 5.2 mV of balance in every run. IOUTP carries at most 0.002 uA while CAL is high in every run but one (ff_hot, 4 mA, sample 2), where the comparator stands 0.19 mV from balance and the DC solution of IOUTP scatters between 0.06 uA and 7.6 uA over the last points of the steer sweep. The cause of that scatter was not found.
+The DNL stretch row of 0.3 LSB is missed in sample 2 on the 1 mA range at all three corners, at 0.309 LSB to 0.374 LSB, and holds in every other run. The SFDR stretch row of 58 dBc holds in every run. Power is 0.564 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.392 mW. The search's last trial leaves the comparator within 2.5 mV of balance in every run, and IOUTP carries at most 0.002 uA while CAL is high. An earlier run read 7.6 uA there once (ff_hot, 4 mA, sample 2), a scatter of the DC solution over the last points of a steer sweep whose cause was not found, and it did not come back in this run.
 
 ### Logic
 
@@ -133,12 +132,14 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 | Figure | Value |
 |---|---|
 | Standard cells | 364 |
-| Cell area | 5220 um^2 |
-| Setup slack, slow and fast | 3.564 ns and 4.868 ns |
-| Hold slack, slow and fast | 0.380 ns and 0.115 ns |
+| Cell area | 5743 um^2 |
+| Setup slack, slow and fast | 3.714 ns and 4.935 ns |
+| Hold slack, slow and fast | 0.333 ns and 0.116 ns |
 | Routing violations | 0 |
-| Logic bench, failures in 4565 checks | 0 |
+| Logic bench, failures in 4787 checks | 0 |
 | Unknown outputs after reset | 0 |
+
+`make trim-rtl` ran the production trim through d_cosim on the transistors at tt, the three ranges in turn under one CAL pulse, on commit 08a974d. It ends on code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits.
 
 ### Mismatch and crossings
 
@@ -165,13 +166,13 @@ The model bench checks the model against the transistors on the major carry from
 
 ## Plots
 
-`make plots` draws these from the sign-off run on commit 6fd1178, whose figures equal those of d8cf2ef, and from make trim-steps on commit 4393ed2 (`glassbias/plots.py`).
+`make plots` draws these from the sign-off run on commit de44160 and from make trim-steps on commit 64aa5af (`glassbias/plots.py`).
 
 DNL and INL against code at ss_cold on the 1 mA range, sample 2, the run with the worst INL (extracted array):
 
 ![DNL and INL](linearity.png)
 
-Spectrum of the model's output at 100 MS/s with the coherent sine at ff_hot on the 1 mA range, sample 2, the run with the lowest SFDR:
+Spectrum of the model's output at 100 MS/s with the coherent sine at ss_cold on the 1 mA range, sample 1, the run with the lowest SFDR:
 
 ![Spectrum](spectrum.png)
 
@@ -179,6 +180,6 @@ Full-scale steps up and down at tt on the 1 mA range, as magnitudes of the two o
 
 ![Full-scale steps](settling.png)
 
-Full scale against trim code at tt on both ranges:
+Full scale against trim code at tt on the three ranges, whose lines lie on one another:
 
 ![Trim steps](trim_steps.png)
