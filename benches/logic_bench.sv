@@ -106,6 +106,14 @@ module logic_bench;
     repeat (count) @(negedge clk);
   endtask
 
+  // Cycles of the next count with TRIM at a code and TRIM_DONE at done, any level where done is -1
+  task automatic count_held(input int code, input int done, input int count, inout int held_cycles);
+    for (int cycle = 0; cycle < count; cycle++) begin
+      cycles(1);
+      if (trim === 5'(code) && (done < 0 || trim_done === 1'(done))) held_cycles++;
+    end
+  endtask
+
   // Range that a RANGE code selects, 0 to 2 for 1, 2 and 4 mA, code 3 as code 2
   function automatic int range_index(input logic [1:0] code);
     return code[1] ? 2 : int'(code[0]);
@@ -398,10 +406,7 @@ module logic_bench;
     load(2'd2, 21);
     check(trim === 5'd21, $sformatf("TRIM %0d after the load, loaded 21", trim));
     held_cycles = 0;
-    for (int count = 0; count < SEARCH_CYCLES + BIT_CYCLES; count++) begin
-      cycles(1);
-      if (trim === 5'd21 && trim_done === 1'b0) held_cycles++;
-    end
+    count_held(21, 0, SEARCH_CYCLES + BIT_CYCLES, held_cycles);
     check(held_cycles == SEARCH_CYCLES + BIT_CYCLES,
           $sformatf("TRIM 21 with TRIM_DONE low in %0d of %0d cycles after the load", held_cycles,
                     SEARCH_CYCLES + BIT_CYCLES));
@@ -427,10 +432,7 @@ module logic_bench;
     cycles(2);
     check(trim === 5'd9 && trim_done === 1'b0, $sformatf("TRIM %0d and TRIM_DONE %b after CAL fell, stored 9", trim, trim_done));
     held_cycles = 0;
-    for (int count = 0; count < SEARCH_CYCLES + BIT_CYCLES; count++) begin
-      cycles(1);
-      if (trim === 5'd9 && trim_done === 1'b0) held_cycles++;
-    end
+    count_held(9, 0, SEARCH_CYCLES + BIT_CYCLES, held_cycles);
     check(held_cycles == SEARCH_CYCLES + BIT_CYCLES,
           $sformatf("TRIM 9 with TRIM_DONE low in %0d of %0d cycles after the abort", held_cycles,
                     SEARCH_CYCLES + BIT_CYCLES));
@@ -533,10 +535,7 @@ module logic_bench;
     cycles(1);
     trim_load = 1'b0;
     held_cycles = 0;
-    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
-      cycles(1);
-      if (trim === 5'd19) held_cycles++;
-    end
+    count_held(19, -1, 2 * BIT_CYCLES, held_cycles);
     check(held_cycles == 2 * BIT_CYCLES,
           $sformatf("TRIM 19 in %0d of %0d cycles after a load with CAL high", held_cycles, 2 * BIT_CYCLES));
     cal = 1'b0;
@@ -576,15 +575,9 @@ module logic_bench;
     dac.fs_error_pct = 4.1;
     range = 2'd3;
     held_cycles = 0;
-    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
-      cycles(1);
-      if (trim === 5'(code) && trim_done === 1'b1) held_cycles++;
-    end
+    count_held(code, 1, 2 * BIT_CYCLES, held_cycles);
     range = 2'd2;
-    for (int count = 0; count < 2 * BIT_CYCLES; count++) begin
-      cycles(1);
-      if (trim === 5'(code) && trim_done === 1'b1) held_cycles++;
-    end
+    count_held(code, 1, 2 * BIT_CYCLES, held_cycles);
     check(held_cycles == 4 * BIT_CYCLES,
           $sformatf("TRIM %0d with TRIM_DONE high in %0d of %0d cycles after changes between codes 2 and 3", code,
                     held_cycles, 4 * BIT_CYCLES));
