@@ -195,5 +195,5 @@ The 2 mA rows add about 32 CPU-minutes to CI, so three benches were made cheaper
 ## The model bench's RANGE of one bit
 The model bench's testbench declared RANGE in the same `logic` list as CLK and RST_N, so it stayed one bit wide and the 4 mA code 2 reached the model as 0. The model then ran at 1 mA full scale on the 4 mA runs and its major-carry levels missed the transistors' by 96 LSB (carry_level row in the CI run of commit ec9a2fa). RANGE now has its own two-bit declaration, and the same runs agree within 0.020 LSB.
 
-## Operating point of the copy bench
-The copy bench of 64 bias_mirror and trim_comparator pairs failed its operating point at ss_cold in sample 2 once the 2 mA range was built, after gmin and source stepping. Its deck now sets rshunt to 1e12 ohm as the other decks do. Sample 1 gives the same spread of 0.4259% with and without it.
+## Operating points of the copy and offset benches
+The copy bench of 64 bias_mirror and trim_comparator pairs failed its operating point at ss_cold in sample 2 once the 2 mA range was built, after gmin and source stepping. Its deck now sets rshunt to 1e12 ohm as the other decks do. Sample 1 gives the same spread of 0.4259% with and without it. The comparator offset bench failed its operating point the same way at ss_cold on the 2 mA range in sample 18 of 32 (a singular node inside an R_FS resistor), and it sets rshunt too. Its 1 mA figures moved by at most 0.0002 mV.
