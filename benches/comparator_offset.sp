@@ -9,14 +9,14 @@ VCAL cal 0 {vddd}
 * here, so ngspice stops at parse time instead of running another range.
 VRANGE0 range0 0 {range_ma == 2 ? vddd : range_ma == 1 || range_ma == 4 ? 0 : 1 / 0}
 VRANGE1 range1 0 {range_ma == 4 ? vddd : 0}
-XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc bias_mirror
+XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc iref_copy bias_mirror
 
 * Full scale into the CAL bus, swept across the trip point
 * 3% each side of the nominal covers 24 mV at the inputs, and a step of
 * 0.01% of full scale resolves 0.08 mV.
 VSCALE scale 0 1
 BCAL vdda calbus I={range_ma * 1e-3} * v(scale)
-XC vdda vddd 0 calbus range0 range1 cal iref vbnc cmp trim_comparator
+XC vdda vddd 0 calbus range0 range1 cal iref vbnc iref_copy cmp trim_comparator
 CCMP cmp 0 20f
 
 * rshunt as in the clocked decks. Without it the operating point failed at

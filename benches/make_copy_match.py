@@ -26,8 +26,8 @@ def deck(pairs=PAIRS):
     for pair in range(pairs):
         lines += [
             f"IREF{pair} 0 iref{pair} {IREF:g}",
-            f"XB{pair} vdda vddd 0 iref{pair} range0 range1 vbp{pair} vbc{pair} vbnc{pair} bias_mirror",
-            f"XC{pair} vdda vddd 0 calbus{pair} range0 range1 cal iref{pair} vbnc{pair} cmp{pair} trim_comparator",
+            f"XB{pair} vdda vddd 0 iref{pair} range0 range1 vbp{pair} vbc{pair} vbnc{pair} iref_copy{pair} bias_mirror",
+            f"XC{pair} vdda vddd 0 calbus{pair} range0 range1 cal iref{pair} vbnc{pair} iref_copy{pair} cmp{pair} trim_comparator",
         ]
     # rshunt as in the clocked decks, after a failed operating point at ss_cold in sample 2
     lines += [".option klu rshunt=1e12", ".control", "op"]

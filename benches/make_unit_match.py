@@ -15,7 +15,7 @@ def deck():
         "IREF 0 iref 100u",
         "VRANGE0 range0 0 {range_ma == 2 ? vddd : 0}",
         "VRANGE1 range1 0 {range_ma == 4 ? vddd : 0}",
-        "XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc bias_mirror",
+        "XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc iref_copy bias_mirror",
         "XTRIM vdda vddd 0 range0 range1 0 0 0 0 vddd iref vbnc vbp trim_dac",
         ".include $ROOT/spice/cell_array.spice",
     ]

@@ -27,10 +27,10 @@ VTRIM4 trim4_source 0 {vddd * (floor(trim_code / 16) - 2 * floor(trim_code / 32)
 RTRIM4 trim4_source trim4 2k
 RCAL cal 0 2k
 
-XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc bias_mirror
+XBIAS vdda vddd 0 iref range0 range1 vbp vbc vbnc iref_copy bias_mirror
 XTRIM vdda vddd 0 range0 range1 trim0 trim1 trim2 trim3 trim4 iref vbnc vbp trim_dac
 XARRAY vdda 0 vbp vbc ioutp ioutn calbus swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 swc cell_array
-XCOMPARATOR vdda vddd 0 calbus range0 range1 cal iref vbnc cmp trim_comparator
+XCOMPARATOR vdda vddd 0 calbus range0 range1 cal iref vbnc iref_copy cmp trim_comparator
 CCMP cmp 0 5f
 
 * CAL switches off

@@ -11,12 +11,14 @@ import dataclasses
 import math
 import re
 
+from glassbias import layers
+
 SOURCE_L_UM = 0.9
 CASCODE_L_UM = 0.5
 UNIT_LABEL = re.compile(r"unit_r\d\dc\d\d$")
 
-ACTIV, GATPOLY, VIA1, METAL2 = (1, 0), (5, 0), (19, 0), (10, 0)
-METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+ACTIV, GATPOLY, VIA1, METAL2 = layers.ACTIV, layers.GATPOLY, layers.CUTS["via1"][0], layers.METALS["metal2"]
+METAL1_TEXT, METAL2_TEXT = layers.text("metal1"), layers.text("metal2")
 
 
 class GradientError(ValueError):

@@ -23,22 +23,16 @@ from pathlib import Path
 
 import numpy
 
-from glassbias import linearity
+from glassbias import layers, linearity
+from glassbias.layers import ACTIV, PIN_DATATYPE, TEXT_DATATYPE
 
 # ohm a square, typical
 SHEET_OHM = {"metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088, "topmetal1": 0.018}
-METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "topmetal1": (126, 0)}
+METALS = {name: layers.METALS[name] for name in SHEET_OHM}
+# ohm a cut
+CUT_OHM = {"contact": 17.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2}
 # layer, conductor below (None: diffusion), conductor above, ohm a cut
-CUTS = {
-    "contact": ((6, 0), None, "metal1", 17.0),
-    "via1": ((19, 0), "metal1", "metal2", 9.0),
-    "via2": ((29, 0), "metal2", "metal3", 9.0),
-    "via3": ((49, 0), "metal3", "metal4", 9.0),
-    "via4": ((66, 0), "metal4", "metal5", 9.0),
-    "topvia1": ((125, 0), "metal5", "topmetal1", 2.2),
-}
-ACTIV = (1, 0)
-TEXT_DATATYPE, PIN_DATATYPE = 25, 2
+CUTS = {name: (*layers.CUTS[name], ohm) for name, ohm in CUT_OHM.items()}
 NET = "vdda"
 UNIT_LABEL = re.compile(r"unit_r(\d\d)c(\d\d)$")
 

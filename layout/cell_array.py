@@ -15,13 +15,14 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from glassbias import centroid  # noqa: E402
+from glassbias.layers import ACTIV, CONT, CUTS, GATPOLY, METALS, NWELL, PSD, THICKOX, pin, text  # noqa: E402
 
-ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-# level 6 is TopMetal1 and via 5 TopVia1
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 6: (126, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 6: (126, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+# by level: level 6 is TopMetal1 and via 5 TopVia1
+CONDUCTORS = list(METALS)[:6]
+METAL = {level: METALS[name] for level, name in enumerate(CONDUCTORS, 1)}
+PIN = {level: pin(name) for level, name in enumerate(CONDUCTORS, 1)}
+TEXT = {level: text(name) for level, name in enumerate(CONDUCTORS, 1)}
+VIA = {level: CUTS[name][0] for level, name in enumerate(list(CUTS)[1:6], 1)}
 
 # unit pitch, um
 PITCH_X = 3.0

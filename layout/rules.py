@@ -6,14 +6,15 @@ parallel run longer than another, on Metal1 to Metal5 and TopMetal2. Layer
 numbers and the derived layers follow the kit's KLayout layer definitions and
 DRC derivations for IHP SG13G2.
 
-With --currents it also holds the DC paths of cell_array to the maximum current
+With --currents it also holds the DC paths of a drawn block to the maximum current
 densities of the kit's SG13G2 Process Specification, section 2.15 (Maximum
 Current Densities, 11 years at 105 C), which no DRC deck checks. Each net's
-metal is found from its labels, and held to the current that CURRENTS gives
-its net and layer.
+metal is found from its labels, and held to the current that its block's table in
+BLOCKS gives its net and layer.
 """
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -21,22 +22,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-# GDS layer, datatype
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-IND = (27, 0)
-METALS = {
-    "metal1": (8, 0),
-    "metal2": (10, 0),
-    "metal3": (30, 0),
-    "metal4": (50, 0),
-    "metal5": (67, 0),
-    "topmetal1": (126, 0),
-    "topmetal2": (134, 0),
-}
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from glassbias import layers  # noqa: E402
+from glassbias.layers import ACTIV, GATPOLY, IND, METALS, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, TEXT_DATATYPE  # noqa: E402
 
 TIE_DISTANCE_UM = 20.0
 
@@ -67,18 +57,10 @@ CONDUCTORS = {
     "topmetal1": (1.64, 0.0, 0.0, 15.0),
     "topmetal2": (2.0, 0.0, 0.0, 16.0),
 }
+# mA a cut
+CUT_MA = {"contact": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4, "topvia2": 10.0}
 # cut: GDS layer, the conductor below (None for diffusion or poly), the one above, mA a cut
-CUTS = {
-    "contact": ((6, 0), None, "metal1", 0.3),
-    "via1": ((19, 0), "metal1", "metal2", 0.4),
-    "via2": ((29, 0), "metal2", "metal3", 0.4),
-    "via3": ((49, 0), "metal3", "metal4", 0.4),
-    "via4": ((66, 0), "metal4", "metal5", 0.4),
-    "topvia1": ((125, 0), "metal5", "topmetal1", 1.4),
-    "topvia2": ((133, 0), "topmetal1", "topmetal2", 10.0),
-}
-TEXT_DATATYPE = 25
-GATPOLY = (5, 0)
+CUTS = {name: (*layers.CUTS[name], ma) for name, ma in CUT_MA.items()}
 
 # Currents at trim code 31 on the 4 mA range, where full scale is 4.28 mA
 UNIT_MA = 4.28 / 255
@@ -87,7 +69,7 @@ CELL_UNITS = {**{f"u{index:02d}": 16 for index in range(15)}, "b8": 8, "b4": 4, 
 ALL_METALS = tuple(CONDUCTORS)
 VIA_STACK = ("metal2", "metal3", "metal4", "metal5")
 # net (a full match), conductors, current (mA), why
-CURRENTS = [
+ARRAY_CURRENTS = [
     *[(net, VIA_STACK + ("topmetal1", "topmetal2"), FULL_SCALE_MA, "the whole full scale, 4.28 mA, with margin")
       for net in ("ioutp", "ioutn", "calbus")],
     *[(net, ("metal1",), 16 * UNIT_MA, "switch rows, each one cell's, a unary cell at most")
@@ -99,10 +81,42 @@ CURRENTS = [
     *[(f"d_{cell}", ALL_METALS, units * UNIT_MA, f"drain of cell {cell}, {units} units")
       for cell, units in CELL_UNITS.items()],
 ]
-# The whole current enters at a pin, so each label of these nets lies on metal held to it
-PINS = {net: FULL_SCALE_MA for net in ("ioutp", "ioutn", "calbus", "vdda")}
-# nets that a cell_array drawing must have
-REQUIRED_NETS = ("ioutp", "ioutn", "calbus", "vdda", *[f"d_{cell}" for cell in CELL_UNITS])
+
+# bias_mirror draws about 0.3 mA in all: IREF and its copy, 100 uA each, the
+# master's 67 uA at trim code 31 on the 4 mA range and the bias branches
+BIAS_CURRENTS = [
+    ("vdda|vss", ALL_METALS, 0.5, "the block's whole supply current, about 0.3 mA, with margin"),
+    ("iref|iref_copy", ALL_METALS, 0.2, "IREF or its copy, 100 uA, with margin"),
+    ("vbp", ALL_METALS, 0.2, "the master's current, 67 uA at trim code 31 on the 4 mA range, with margin"),
+]
+
+# R_FS takes the whole full scale from the CAL bus to VSS, and each of its units
+# 1.07 mA at trim code 31 on any range
+COMPARATOR_CURRENTS = [
+    ("calbus|vss", ALL_METALS, FULL_SCALE_MA, "the whole full scale, 4.28 mA, with margin"),
+    ("fs_top[1-4]", ALL_METALS, 1.25, "one R_FS unit, 1.07 mA, with margin"),
+    ("vdda", ALL_METALS, 1.0, "the comparator's, mirror's and shifters' supply, about 0.4 mA, with margin"),
+]
+
+
+@dataclasses.dataclass
+class Block:
+    # net (a full match), conductors, current (mA), why
+    currents: list
+    # The whole current enters at a pin, so each label of these nets lies on metal held to it
+    pins: dict
+    # nets that its drawing must have
+    required: tuple
+
+
+BLOCKS = {
+    "cell_array": Block(ARRAY_CURRENTS, {net: FULL_SCALE_MA for net in ("ioutp", "ioutn", "calbus", "vdda")},
+                        ("ioutp", "ioutn", "calbus", "vdda", *[f"d_{cell}" for cell in CELL_UNITS])),
+    "bias_mirror": Block(BIAS_CURRENTS, {"vdda": 0.5, "vss": 0.5, "iref": 0.2, "iref_copy": 0.2},
+                         ("vdda", "vss", "iref", "iref_copy", "vbp")),
+    "trim_comparator": Block(COMPARATOR_CURRENTS, {"calbus": FULL_SCALE_MA, "vss": FULL_SCALE_MA},
+                             ("calbus", "vss", "vdda", "fs_top1", "fs_top2", "fs_top3", "fs_top4")),
+}
 
 
 class RuleError(Exception):
@@ -238,9 +252,9 @@ def required_width_um(conductor, current_ma, dbu):
     return max(least_um, current_ma / density, narrow_um + dbu)
 
 
-def current_of(net, conductor):
+def current_of(net, conductor, currents):
     """Current of the table row for this net and conductor, and its reason"""
-    rows = [(current, why) for pattern, conductors, current, why in CURRENTS
+    rows = [(current, why) for pattern, conductors, current, why in currents
             if re.fullmatch(pattern, net) and conductor in conductors]
     if not rows:
         raise RuleError(f"no current in the table for {conductor} of net {net}")
@@ -289,7 +303,7 @@ def polygon_index(polygons, point):
     return None
 
 
-def current_density(layout, cell):
+def current_density(layout, cell, block_name=None):
     """Paths of the table's nets that are too narrow or short of cuts for their current
 
     Returns the number of paths judged and a list of faults. A cut cluster is the
@@ -297,8 +311,11 @@ def current_density(layout, cell):
     the lesser of the two pieces' currents.
     """
     dbu = layout.dbu
+    block = BLOCKS.get(block_name or cell.name)
+    if block is None:
+        raise RuleError(f"no current table for block {block_name or cell.name}")
     nets = nets_of(layout, cell)
-    missing = [net for net in REQUIRED_NETS if net not in nets]
+    missing = [net for net in block.required if net not in nets]
     if missing:
         raise RuleError(f"no labelled net {', '.join(missing)}")
     lower = region(layout, cell, ACTIV) + region(layout, cell, GATPOLY)
@@ -306,7 +323,7 @@ def current_density(layout, cell):
     lower_polygons = list(lower.each())
     judged, faults = 0, []
     for net in sorted(nets):
-        if not any(re.fullmatch(pattern, net) for pattern, *_ in CURRENTS):
+        if not any(re.fullmatch(pattern, net) for pattern, *_ in block.currents):
             continue
         pieces = {}
         for conductor in CONDUCTORS:
@@ -314,7 +331,7 @@ def current_density(layout, cell):
             pieces[conductor] = list(metal.each())
             if metal.is_empty():
                 continue
-            current, why = current_of(net, conductor)
+            current, why = current_of(net, conductor, block.currents)
             width = required_width_um(conductor, current, dbu)
             judged += len(pieces[conductor])
             narrow = metal.width_check(round(width / dbu), False, db.Region.Projection)
@@ -329,7 +346,7 @@ def current_density(layout, cell):
                 high = polygon_index(pieces[above], centre)
                 clusters.setdefault((low, high), []).append(polygon.bbox())
             for (low, high), boxes in clusters.items():
-                currents = [current_of(net, above)[0]] + ([current_of(net, below)[0]] if below and low is not None else [])
+                currents = [current_of(net, above, block.currents)[0]] + ([current_of(net, below, block.currents)[0]] if below and low is not None else [])
                 current = min(currents)
                 needed = math.ceil(current / per_cut - 1e-9)
                 judged += 1
@@ -345,14 +362,14 @@ def current_density(layout, cell):
             continue
         for shape in cell.begin_shapes_rec(index).each():
             text = shape.shape().text
-            if text.string not in PINS:
+            if text.string not in block.pins:
                 continue
             judged += 1
-            held, _ = current_of(text.string, conductor)
-            if held < PINS[text.string]:
+            held, _ = current_of(text.string, conductor, block.currents)
+            if held < block.pins[text.string]:
                 position = shape.trans() * text.trans.disp
                 faults.append(f"pin {text.string} on {conductor} at ({position.x * dbu:.3f}, {position.y * dbu:.3f}) um: "
-                              f"the table holds this metal to {held:.3f} mA and a pin takes {PINS[text.string]:.3f} mA")
+                              f"the table holds this metal to {held:.3f} mA and a pin takes {block.pins[text.string]:.3f} mA")
     return judged, faults
 
 
@@ -361,14 +378,15 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure, where the GDS has several top cells")
     parser.add_argument("--check", action="store_true", help="exit 2 when a rule is broken")
-    parser.add_argument("--currents", action="store_true", help="also hold cell_array's DC paths to their currents")
+    parser.add_argument("--currents", action="store_true", help="also hold the block's DC paths to their currents")
+    parser.add_argument("--block", choices=sorted(BLOCKS), help="current table to use, by default the cell's name")
     arguments = parser.parse_args(argv)
     faults = []
     try:
         layout, cell = load(arguments.gds, arguments.cell)
         figures = measure(layout, cell)
         if arguments.currents:
-            figures["current_paths"], faults = current_density(layout, cell)
+            figures["current_paths"], faults = current_density(layout, cell, arguments.block)
             figures["current_faults"] = len(faults)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 * The IREF pin is also vbn, the gate line of every NMOS copy, because the
 * input diode takes its gate from the top of its cascode.
-.subckt bias_mirror vdda vddd vss iref range0 range1 vbp vbc vbnc
+.subckt bias_mirror vdda vddd vss iref range0 range1 vbp vbc vbnc iref_copy
 
 * RANGE decode on VDDD, no clock
 * range2 is RANGE_2 (2 mA or more), range1 itself is RANGE_4. The decode sits
@@ -32,17 +32,24 @@ XM2SP2 range2_h shift2_b vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps
 
 * Input diode, 51 units of 1.96 uA
 * W/L 1 keeps the units near 0.2 V of overdrive. 4u by 4u puts the copy of
-* IREF in trim_comparator within 0.5% sigma at ss_cold (816 um^2 a side, gm/Id
-* near 9 per volt). Every NMOS bias unit and its W 4u L 2u cascode share this
-* geometry, in trim_comparator too, so that their ratios hold.
+* IREF within 0.5% sigma at ss_cold (816 um^2 a side, gm/Id near 9 per volt).
+* Every NMOS bias unit and its W 4u L 2u cascode share this geometry, in
+* trim_comparator too, so that their ratios hold.
 XMN0 input_tail iref vss vss sg13_hv_nmos w=4u l=4u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN0C iref vbnc input_tail vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* IREF copy into R_REF, 51 units as the input diode
+* It sits here, beside the input diode, so that the two can share one centroid.
+* trim_comparator's CAL switch is its only load, so with CAL low the drain
+* falls and the copy carries nothing.
+XNC copy_low iref vss vss sg13_hv_nmos w=4u l=4u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCC iref_copy vbnc copy_low vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * NMOS cascode bias vbnc
 * an uncascoded copy feeds a PMOS mirror into a weak diode
 * The diode XMB4 at L 4u leaves the input cascode 0.1 V in saturation at ff_hot and the units
 * 0.15 V at ss_cold, so the input diode sees the copies' Vds
-* Four units, not two, because the IREF copy's cascode in trim_comparator lifts
+* Four units, not two, because the IREF copy's cascode lifts
 * vbnc by about 0.13 V as CAL turns it on. At two units vbnc came back with a
 * 270 ns time constant, too slow for the first bit of the search. XMB4 at W 2u
 * sits 6 mV lower than at 1u at tt.

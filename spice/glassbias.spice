@@ -13,12 +13,12 @@ XDRIVERS vdda vddd vss clk rst_n cal_on
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 swc switch_drivers
 
 * The IREF pin is the NMOS gate line vbn of every copy
-XBIAS vdda vddd vss iref range0 range1 vbp vbc vbnc bias_mirror
+XBIAS vdda vddd vss iref range0 range1 vbp vbc vbnc iref_copy bias_mirror
 XTRIM vdda vddd vss range0 range1 trim0 trim1 trim2 trim3 trim4 iref vbnc vbp trim_dac
 
 XARRAY vdda vss vbp vbc ioutp ioutn calbus
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 swc cell_array
 
-XCOMPARATOR vdda vddd vss calbus range0 range1 cal_on iref vbnc cmp trim_comparator
+XCOMPARATOR vdda vddd vss calbus range0 range1 cal_on iref vbnc iref_copy cmp trim_comparator
 .ends glassbias

@@ -1,6 +1,6 @@
 * trim_comparator
 
-.subckt trim_comparator vdda vddd vss calbus range0 range1 cal vbn vbnc cmp
+.subckt trim_comparator vdda vddd vss calbus range0 range1 cal vbn vbnc iref_copy cmp
 
 * CAL shifter to VDDA
 * static, cal_b_h is high while CAL is low and holds the block off
@@ -65,12 +65,9 @@ XRR8 ref7 ref8 vss rppd w=6u l=18.23u
 XRR9 ref8 ref9 vss rppd w=6u l=18.23u
 XRR10 ref9 vss vss rppd w=6u l=18.23u
 
-* IREF copy, 51 units as in the input diode
-* The pair of 816 um^2 a side holds the copy's ratio to IREF near 0.4% sigma
-* at ss_cold, against 0.5% in the trim budget.
-XNC copy_low vbn vss vss sg13_hv_nmos w=4u l=4u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNCC copy_drain vbnc copy_low vss sg13_hv_nmos w=4u l=2u m=51 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNCS pgate cal_h copy_drain vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* CAL switch of the IREF copy
+* The copy itself sits in bias_mirror beside the input diode.
+XNCS pgate cal_h iref_copy vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS mirror into R_REF
 * 500 um^2 a side at gm/Id near 3.6 per volt adds under 0.05% to the copy's

@@ -62,7 +62,7 @@ def test_check_fails_on_a_broken_rule_only(cases):
 
 
 def check_currents(path):
-    return subprocess.run([sys.executable, str(SCRIPT), "--check", "--currents", str(path)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), "--check", "--currents", "--block", "cell_array", str(path)], capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("name", list(generator().CURRENT_CASES))
