@@ -99,10 +99,6 @@ XMC2D vdda shift2_b vbc_high_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.3
 * weak diode, W/L 1/3
 XMCD vbc vbc vdda vdda sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Estimated wire loads
-XW1 iref vss cparasitic c=100f
-XW2 vbnc vss cparasitic c=100f
-
 * Rest state without VDDD
 * The block has its own detector, as switch_drivers does. The load's gate sits
 * on VDDD, so it is strong with VDDD absent and draws well under a microampere
