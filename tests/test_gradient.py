@@ -132,3 +132,64 @@ def test_stress_puts_the_gate_above_vbp():
 def test_netlist_without_readable_length_fails():
     with pytest.raises(gradient.GradientError, match="no readable l="):
         gradient.read_devices(["X0 a vbp vdda vdda sg13_hv_pmos w=2.7u"])
+
+
+def test_drawn_devices_read_at_their_gates(tmp_path):
+    layout, path = two_units(tmp_path)
+    drawn = gradient.read_drawn(path)
+    sources = sorted((device for device in drawn if device.l_um == pytest.approx(0.9)), key=lambda device: device.x)
+    assert len(sources) == 2
+    # the bare units have no well or thick oxide, so their model is not checked here
+    assert [device.w_um for device in sources] == pytest.approx([2.7, 2.7])
+    gate_x = sum(layout.SOURCE_GATE) / 2
+    assert [device.x for device in sources] == pytest.approx([gate_x, layout.PITCH_X + gate_x])
+    # the internal node of the first unit carries its label
+    assert "unit_r00c00" in sources[0].ends
+
+
+FLAT = """X0 copy_low iref vss vss sg13_hv_nmos w=4u l=4u pre_layout=0
+X1 input_tail iref vss vss sg13_hv_nmos w=4u l=4u pre_layout=0
+X2 vss iref copy_low vss sg13_hv_nmos w=4u l=4000n pre_layout=0
+X3 ref_top ref1 vss rppd w=6u l=18.23u pre_layout=0
+X4 fs_sense first_minus tail vdda sg13_hv_pmos w=20u l=0.5u""".split("\n")
+
+
+def drawn_device(model, gate, ends, x, y=0.0, w=4.0, l=4.0):
+    return gradient.Drawn(model, w, l, gate, frozenset(ends), x, y)
+
+
+def test_flat_lines_read_for_mos_and_rppd():
+    flat = gradient.read_flat(FLAT)
+    assert [device.name for device in flat] == ["X0", "X1", "X2", "X3", "X4"]
+    assert flat[2].l_um == pytest.approx(4.0) and flat[2].ends == frozenset(("vss", "copy_low"))
+    assert flat[3].model == "rppd" and flat[3].gate == "" and flat[3].ends == frozenset(("ref_top", "ref1"))
+    assert flat[4].gate == "first_minus"
+
+
+def test_pair_by_nets_and_counts():
+    drawn = [drawn_device("sg13_hv_nmos", "iref", ("copy_low", "vss"), x) for x in (1.0, 9.0)]
+    drawn.append(drawn_device("sg13_hv_nmos", "iref", ("input_tail", "vss"), 5.0))
+    pairs = gradient.pair(drawn, gradient.read_flat(FLAT), lambda device: device.model == "sg13_hv_nmos")
+    assert [(flat.name, place.x) for flat, place in pairs] == [("X0", 1.0), ("X1", 5.0), ("X2", 9.0)]
+    with pytest.raises(gradient.GradientError, match="2 netlist and 1 drawn"):
+        gradient.pair(drawn[1:], gradient.read_flat(FLAT), lambda device: device.model == "sg13_hv_nmos")
+
+
+def test_places_scaled_to_one():
+    devices = [drawn_device("rppd", "", ("a", "b"), x, y) for x, y in ((0.0, 2.0), (10.0, 2.0), (5.0, 6.0))]
+    places = gradient.scaled_places(devices)
+    assert [value for place in places for value in place] == pytest.approx([-1, -1, 1, -1, 0, 1])
+
+
+def test_threshold_stress_signs_and_length_scaling():
+    flat = gradient.read_flat(FLAT)
+    nmos = (flat[0], None)
+    pmos = (flat[4], None)
+    lines = gradient.stress_threshold(FLAT, [nmos, pmos], [2.0, 3.0])
+    # the NMOS gate 2 mV under iref, the PMOS gate 3 mV over first_minus
+    assert lines[0].split("\n") == ["X0 copy_low gradient_0 vss vss sg13_hv_nmos w=4u l=4u pre_layout=0", "VGRADIENT_0 gradient_0 iref -0.002"]
+    assert lines[4].split("\n")[1] == "VGRADIENT_1 gradient_1 first_minus 0.003"
+    scaled = gradient.stress_length(FLAT, [(flat[3], None)], [1.0])
+    assert scaled[3] == "X3 ref_top ref1 vss rppd w=6u l=18.4123u pre_layout=0"
+    with pytest.raises(gradient.GradientError):
+        gradient.stress_length(FLAT, [nmos], [1.0])
