@@ -35,20 +35,21 @@ build/spice/cell_array.spice: $(CENTROID) glassbias/centroid.py
 array: build/spice/cell_array.spice
 	cp $< spice/cell_array.spice
 
-# drawn cell_array, for DRC, LVS, extraction and the gradient bench
-layout: build/gds/cell_array.gds
+# drawn blocks, for DRC, LVS, extraction and the gradient benches
+DRAWN := cell_array bias_mirror trim_comparator
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
-# LU.b, wide-line spacing and current density on the drawn array, by the project's own script
+# LU.b, wide-line spacing and current density on every drawn block, by the project's own script
 .PHONY: rules
-rules: build/gds/cell_array.gds
-	$(PYTHON) layout/rules.py --check --currents $<
+rules: $(DRAWN:%=build/gds/%.gds)
+	for gds in $^; do $(PYTHON) layout/rules.py --check --currents $$gds || exit 1; done
 
-# picture of the drawn array for the documents
-picture: build/gds/cell_array.gds
-	$(PYTHON) layout/picture.py $< doc/cell_array.png
+# pictures of the drawn blocks for the documents
+picture: $(DRAWN:%=build/gds/%.gds)
+	for block in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$block.gds doc/$$block.png || exit 1; done
 
 rtl: build/rtl/dac_logic.vvp
 
@@ -63,7 +64,7 @@ LOGIC_FLOW := build/logic_flow/power_mw.txt
 logic-flow: $(LOGIC_FLOW)
 
 $(LOGIC_FLOW): rtl/dac_logic.sv build/rtl/centroid.svh glassbias/stimulus.py flow/logic_flow.py $(wildcard flow/dac_logic/*)
-	$(PYTHON) flow/logic_flow.py -j 2
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PYTHON) flow/logic_flow.py -j 2
 
 main: all
 	signoff sim signoff/glassbias.toml function --corner tt
@@ -71,16 +72,19 @@ main: all
 tools:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12 matplotlib==3.10.0
 
-# The drawn array's run is mostly serial DRC and LVS, so it runs beside the
-# whole DAC's and its report follows.
+# The drawn blocks' runs are mostly serial DRC and LVS, so they run one after
+# another beside the whole DAC's, and their reports follow.
 test: all tools
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
-	signoff run signoff/cell_array.toml > build/cell_array_signoff.log 2>&1 & array=$$!; \
+	rm -f build/drawn_failed; \
+	for block in $(DRAWN); do \
+	  signoff run signoff/$$block.toml > build/$${block}_signoff.log 2>&1 || echo $$block >> build/drawn_failed; \
+	done & drawn=$$!; \
 	signoff run signoff/glassbias.toml; glassbias=$$?; \
-	wait $$array; array_status=$$?; \
-	echo; cat build/cell_array_signoff.log; \
-	test $$glassbias -eq 0 && test $$array_status -eq 0
+	wait $$drawn; \
+	for block in $(DRAWN); do echo; cat build/$${block}_signoff.log; done; \
+	test $$glassbias -eq 0 && test ! -e build/drawn_failed
 
 # CPU time of one run of each bench at one corner, for the design review
 # make timing CORNER=ss_cold JOBS=3
