@@ -42,6 +42,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
+build/gds/bias_mirror.gds: layout/bias_mirror.py glassbias/layers.py | tools
+	$(PYTHON) layout/bias_mirror.py
+
 # LU.b, wide-line spacing and current density on every drawn block, by the project's own script
 .PHONY: rules
 rules: $(DRAWN:%=build/gds/%.gds)

@@ -73,7 +73,7 @@ TRACK_LEFT = PITCH_X - 0.3
 # Current density, SG13G2 Process Specification, section 2.15 (Maximum Current
 # Densities, 11 years at 105 C). The block draws about 0.3 mA, so VDDA and VSS are
 # held to 0.5 mA: their Metal1 0.5 um wide and two cuts at each joint. IREF, its
-# copy and VBP carry 0.1 mA, which minimum lines and one cut carry.
+# copy and VBP carry at most 0.1 mA, which minimum lines and one cut carry.
 RAIL_M1 = 0.5
 RAIL_NETS = ("vdda", "vss")
 BUS_PITCH = 0.6
@@ -379,18 +379,27 @@ def bounds(boxes):
     return total
 
 
-def channel(drawing, nets, top, left, right):
-    """One Metal3 line a net, from the top down; returns each line's centre"""
-    centres = {}
+def routed(devices, rails):
+    """Nets that the channel carries for these devices, in order"""
+    nets = []
+    for _, _, parts in devices:
+        for part in parts:
+            net = part[1] if isinstance(part, tuple) else part
+            if net and net not in rails and net not in LOCAL and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def channel_lines(nets, top):
+    """Centre and width of one Metal3 line a net, from the top down, and the channel's bottom"""
+    lines = {}
     y = top
     for net in nets:
-        width = WIDE_LINE if net in RAIL_NETS else 0.2
-        y -= width / 2 + (0.05 if net in RAIL_NETS else 0)
-        centres[net] = y
-        drawing.box(METAL[3], left, y - width / 2, right, y + width / 2)
-        drawing.label(3, net, left + 0.3, y)
-        y -= width / 2 + CHANNEL_PITCH - 0.2 + (0.05 if net in RAIL_NETS else 0)
-    return centres, y + CHANNEL_PITCH - 0.2
+        width, margin = (WIDE_LINE, 0.05) if net in RAIL_NETS else (0.2, 0.0)
+        y -= width / 2 + margin
+        lines[net] = (y, width)
+        y -= width / 2 + margin + CHANNEL_PITCH - 0.2
+    return lines, y
 
 
 def reach(drawing, net, x, y, line_y, doubled):
@@ -434,27 +443,25 @@ def draw(rows):
     drawing.box(METAL[1], ring_right, TIE[0], low_end + 0.6, TIE[1])
     tie(drawing, low_left - 0.6, TIE[0], low_end + 0.6, TIE[1])
 
-    # channel under the NMOS row
+    # channel under the NMOS row, with the nets that leave the group
+    leaving = [drain for _, drain in UNITS.values()] + ["vbnc"]
+    nets = list(dict.fromkeys(["vdda", "vddd", *routed(NMOS_ROW + NMOS_LOW, ("vss",)), *routed(PMOS_ROW, ("vdda",)),
+                               *routed(PMOS_LOW, ("vddd",)), *leaving]))
     channel_top = min(box.bottom for box in nmos + nmos_low) - 0.57 - 0.5
-    nets = ["vdda", "vddd"] + [net for net in dict.fromkeys(net for net, *_ in drawing.terminals) if net not in ("vdda", "vddd")]
-    pmos_nets = [part if not isinstance(part, tuple) else part[1] for _, _, parts in PMOS_ROW + PMOS_LOW for part in parts]
-    nets += [net for net in dict.fromkeys(pmos_nets) if net and net not in nets and net not in ("vdda", "vddd", *LOCAL)]
-    nets += [net for net in ("iref", "iref_copy", "vbp", "vbc", "vbnc", "bias_p", "leg_high_drain", "leg_middle_drain",
-                             "vbc_high_drain") if net not in nets]
-    pmos_width = max(width for _, width, _ in PMOS_ROW + PMOS_LOW)
-    right = None  # set once the rows are drawn
+    lines_at, channel_bottom = channel_lines(nets, channel_top)
+    centres = {net: y for net, (y, _) in lines_at.items()}
 
-    # PMOS row under the channel, its sources on the VDDA rail; placed after the channel's height is known
-    channel_height = sum((WIDE_LINE + 0.1 if net in RAIL_NETS else 0.2) + CHANNEL_PITCH - 0.2 for net in nets)
-    channel_bottom = channel_top - channel_height
-    pmos_bottom = channel_bottom - 0.5 - 0.57 - pmos_width
+    # PMOS row under the channel, its sources on the VDDA rail
+    pmos_bottom = channel_bottom - 0.5 - 0.57 - max(width for _, width, _ in PMOS_ROW + PMOS_LOW)
     rail = (pmos_bottom - 1.8, pmos_bottom - 0.8)
-    vdda_rail, vddd_rail = sum(rail) / 2, sum(rail) / 2
-    pmos = row(drawing, PMOS_ROW, pmos_left, pmos_bottom, 1, {"vdda": vdda_rail})
-    pmos_low = row(drawing, PMOS_LOW, pmos_low_left, pmos_bottom, 1, {"vddd": vddd_rail})
+    rail_y = sum(rail) / 2
+    pmos = row(drawing, PMOS_ROW, pmos_left, pmos_bottom, 1, {"vdda": rail_y})
+    pmos_low = row(drawing, PMOS_LOW, pmos_low_left, pmos_bottom, 1, {"vddd": rail_y})
 
     right = max(bounds(pmos_low).right, low_end, buses_right) + 3.0
-    centres, _ = channel(drawing, nets, channel_top, -1.05, right)
+    for net, (y, width) in lines_at.items():
+        drawing.box(METAL[3], -1.05, y - width / 2, right, y + width / 2)
+        drawing.label(3, net, -0.75, y)
 
     # wells, rails and their ties
     hv = bounds(pmos)
@@ -462,7 +469,7 @@ def draw(rows):
     drawing.box(NWELL, *well)
     tie(drawing, well[0] + 0.7, rail[0], well[2] - 0.7, rail[1], implant=False)
     drawing.box(METAL[1], -1.05, rail[0], well[2] - 0.7, rail[1])
-    drawing.label(1, "vdda", -0.8, vdda_rail, pin=True, size=(0.4, 0.8))
+    drawing.label(1, "vdda", -0.8, rail_y, pin=True, size=(0.4, 0.8))
     lv = bounds(pmos_low)
     vddd_x = max(lv.right, low_end) + 1.0
     low_well = (lv.left - 0.8, rail[0] - 0.3, vddd_x + 1.0, lv.top + 0.8)
@@ -476,7 +483,7 @@ def draw(rows):
 
     # rails up to their channel lines: VDDA at the left, VDDD at the right of its well
     pieces = []
-    for net, x, rail_y in (("vdda", -0.5, vdda_rail), ("vddd", vddd_x, vddd_rail)):
+    for net, x in (("vdda", -0.5), ("vddd", vddd_x)):
         for offset in (-0.205, 0.205):
             drawing.via(1, x, rail_y + offset)
         pieces.append((net, reach(drawing, net, x, rail_y - 0.205, centres[net], net in RAIL_NETS)))
@@ -500,8 +507,7 @@ def draw(rows):
         drawing.label(3, net, right - 0.3, centres[net], pin=True, size=(0.5, 0.2))
 
     # thick gate oxide over every 3.3 V device, clear of the 1.2 V ones
-    thick = db.Region(db.DBox(-2.0, rail[0] - 1.5, low_left - 1.0, group_top + 1.0).to_itype(0.001))
-    drawing.top.shapes(drawing.layout.layer(*THICKOX)).insert(thick)
+    drawing.box(THICKOX, -1.35, well[1], low_left - 1.0, group_top + 0.3)
     return drawing
 
 
