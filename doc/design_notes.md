@@ -197,3 +197,10 @@ The model bench's testbench declared RANGE in the same `logic` list as CLK and R
 
 ## Operating points of the copy and offset benches
 The copy bench of 64 bias_mirror and trim_comparator pairs failed its operating point at ss_cold in sample 2 once the 2 mA range was built, after gmin and source stepping. Its deck now sets rshunt to 1e12 ohm as the other decks do. Sample 1 gives the same spread of 0.4259% with and without it. The comparator offset bench failed its operating point the same way at ss_cold on the 2 mA range in sample 18 of 32 (a singular node inside an R_FS resistor), and it sets rshunt too. Its 1 mA figures moved by at most 0.0002 mV.
+
+## The drawn bias_mirror
+LVS refuses an ideal element, so the estimated wire loads on IREF and VBNC left the schematic once the block was drawn, and its extraction now carries the wiring. The VBNC bias units XMB1 have no cascode in the schematic, but each drawn unit keeps the unit geometry's cascode gate so that it matches the others. With that gate on VBNC, LVS counted 30 devices against 29, because it drops only a dummy whose terminals all sit on one net, so the extra gate is tied to bias_p with its source and drain. The first DRC run found the side ties' contacts merged with the row ties' into contact bars, a 0.3 um drain column under Metal1's minimum area, two via2 on VDDD's 0.2 um line and a one-row Metal4 bus under its minimum area. Side ties take contacts only between the rows, short columns are at least 0.42 um long, VDDD uses one via there and buses are at least 0.72 um long.
+
+A checkerboard of the input diode and the copy with every other kind point-symmetric cannot give the two 51-unit sets equal counts and centroids on an 11 by 13 grid, since the grid's parity leaves one unit over. The copy is now the input diode turned 180 degrees about the centre, so the two share centroid and second moments, and two swaps next to the centre column zero the centroid.
+
+The first gradient bench of the block applied the gradient in both of its operating points, so the figures with and without it were both 0.0242% at tt. The stressed netlist holds the gradient's source on the line after its device, and the bench now scales those sources by a parameter that the second operating point sets to zero.
