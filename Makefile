@@ -35,20 +35,25 @@ build/spice/cell_array.spice: $(CENTROID) glassbias/centroid.py
 array: build/spice/cell_array.spice
 	cp $< spice/cell_array.spice
 
-# drawn cell_array, for DRC, LVS, extraction and the gradient bench
-layout: build/gds/cell_array.gds
+# drawn blocks, for DRC, LVS, extraction and the gradient benches
+layout: build/gds/cell_array.gds build/gds/trim_comparator.gds
 
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
-# LU.b, wide-line spacing and current density on the drawn array, by the project's own script
-.PHONY: rules
-rules: build/gds/cell_array.gds
-	$(PYTHON) layout/rules.py --check --currents $<
+build/gds/trim_comparator.gds: layout/trim_comparator.py glassbias/layers.py | tools
+	$(PYTHON) layout/trim_comparator.py
 
-# picture of the drawn array for the documents
-picture: build/gds/cell_array.gds
-	$(PYTHON) layout/picture.py $< doc/cell_array.png
+# LU.b, wide-line spacing and current density on the drawn blocks, by the project's own script
+.PHONY: rules
+rules: build/gds/cell_array.gds build/gds/trim_comparator.gds
+	$(PYTHON) layout/rules.py --check --currents build/gds/cell_array.gds
+	$(PYTHON) layout/rules.py --check --currents build/gds/trim_comparator.gds --block trim_comparator
+
+# pictures of the drawn blocks for the documents
+picture: build/gds/cell_array.gds build/gds/trim_comparator.gds
+	$(PYTHON) layout/picture.py build/gds/cell_array.gds doc/cell_array.png
+	$(PYTHON) layout/picture.py build/gds/trim_comparator.gds doc/trim_comparator.png --pixels 600
 
 rtl: build/rtl/dac_logic.vvp
 

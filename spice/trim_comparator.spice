@@ -145,11 +145,6 @@ XNCBS comparator_bias cal_h bias_drain vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad
 XPCB comparator_bias comparator_bias vdda vdda sg13_hv_pmos w=16u l=5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XPOFF4 comparator_bias cal_h vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Estimated wire loads
-XW1 fs_sense vss cparasitic c=50f
-XW2 ref_top vss cparasitic c=50f
-XW3 calbus vss cparasitic c=100f
-
 * Rest state without VDDD
 * The block has its own detector, as switch_drivers does. The load's gate sits
 * on VDDD, so it is strong with VDDD absent and draws well under a microampere
