@@ -42,6 +42,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/cell_array.gds: layout/cell_array.py $(CENTROID) glassbias/centroid.py | tools
 	$(PYTHON) layout/cell_array.py
 
+build/gds/trim_comparator.gds: layout/trim_comparator.py glassbias/layers.py | tools
+	$(PYTHON) layout/trim_comparator.py
+
 build/gds/bias_mirror.gds: layout/bias_mirror.py glassbias/layers.py | tools
 	$(PYTHON) layout/bias_mirror.py
 
