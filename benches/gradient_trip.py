@@ -55,15 +55,6 @@ def number(name):
         raise BenchError(f"{name} is not a number: {os.environ[name]}")
 
 
-def row_places(devices):
-    """Places of a group drawn in one row: x scaled to -1 and +1 as gradient.scaled_places scales it, y at 0"""
-    xs = [device.x for device in devices]
-    low, high = min(xs), max(xs)
-    if not high > low:
-        raise BenchError(f"{len(devices)} resistor units at one place")
-    return [(2 * (x - low) / (high - low) - 1, 0.0) for x in xs]
-
-
 def stressed(lines, layout, parameters, folder):
     """The netlist with the resistor and MOS gradients, and a list of each stressed device's place and step"""
     drawn = gradient.read_drawn(layout)
@@ -75,11 +66,8 @@ def stressed(lines, layout, parameters, folder):
         raise BenchError(f"{len(resistors)} resistor units and {len(transistors)} matched transistors paired, "
                          f"expected {RESISTOR_COUNT} and {MOS_COUNT}")
     angle = parameters["angle_deg"]
-    units = [drawn_unit for _, drawn_unit in resistors]
-    if len({round(unit.y, 3) for unit in units}) > 1:
-        resistor_places = gradient.scaled_places(units)
-    else:
-        resistor_places = row_places(units)
+    # one row, so every unit lies at y = 0
+    resistor_places = gradient.scaled_places([drawn_unit for _, drawn_unit in resistors])
     resistor_steps = [gradient.resistor_step_pct(x, y, parameters["resistor_linear_pct"], parameters["resistor_quadratic_pct"], angle)
                       for x, y in resistor_places]
     mos_places = gradient.scaled_places([drawn_device for _, drawn_device in transistors])

@@ -407,16 +407,19 @@ def pair(drawn, flat, selected):
 
 
 def scaled_places(devices):
-    """Places scaled so that the outermost devices lie at -1 and +1 on each axis"""
+    """Places scaled so that the outermost devices lie at -1 and +1 on each axis.
+
+    A group drawn in one row or one column lies at 0 across it.
+    """
     if len(devices) < 2:
         raise GradientError(f"{len(devices)} devices, too few to scale")
     scaled = []
     for axis in ("x", "y"):
         values = [getattr(device, axis) for device in devices]
         low, high = min(values), max(values)
-        if not high > low:
-            raise GradientError(f"every device lies at {axis} = {low:g} um")
-        scaled.append([2 * (value - low) / (high - low) - 1 for value in values])
+        scaled.append([2 * (value - low) / (high - low) - 1 if high > low else 0.0 for value in values])
+    if not any(any(values) for values in scaled):
+        raise GradientError(f"all {len(devices)} devices lie at one place")
     return list(zip(*scaled))
 
 

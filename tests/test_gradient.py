@@ -193,3 +193,11 @@ def test_threshold_stress_signs_and_length_scaling():
     assert scaled[3] == "X3 ref_top ref1 vss rppd w=6u l=18.4123u pre_layout=0"
     with pytest.raises(gradient.GradientError):
         gradient.stress_length(FLAT, [nmos], [1.0])
+
+
+def test_places_of_one_row_lie_at_zero_across_it():
+    devices = [drawn_device("rppd", "", ("a", "b"), x, 3.0) for x in (0.0, 5.0, 10.0)]
+    places = gradient.scaled_places(devices)
+    assert [value for place in places for value in place] == pytest.approx([-1, 0, 0, 0, 1, 0])
+    with pytest.raises(gradient.GradientError, match="one place"):
+        gradient.scaled_places([drawn_device("rppd", "", ("a", "b"), 1.0, 1.0)] * 2)
