@@ -204,3 +204,10 @@ LVS refuses an ideal element, so the estimated wire loads on IREF and VBNC left 
 A checkerboard of the input diode and the copy with every other kind point-symmetric cannot give the two 51-unit sets equal counts and centroids on an 11 by 13 grid, since the grid's parity leaves one unit over. The copy is now the input diode turned 180 degrees about the centre, so the two share centroid and second moments, and two swaps next to the centre column zero the centroid.
 
 The first gradient bench of the block applied the gradient in both of its operating points, so the figures with and without it were both 0.0242% at tt. The stressed netlist holds the gradient's source on the line after its device, and the bench now scales those sources by a parameter that the second operating point sets to zero.
+
+## The drawn trim_comparator
+As in bias_mirror, LVS refuses the estimated wire loads, so they left the schematic. The first DRC run found the input pair's source strip 0.15 um past its row's pSD, where it formed an abutted n-well tie, Metal2 stubs that started at their via centres, resistor head contacts with no poly margin at the ends, 1.2 V gate pads 0.1 um from the rail and a VDDD via pad touching the next bus line. The pSD now starts 0.8 um left of the row, stubs start 0.145 um before their via, head contacts sit 0.07 um in, first gates sit 0.4 um from the strip and the supply buses leave room for their pads.
+
+The first copy of the planted fault shorted fs_top2 to fs_top3, since both force lines into one 40 um switch were clamped to the same x when their heads lay beyond it. LVS and the rule check both found it, and each drain of a switch now takes its own half.
+
+The first trip bench swept the CAL bus coarsely and then finely near the trip. On the faulty layout at tt on the 4 mA range the second sweep's first point stalled, ngspice fell back to a transient operating point for 2.5 minutes and left the copy's current 0.035% off. One fine sweep at reltol 1e-5 stalled the same way at the VDDD shifter's fold at the trip at ss_cold. The bench now runs one sweep over 3% either side in steps of 0.01% at reltol 1e-4, which reads the trip to 0.005%, and fails any run that needed the transient fallback. By hand at tt on the extraction, reltol from 1e-4 to 1e-7 gave the same trip to six digits.
