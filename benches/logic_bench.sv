@@ -21,6 +21,8 @@ module logic_bench;
   localparam int SEARCH_CYCLES = BITS * BIT_CYCLES;
   // start edge and two cycles of range acceptance
   localparam int SEARCH_SLACK = 3;
+  // RANGE change to the edge that accepts it
+  localparam int ACCEPT_EDGES = 2;
   localparam int WATCHDOG_CYCLES = 40000;
   localparam real STEP = 0.005;
   localparam int RANGES = 3;
@@ -233,21 +235,30 @@ module logic_bench;
   endtask
 
   // One range of the production trim, started by CAL rising or, with CAL
-  // already high, by a RANGE change. The range's loaded code and its low
-  // TRIM_DONE are read once the range is accepted, before the search takes
-  // over at the next clock, and the found code is held for the given cycles.
+  // already high, by a RANGE change. After a RANGE change the earlier range's
+  // code and high TRIM_DONE hold until the edge that accepts the new range.
+  // The range's loaded code and its low TRIM_DONE are read on that edge,
+  // before the search takes over at the next clock, and the found code is held
+  // for the given cycles.
   task automatic trim_next(input logic [1:0] code, input int loaded, input real error_pct, input string where,
                            input int hold, output int found);
-    int passed, waited;
+    int passed, waited, earlier, held_cycles;
     string which;
     which = $sformatf("%s, %s range", where, range_name(code));
     if (cal) begin
-      select(code);
-      check(trim === 5'(loaded) && trim_done === 1'b0,
-            $sformatf("%s: TRIM %0d and TRIM_DONE %b once the range is accepted, loaded %0d", which, trim, trim_done,
-                      loaded));
+      earlier = trim;
+      range = code;
+      held_cycles = 0;
+      count_held(earlier, 1, ACCEPT_EDGES - 1, held_cycles);
+      check(held_cycles == ACCEPT_EDGES - 1,
+            $sformatf("%s: TRIM %0d with TRIM_DONE high in %0d of %0d cycles after the RANGE change", which, earlier,
+                      held_cycles, ACCEPT_EDGES - 1));
       cycles(1);
-      passed = 3;
+      check(trim === 5'(loaded) && trim_done === 1'b0,
+            $sformatf("%s: TRIM %0d and TRIM_DONE %b %0d edges after the RANGE change, loaded %0d", which, trim,
+                      trim_done, ACCEPT_EDGES, loaded));
+      cycles(1);
+      passed = ACCEPT_EDGES + 1;
     end else begin
       select(code);
       check(trim === 5'(loaded) && trim_done === 1'b0,

@@ -15,7 +15,7 @@ def bench():
 
 def bench_output(failed_search=0, failed_code_path=0):
     cases = {"search": (216, failed_search), "range_change": (7, 0), "load_during_search": (5, 0),
-             "cal_cut_short": (14, 0), "production_trim": (87, 0), "range_skew": (36, 0),
+             "cal_cut_short": (14, 0), "production_trim": (93, 0), "range_skew": (36, 0),
              "load_after_range_change": (37, 0), "range_code_3": (16, 0), "tester_access": (17, 0),
              "code_path": (4352, failed_code_path)}
     lines = [f"FAIL search: range 0, error 7.0%: code {index}, ideal 3" for index in range(failed_search)]
@@ -28,8 +28,8 @@ def bench_output(failed_search=0, failed_code_path=0):
 
 def test_bench_counts():
     logic_sim = bench()
-    assert logic_sim.parse_bench(bench_output()) == (0, 4787)
-    assert logic_sim.parse_bench(bench_output(failed_search=3, failed_code_path=1)) == (4, 4787)
+    assert logic_sim.parse_bench(bench_output()) == (0, 4793)
+    assert logic_sim.parse_bench(bench_output(failed_search=3, failed_code_path=1)) == (4, 4793)
 
 
 def test_bench_counts_that_disagree():
@@ -49,7 +49,7 @@ def test_bench_garbled_and_cut_short():
     with pytest.raises(logic_sim.LogicSimError, match="code_path"):
         logic_sim.parse_bench(bench_output().replace("case code_path checks 4352 failures 0\n", ""))
     with pytest.raises(logic_sim.LogicSimError, match="production_trim"):
-        logic_sim.parse_bench(bench_output().replace("case production_trim checks 87 failures 0\n", ""))
+        logic_sim.parse_bench(bench_output().replace("case production_trim checks 93 failures 0\n", ""))
     with pytest.raises(logic_sim.LogicSimError, match="no logic_sim.failures"):
         logic_sim.parse_bench(bench_output().replace("logic_sim.failures = 0\n", ""))
     with pytest.raises(logic_sim.LogicSimError, match="twice"):
@@ -58,7 +58,7 @@ def test_bench_garbled_and_cut_short():
         logic_sim.parse_bench(bench_output().replace("case range_skew checks 36 failures 0\n", ""))
     with pytest.raises(logic_sim.LogicSimError, match="no check"):
         logic_sim.parse_bench(bench_output().replace("checks 7 failures", "checks 0 failures")
-                              .replace("logic_sim.checks = 4787", "logic_sim.checks = 4780"))
+                              .replace("logic_sim.checks = 4793", "logic_sim.checks = 4786"))
 
 
 def test_reset_counts():

@@ -87,7 +87,7 @@ The trim compares the array's full scale, steered through the CAL bus into an rp
 2. Set RANGE to 0 for the 1 mA range, wait two cycles and raise CAL. The search starts on the rising edge, clears TRIM_DONE and tries one bit every 64 cycles, MSB first, keeping a bit where CMP is low. Both outputs carry nothing while CAL is high.
 3. Hold CAL high until TRIM_DONE rises, about 320 cycles after the edge (3.2 us at 100 MHz). A CAL falling edge before then aborts the search and keeps the stored code.
 4. Read TRIM[4:0] and store it as the 1 mA code. While CAL stays high the comparator stays on, so the tester may load codes with TRIM_SET and TRIM_LOAD and read CMP to check the decision at neighbouring codes.
-5. Set RANGE to 1 with CAL still high. Once the logic accepts the new range it starts a search on it, or restarts one that runs, and TRIM_DONE stays low until that search completes. Wait for TRIM_DONE, read TRIM and store it as the 2 mA code.
+5. Set RANGE to 1 with CAL still high. Once the logic accepts the new range it starts a search on it, or restarts one that runs, and TRIM_DONE stays low until that search completes. TRIM_DONE falls and TRIM shows the new range's stored code on the second rising CLK edge after RANGE changes, and the first trial code follows on the third. Wait for TRIM_DONE, read TRIM and store it as the 2 mA code.
 6. Set RANGE to 2 and do the same for the 4 mA code. The registers of the other ranges keep their codes.
 7. Drop CAL.
 
