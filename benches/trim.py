@@ -143,7 +143,10 @@ VCODE code 0 255
 * rshunt as in the clocked decks. Without it the operating point of a trial
 * code ran on for 30 minutes in the transient fallback with fast MOS, cold or
 * at the low supplies.
-.option reltol=1e-6 abstol=1e-12 vntol=1e-8 klu rshunt=1e12
+* reltol 1e-4, not 1e-6, because a trial code that leaves the comparator
+* input a fraction of a millivolt from its trip keeps its second stage linear,
+* and Newton then stalled on the decision node with fast MOS at 95 C and 3.0 V.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-8 klu rshunt=1e12
 .control
 {control(vddd)}
 .endc
