@@ -318,7 +318,7 @@ Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. 
      - 0.023, 0.044 and 0.309
      - 2.49, 2.22 and 1.78
      - 52.5, 38.3 and 24.4
-     - none, 0.434 and 0.425
+     - 0.438, 0.434 and 0.425
    * - ss MOS, bcs resistors and capacitors, 95 C, VDDA 3.0 V
      - 0.020, 0.047 and 0.434
      - 3.02, 2.69 and 2.32
@@ -330,7 +330,7 @@ Every sample is monotonic, and the worst INL keeps about half of the 1 LSB row. 
      - 57.3, 47.1 and 33.0
      - 0.319, 0.354 and 0.323
 
-Every droop and settling time meets its row. The droop and settling figures of the 1 mA and 4 mA ranges equal those of the run on commit bd2898d to the digits shown, and the 2 mA range lies between them. Eleven of the twelve trim runs trim to within 0.47% of full scale. At ff, 95 C and 3.0 V on the 1 mA range the trim bench's first steer sweep stops short in all four attempts, so that run gives no figure, and signoff/pending lists it. It trimmed to code 15 and 0.442% there before the trim deck took rshunt (design notes). The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), and the overshoot of the step down is within 1.7 points of the step up's at every crossing.
+Every droop and settling time meets its row. The droop and settling figures of the 1 mA and 4 mA ranges equal those of the run on commit bd2898d to the digits shown, and the 2 mA range lies between them. Every trim run trims to within 0.47% of full scale. The trim column is a rerun of the trim bench alone on commit bb13f35, with the trim deck at reltol 1e-4, and it gives the earlier figures at the other eleven crossings. At ff, 95 C and 3.0 V on the 1 mA range the deck at reltol 1e-6 had stalled on the comparator's decision node and given no figure (row 41). The glitch at the crossings is at most 0.22 pC with a reversed peak of 0.95 mA (fast MOS with wcs passives, cold), and the overshoot of the step down is within 1.7 points of the step up's at every crossing.
 
 ``make comparator-offset`` ran the comparator alone with its bias mirror, CAL high, at ss_cold on each range with 32 fixed-seed samples on commit ea75a19, and took the input difference at which CMP trips. The trim budget allows 5 mV. The deck sets rshunt, since one sample on the 2 mA range failed its operating point without it, and the 1 mA figures moved by 0.0002 mV at most.
 

@@ -152,7 +152,7 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 
 Four of the 32 samples are above the 0.3 LSB stretch goal for DNL.
 
-The blocks were also run with nominal devices at the four crossings of the specification's ranges (`make crossings` on the circuits of commit e132516, schematic array). Every crossing meets the compliance and settling rows on each range. The largest droop is 0.434 LSB on the 4 mA range with ss MOS, bcs passives, 95 C and 3.0 V, and the longest settling 3.02 ns at the same crossing on the 1 mA range. The largest overshoot is 61% of full scale on the 1 mA range with ss MOS, -40 C and 3.6 V. Eleven of the twelve trim runs trim to within 0.47% of full scale. The trim bench gives no figure with ff MOS, 95 C and 3.0 V on the 1 mA range, where its steer sweep stops short, and that run stays open. The design review gives each crossing.
+The blocks were also run with nominal devices at the four crossings of the specification's ranges (`make crossings` on the circuits of commit e132516, schematic array). Every crossing meets the compliance and settling rows on each range. The largest droop is 0.434 LSB on the 4 mA range with ss MOS, bcs passives, 95 C and 3.0 V, and the longest settling 3.02 ns at the same crossing on the 1 mA range. The largest overshoot is 61% of full scale on the 1 mA range with ss MOS, -40 C and 3.6 V. Every trim run trims to within 0.47% of full scale, the trim runs on commit bb13f35. The design review gives each crossing.
 
 The comparator's input offset over 32 fixed-seed samples at ss_cold (`make comparator-offset` on commit ea75a19, schematic) has a spread of 1.62 mV to 1.63 mV on the three ranges and a worst sample of 4.35 mV, on the 2 mA range, within the 5 mV that the trim's error budget allows.
 

@@ -186,6 +186,9 @@ With the 2 mA range built, the static sweep at tt on that range failed its opera
 ## The trim bench's operating point at the fast crossings
 With the 2 mA range built, four trim runs at the crossings (fast MOS at 95 C and 3.0 V, and fast MOS with wcs passives at -40 C and 3.6 V, on all three ranges between them) ran past their 30 minutes. The operating point of the second trial code failed dynamic gmin, true gmin and source stepping, and the transient fallback then ran on. The trim deck now sets rshunt to 1e12 ohm, as the static sweep and the clocked decks do, and the same deck of the 2 mA range ends in about a minute with code 15. Its full scale before trim moved from 2.00141 mA to 2.00145 mA. At fast MOS, 95 C and 3.0 V on the 1 mA range, which had trimmed to code 15 after two retried sweeps without it, the first trial's steer sweep now stops at steer 0.5625 in all four attempts with trouble at IREF, and that crossing is listed without a trimmed figure.
 
+## The decision node at the trim deck's reltol
+Along that stalled sweep IREF, VBNC and every bias device stayed put and saturated. The one node that failed Newton's test was the comparator's decision node, which moved by 3e-8 V an iteration against a tolerance of 1.1e-8 V, because at trial code 16 the comparator input ends about 0.3 mV from its trip and its second stage stays linear. The trim deck's reltol of 1e-6 set that tolerance. At reltol 1e-4 the crossing trims to code 15 and 0.438% (make crossings on commit bb13f35). The trim rows at tt, ss_cold and ff_hot on the three ranges with three samples each, 27 runs of signoff sim, gave the same final codes, the same five decisions and the same figures to every printed digit at 1e-6 and at 1e-4, with 44.6 and 45.2 ngspice CPU-minutes in all. The other eleven crossings also kept their codes and figures.
+
 ## Icarus and a task's output into an array element
 vvp of Icarus 13 stopped with a segmentation fault before its first output when the logic bench passed an element of an automatic unpacked array as a task's output argument. The bench passes a scalar and copies it into the array.
 
