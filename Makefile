@@ -78,19 +78,21 @@ main: all
 tools:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12 matplotlib==3.10.0
 
-# The drawn blocks' runs are mostly serial DRC and LVS, so they run one after
-# another beside the whole DAC's, and their reports follow.
+# The Python tests, the rule check and the drawn blocks' runs are mostly
+# serial, so they run one after another beside the whole DAC's run, and their
+# reports follow it.
 test: all tools
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) rules
-	rm -f build/drawn_failed; \
-	for block in $(DRAWN); do \
-	  signoff run signoff/$$block.toml > build/$${block}_signoff.log 2>&1 || echo $$block >> build/drawn_failed; \
-	done & drawn=$$!; \
+	rm -f build/side_failed; \
+	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 || echo pytest >> build/side_failed; \
+	  $(MAKE) -s rules > build/rules.log 2>&1 || echo rules >> build/side_failed; \
+	  for block in $(DRAWN); do \
+	    signoff run signoff/$$block.toml > build/$${block}_signoff.log 2>&1 || echo $$block >> build/side_failed; \
+	  done; } & side=$$!; \
 	signoff run signoff/glassbias.toml; glassbias=$$?; \
-	wait $$drawn; \
-	for block in $(DRAWN); do echo; cat build/$${block}_signoff.log; done; \
-	test $$glassbias -eq 0 && test ! -e build/drawn_failed
+	wait $$side; \
+	for log in pytest rules $(DRAWN:%=%_signoff); do echo; cat build/$$log.log; done; \
+	if test -e build/side_failed; then echo; echo "failed: $$(cat build/side_failed)"; fi; \
+	test $$glassbias -eq 0 && test ! -e build/side_failed
 
 # CPU time of one run of each bench at one corner, for the design review
 # make timing CORNER=ss_cold JOBS=3

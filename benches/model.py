@@ -206,7 +206,9 @@ def static_deck(range_ma, vddd):
 VCODE code 0 0
 VALONE alone 0 0
 
-.option klu
+* rshunt as in the linearity deck. Without it every operating point at tt fell
+* back to a transient with the reference blocks extracted, 4 minutes a run.
+.option klu rshunt=1e12
 .control
 {static_control(vddd)}
 .endc

@@ -62,7 +62,9 @@ def static_core():
     if gates.count("max(2*v(steer)-1") != 38:
         sys.exit("trim: build/spice/centroid.spice does not have the 38 switch gates the bench expects")
     sources = [f"VTRIM{bit} trim{bit}_source 0 0" for bit in range(BITS)]
-    sources += ["VSTEER steer 0 0", f"BCAL cal_source 0 V={{vddd}}*(v(steer) > {STEER_STEP / 2} ? 1 : 0)",
+    # CAL is high from the first point, since its shifter flipping inside a sweep
+    # cost each sweep a restart in gmin stepping.
+    sources += ["VSTEER steer 0 0", "BCAL cal_source 0 V={vddd}",
                 "RCAL cal_source cal 2k", "BSWC swc_source 0 V={vdd}*max(1-2*v(steer), 0)"]
     return "\n".join(kept + sources) + "\n" + gates
 

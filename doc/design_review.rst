@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, a review of the finished design cases 25 to 31, and a review of the plan for the two-tone check and the third range cases 32 to 35. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, a review of the finished design cases 25 to 31, a review of the plan for the two-tone check and the third range cases 32 to 35, and a review of the plan for the drawn blocks, DISABLE and the overshoot cases 36 to 40, with case 41 from a review of the repairs. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,36 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - minor
      - dac_logic accepts a RANGE code only after two equal samples on consecutive edges and uses only that accepted range inside. Code 3 maps onto the 4 mA range before sampling, so a change between 2 and 3 is no change. The datasheet asks for RANGE to be stable two cycles before TRIM_LOAD or CAL.
      - logic_bench row in the CI run of commit de44160, cases range_skew (eight changes whose passing code lasts one cycle, among them 1 mA to 2 mA through a passing 4 mA code and 2 mA to 1 mA through code 3), load_after_range_change (eight pairs of ranges, and one load with CAL high) and range_code_3.
+   * - 36
+     - Channel skew. switch_drivers gives every channel the same driver, but a unary gate line drives 24 um of switch and b1's 1.5 um, and on the schematic their crossings of VDDA/2 lie 54 to 73 ps apart at tt, ss_cold and ff_hot. A 50 ps skew row on the drawn block would fail before anything is drawn.
+     - major
+     - Each channel's driver or gate load is to be sized to its switch, with the spread a row on the schematic at most 30 ps, before switch_drivers is drawn. Open until that mend.
+     - None yet.
+   * - 37
+     - Overshoot. At ff_hot it is 0.44 mA on the 1 mA range and 1.10 mA on the 4 mA range, so at least 0.66 mA scales with the range and cannot be the gates' charge. A lower gate level costs the compliance row, and a slower gate fall widens the skew of row 36 to 140 to 150 ps.
+     - major
+     - The plan names both parts, the gate charge and the charge of the cells' drain lines, and aims the mend at the hand-over rate and equal channel delays together. The overshoot and reversed peak become rows of at most 20% of full scale at every corner and range on the settling runs. Open with the switch_drivers mend.
+     - The settling bench prints both figures at every corner and range (datasheet). No row holds them yet.
+   * - 38
+     - CI cost. The plan's own bounds for four drawn blocks need about 58 CPU-minutes of the 49 left under 170, before a DISABLE deck and five planted faults that would rerun their rows at every corner.
+     - major
+     - Each gradient row costs at most 1 CPU-minute a corner, each block's planted fault is judged on its row at tt alone, and the drawn blocks' configurations run one after another beside the whole DAC's. A timed clean-clone run comes before landing.
+     - CI_RUN_FIGURES
+   * - 39
+     - trim_dac's planned row, its steps with mismatch samples on a capacitance-only extraction at DC, cannot see a placement, so its planted layout fault could not be caught. The largest leg at one end of its group would move the step from code 15 to 16 by about 0.6% of I_M.
+     - major
+     - The row becomes gradient_trim_step, the MOS gradient over every trim unit with no mismatch. Open, since trim_dac is not drawn yet.
+     - None yet.
+   * - 40
+     - While CAL is high the cells feed R_FS, so DISABLE cannot steer them to IOUTN then, as the plan said. IOUTP carries nothing either way.
+     - minor
+     - The plan's wording.
+     - None needed.
+   * - 41
+     - At ff MOS, 95 C and 3.0 V on the 1 mA range the trim bench gave no figure. Along the stalled steer sweep IREF, VBNC and every bias device stay put and saturated, and only the comparator's decision node fails Newton's test, since at trial code 16 the comparator input ends about 0.3 mV from its trip and its second stage stays linear. The trim deck's reltol of 1e-6 provoked it.
+     - minor
+     - The trim deck runs at reltol 1e-4 (design notes).
+     - make crossings on commit bb13f35: code 15 and 0.438% at that crossing, and the other eleven crossings as before. The trim rows at tt, ss_cold and ff_hot on the three ranges with three samples, 27 runs of signoff sim at reltol 1e-6 and 1e-4 on the circuits of commit bb13f35: the same codes, decisions and figures to every printed digit.
 
 CPU time
 --------

@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. Two range pins select 1 mA, 2 mA or 4 mA full scale in the bias mirror, so any current from 0.5 mA to 4 mA lies in the upper half of a range, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. The array is drawn by a klayout.db script (`layout/cell_array.py`, picture in `doc/cell_array.png`) with a ring of dummy units, 112.3 um by 93.8 um. Its outputs, CAL bus and VDDA are sized for 5 mA at the kit's current densities, VDDA feeds every unit from a TopMetal1 mesh, and every row of the whole DAC simulates its extraction.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. Two range pins select 1 mA, 2 mA or 4 mA full scale in the bias mirror, so any current from 0.5 mA to 4 mA lies in the upper half of a range, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. Three blocks are drawn, each by a klayout.db script of its own under `layout/` with a ring of dummies around its matched devices, and every row of the whole DAC simulates their extractions. The array (`layout/cell_array.py`, 112.3 um by 93.8 um) feeds every unit from a TopMetal1 mesh on VDDA and sizes its outputs, CAL bus and VDDA for 5 mA at the kit's current densities. bias_mirror (`layout/bias_mirror.py`, 130.3 um by 115.4 um) draws its NMOS units in one group, with the copy of IREF that feeds R_REF interleaved with the input diode on a common centroid. trim_comparator (`layout/trim_comparator.py`, 208.9 um by 185.6 um) draws R_FS's 4 units and R_REF's 10 in one row on a common centroid with Kelvin taps at their heads, and its input pair and PMOS mirror each on a common centroid. Their pictures are in `doc/`. switch_drivers and trim_dac are schematics.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -11,7 +11,7 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
  TRIM_SET ->|           |                    +----------------+          +--------------+
  TRIM_LOAD->|           |--TRIM[4:0]--> trim_dac --> bias_mirror --VBP, VBC--^    | CAL bus
  TRIM <-----|           |<--CMP------------------------------- trim_comparator <--+
- TRIM_DONE<-+-----------+                IREF --> bias_mirror, trim_comparator
+ TRIM_DONE<-+-----------+         IREF --> bias_mirror --IREF_COPY--> trim_comparator
  RANGE[1:0] -> dac_logic, bias_mirror, trim_dac, trim_comparator
 ```
 
@@ -50,7 +50,7 @@ Every row of the three ranges is met in that run, and both configurations ended 
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tested command that must be installed on the machine (it is not part of this repository). Its configurations are `signoff/glassbias.toml` (kind models, the whole DAC), which includes the locked limits of the specification in `signoff/glassbias.limits.toml`, and `signoff/cell_array.toml` (kind analog, the drawn array with its DRC, LVS, extraction and gradient rows), which includes `signoff/cell_array.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
+The project's sign-off is `signoff`, a tested command that must be installed on the machine (it is not part of this repository). Its configuration of the whole DAC is `signoff/glassbias.toml` (kind models), which includes the locked limits of the specification in `signoff/glassbias.limits.toml`. Each drawn block has one of kind analog, `signoff/cell_array.toml`, `signoff/bias_mirror.toml` and `signoff/trim_comparator.toml`, which checks its DRC and LVS, extracts it and judges its gradient rows on the extraction, and each includes the block's locked limits in `signoff/BLOCK.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason, and CI prints that list.
 
 The tools are ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with the kit's stock flow under `$FLOW_HOME`, KLayout's Python module, Python 3 with pytest and matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
@@ -60,7 +60,7 @@ On a fresh machine with those tools, this builds everything and runs the main jo
 
     make main
 
-This runs the Python tests, the project's own check of two layout rules and of the current density on the drawn array (LU.b, wide-line spacing and the current of every output, CAL bus and VDDA path, `make rules`), and then both sign-off runs, which is the test command that CI runs:
+This runs the Python tests, the project's own check of two layout rules and of the current density on the three drawn blocks (LU.b, wide-line spacing and the current of every path of a listed net, `make rules`), and then the four sign-off runs, the three drawn blocks one after another beside the whole DAC's, which is the test command that CI runs:
 
     make test
 
@@ -74,7 +74,7 @@ These targets run outside CI and their results are recorded in `doc/design_revie
 | `make crossings` | compliance, settling and trim at the four crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make static-check` | the static sweep against the clocked DAC's settled currents at tt on the 1 mA and 4 mA ranges |
 | `make timing CORNER=ss_cold` | one run of each bench, with its CPU time |
-| `make picture` | `doc/cell_array.png` from the drawn array |
+| `make picture` | `doc/cell_array.png`, `doc/bias_mirror.png` and `doc/trim_comparator.png` from the drawn blocks |
 | `make trim-steps` | full scale at every trim code at tt on each range |
 | `make trim-rtl` | the production trim through d_cosim on the clocked whole DAC at tt, 1 mA, 2 mA and then 4 mA under one CAL pulse |
 | `make wiring` | the VDDA drop at every unit from the drawn metal, and the static sweep with the array's wiring resistance against the capacitance-only one, tt, 4 mA |
@@ -92,8 +92,8 @@ The static sweep can be rerun at ten times tighter tolerances with `signoff sim 
 | `model/` | the real-number SystemVerilog model of the analog blocks |
 | `flow/` | the script and settings that take dac_logic through the kit's OpenROAD flow |
 | `design/centroid.txt` | the unary placement and switching sequence |
-| `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum) and the datasheet's plots |
-| `layout/` | the klayout.db script of cell_array, its picture, and the project's own check of LU.b and wide-line spacing |
+| `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum), the gradient reader of the drawn blocks, the layer map shared by the layout scripts, the rule check and the wiring model, and the datasheet's plots |
+| `layout/` | the klayout.db scripts of cell_array, bias_mirror and trim_comparator, and the project's own check of LU.b, wide-line spacing and current density |
 | `benches/` | the ngspice decks, the trim and gradient benches, and the configurations of the checks outside CI |
 | `tests/` | the Python tests, their inputs and the generator of the rule layouts in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table and the design notes |

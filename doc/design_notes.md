@@ -214,3 +214,18 @@ As in bias_mirror, LVS refuses the estimated wire loads, so they left the schema
 The first copy of the planted fault shorted fs_top2 to fs_top3, since both force lines into one 40 um switch were clamped to the same x when their heads lay beyond it. LVS and the rule check both found it, and each drain of a switch now takes its own half.
 
 The first trip bench swept the CAL bus coarsely and then finely near the trip. On the faulty layout at tt on the 4 mA range the second sweep's first point stalled, ngspice fell back to a transient operating point for 2.5 minutes and left the copy's current 0.035% off. One fine sweep at reltol 1e-5 stalled the same way at the VDDD shifter's fold at the trip at ss_cold. The bench now runs one sweep over 3% either side in steps of 0.01% at reltol 1e-4, which reads the trip to 0.005%, and fails any run that needed the transient fallback. By hand at tt on the extraction, reltol from 1e-4 to 1e-7 gave the same trip to six digits.
+
+## The copy bench on an extracted trim_comparator
+The copy bench read the copy's current from the operating point of the grounded R_REF unit, by its device name, which does not survive extraction. It now reads the voltage at the top of R_REF against that of a chain of ten units of R_REF's geometry fed IREF from an ideal source, so R_REF's own mismatch stays in the figure.
+
+## The logic flow under make -j
+Under `make -j` the kit's flow inherited the outer make's job server and stopped with no rule to make 2_1_floorplan.sdc. The logic-flow recipe now runs the flow without MAKEFLAGS, MFLAGS and MAKELEVEL.
+
+## The planted leg fault on the drawn bias_mirror
+The planted fault that switches the master's 2 mA leg by RANGE_4 patched only the schematic. Once the whole DAC simulated bias_mirror from its extraction, function_2ma passed on the faulty copy (CI run of commit ba6b814). The patch now makes the same slip in the schematic and in the layout script, so DRC and LVS pass, and the fault's build draws the block again.
+
+## The model bench's static deck on the extracted reference blocks
+With bias_mirror and trim_comparator extracted, every operating point of the model bench's static deck at tt failed gmin and source stepping and fell back to a transient, in all four tt runs of the CI run of commit ba6b814. The deck now sets rshunt as the linearity deck does. At tt on the 1 mA range with two samples a run took 2.1 instead of 5.9 CPU-minutes, and every figure stayed the same to its printed digits except the transistors' INL, which moved from 0.1585 to 0.1584 LSB (signoff sim).
+
+## CAL in the trim bench's sweeps
+The trim bench raised CAL at the second point of each steer sweep, and each sweep went back to gmin stepping there. CAL is now high from the first point, and a sweep restarts twice instead of three times. Over the 27 runs of the trim rows at tt, ss_cold and ff_hot the codes, decisions and figures stayed the same to every printed digit, and ngspice took 34.4 instead of 45.2 CPU-minutes. The twelve trim runs of make crossings kept their figures as well, at 10.0 instead of 11.4 CPU-minutes.
