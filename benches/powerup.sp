@@ -57,7 +57,9 @@ BLSB ioutp_lsb 0 V={255/(range_ma*1e-3)}*abs(i(vsensep))
 RLSB ioutp_lsb 0 1meg
 .meas tran ioutp_peak_lsb max v(ioutp_lsb) from=0 to=2.5u
 
+* trtol back to 7 from the 1 that ngspice sets for XSPICE, which moves the peak by 0.2%
 .control
+set xtrtol=7
 save v(ioutp_lsb)
 tran 1n 2.5u 0 5n
 .endc

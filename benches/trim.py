@@ -148,7 +148,9 @@ VCODE code 0 255
 * reltol 1e-4, not 1e-6, because a trial code that leaves the comparator
 * input a fraction of a millivolt from its trip keeps its second stage linear,
 * and Newton then stalled on the decision node with fast MOS at 95 C and 3.0 V.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-8 klu rshunt=1e12
+* gminfactor 100, since gmin stepping starts every sweep over and took a third
+* longer at ss_cold in steps of ten.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-8 klu rshunt=1e12 gminfactor=100
 .control
 {control(vddd)}
 .endc

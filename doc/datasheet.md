@@ -13,7 +13,7 @@ The 15 MSB levels are unary cells of 16 units each and the 4 LSBs are binary cel
  TRIM_SET ->|           |                    +----------------+          +--------------+
  TRIM_LOAD->|           |--TRIM[4:0]--> trim_dac --> bias_mirror --VBP, VBC--^    | CAL bus
  TRIM <-----|           |<--CMP------------------------------- trim_comparator <--+
- TRIM_DONE<-+-----------+                IREF --> bias_mirror, trim_comparator
+ TRIM_DONE<-+-----------+         IREF --> bias_mirror --IREF_COPY--> trim_comparator
  RANGE[1:0] -> dac_logic, bias_mirror, trim_dac, trim_comparator
 ```
 
@@ -76,6 +76,8 @@ While CAL is high both outputs carry nothing and the array's current flows throu
 ## Layout and supply
 
 The array is drawn at 112.3 um by 93.8 um (picture in `doc/cell_array.png`). VDDA reaches the units through a TopMetal1 mesh, a 2 um strap over each row of units fed from 10 um bars on both sides and from bars at the top and bottom, with three via stacks from each unit's source up to its strap. The VDDA pin is the mesh's bottom bar. The level above must connect VDDA on TopMetal1 or TopMetal2 across that bar or the side bars, sized for 5 mA. The master of bias_mirror must take its VDDA from the same mesh, because the units' current follows their source-gate voltage against the master's, so a drop between the master and the array moves full scale by about 0.4% a millivolt.
+
+bias_mirror is drawn at 130.3 um by 115.4 um (`doc/bias_mirror.png`). Its NMOS units of one geometry, the input diode, the copy of IREF that feeds R_REF, the master legs and the VBC and VBNC bias units, form one group of 11 by 13 units in a ring of dummy units. The copy is the input diode turned 180 degrees about the group's centre, so the two share their centroid. trim_comparator is drawn at 208.9 um by 185.6 um (`doc/trim_comparator.png`). R_FS's 4 units and R_REF's 10 lie in one row on a common centroid with a dummy unit at each end and Kelvin taps at the resistor heads, and the comparator's input pair and its PMOS mirror are each drawn on a common centroid. switch_drivers and trim_dac are not drawn yet.
 
 IOUTP, IOUTN and the CAL bus are Metal2 lines 2.6 um wide, with pins as wide as the lines. Every path of these nets and of VDDA is sized for 5 mA, and each cell's own paths for its current at trim code 31 on the 4 mA range, at the maximum current densities of the kit's SG13G2 Process Specification (section 2.15, 11 years at 105 C). `make rules` holds the drawn GDS to them.
 

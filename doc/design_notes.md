@@ -229,3 +229,9 @@ With bias_mirror and trim_comparator extracted, every operating point of the mod
 
 ## CAL in the trim bench's sweeps
 The trim bench raised CAL at the second point of each steer sweep, and each sweep went back to gmin stepping there. CAL is now high from the first point, and a sweep restarts twice instead of three times. Over the 27 runs of the trim rows at tt, ss_cold and ff_hot the codes, decisions and figures stayed the same to every printed digit, and ngspice took 34.4 instead of 45.2 CPU-minutes. The twelve trim runs of make crossings kept their figures as well, at 10.0 instead of 11.4 CPU-minutes.
+
+## gmin stepping in the trim bench
+Every steer sweep of the trim bench starts over in gmin stepping, since the first Newton step of any operating point meets a singular matrix at an internal node of a PSP device, and at ss_cold these restarts took most of a run. With gminfactor 100 in place of 10 the 27 runs of the trim rows kept their codes, decisions and figures to every printed digit, and ngspice took 29.2 instead of 34.4 CPU-minutes, 17.7 instead of 20.9 of them at ss_cold. The twelve trim runs of make crossings kept their figures, at 8.8 instead of 10.0 CPU-minutes. The copy bench's single operating point did not get faster with it.
+
+## trtol in the power and power-up benches
+The power and power-up benches kept the trtol of 1 that ngspice sets in a deck with XSPICE devices, because at 7 about 1 uW of the power moved from VDDD to VDDA. With the reference blocks extracted the CI run needed its CPU time back, and both benches now set xtrtol to 7 as the function bench does. At tt a power run took 183 instead of 298 seconds and a power-up run 36 instead of 58. Power moved from 1.0297 to 1.0292 mW on the 4 mA range and from 1.0274 to 1.0275 mW on the 1 mA range, and the power-up peak from 0.30388 to 0.30446 LSB on the 1 mA range and from 0.075945 to 0.07608 LSB on the 4 mA range (signoff sim, four runs side by side for each setting).
