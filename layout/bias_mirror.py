@@ -15,13 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from glassbias.layers import ACTIV, CONT, CUTS, GATPOLY, METALS, NWELL, PSD, THICKOX, pin, text  # noqa: E402
+from glassbias.drawing import METAL, PIN, TEXT, VIA, Drawing as KitDrawing  # noqa: E402
+from glassbias.layers import ACTIV, CONT, GATPOLY, NWELL, PSD, THICKOX  # noqa: E402
 
-CONDUCTORS = list(METALS)[:4]
-METAL = {level: METALS[name] for level, name in enumerate(CONDUCTORS, 1)}
-PIN = {level: pin(name) for level, name in enumerate(CONDUCTORS, 1)}
-TEXT = {level: text(name) for level, name in enumerate(CONDUCTORS, 1)}
-VIA = {level: CUTS[name][0] for level, name in enumerate(list(CUTS)[1:4], 1)}
 
 # Placement of the group, top row first. I is a unit of the input diode XMN0, C
 # of the IREF copy XNC, 1 to 3 of the master legs XML1 to XML3, v and w of the
@@ -126,39 +122,11 @@ DEVICE_SPACE = 1.2
 CHANNEL_PORTS = ("iref", "iref_copy", "vbp", "vbc", "vbnc", "range0", "range1", "vddd")
 
 
-class Drawing:
+class Drawing(KitDrawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("bias_mirror")
+        super().__init__("bias_mirror")
         # (net, x, y, side): a via1 that the channel must reach, side -1 from above, +1 from below
         self.terminals = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, level, name, x, y, pin=False, size=(0.16, 0.16)):
-        self.top.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-        if pin:
-            self.box(PIN[level], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
-
-    def contacts(self, x1, y1, x2, y2):
-        """Contacts of 0.16 um at 0.34 um pitch, 0.07 um inside the box"""
-        def centres(low, high):
-            count = max(1, int((high - low - 0.14 + 0.18) / 0.34 + 1e-6))
-            start = round(((low + high) / 2 - (count - 1) * 0.17) / 0.005) * 0.005
-            return [start + 0.34 * index for index in range(count)]
-        for x in centres(x1, x2):
-            for y in centres(y1, y2):
-                self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def via(self, level, x, y, pad=0.0):
-        """One via from metal level to level + 1, with square pads where asked"""
-        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if pad:
-            self.box(METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-            self.box(METAL[level + 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
     def gate_contact(self, x, y, count=1):
         """Poly and Metal1 round one contact, or two side by side"""

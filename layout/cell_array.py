@@ -15,14 +15,9 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from glassbias import centroid  # noqa: E402
-from glassbias.layers import ACTIV, CONT, CUTS, GATPOLY, METALS, NWELL, PSD, THICKOX, pin, text  # noqa: E402
+from glassbias.drawing import METAL, PIN, TEXT, VIA, Drawing as KitDrawing  # noqa: E402
+from glassbias.layers import ACTIV, CONT, GATPOLY, NWELL, PSD, THICKOX  # noqa: E402
 
-# by level: level 6 is TopMetal1 and via 5 TopVia1
-CONDUCTORS = list(METALS)[:6]
-METAL = {level: METALS[name] for level, name in enumerate(CONDUCTORS, 1)}
-PIN = {level: pin(name) for level, name in enumerate(CONDUCTORS, 1)}
-TEXT = {level: text(name) for level, name in enumerate(CONDUCTORS, 1)}
-VIA = {level: CUTS[name][0] for level, name in enumerate(list(CUTS)[1:6], 1)}
 
 # unit pitch, um
 PITCH_X = 3.0
@@ -74,38 +69,10 @@ TOP_VIA = 0.42
 STACK_X = (SOURCE_X, SOURCE_X + 1.0, SOURCE_X + 2.0)
 
 
-class Drawing:
+class Drawing(KitDrawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("cell_array")
+        super().__init__("cell_array")
         self.well_ties = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, level, name, x, y, pin=False, size=(0.16, 0.16)):
-        self.top.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-        if pin:
-            self.box(PIN[level], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
-
-    def contacts(self, x1, y1, x2, y2):
-        """Contacts of 0.16 um at 0.34 um pitch, 0.07 um inside the box"""
-        def centres(low, high):
-            count = max(1, int((high - low - 0.14 + 0.18) / 0.34 + 1e-6))
-            start = round(((low + high) / 2 - (count - 1) * 0.17) / 0.005) * 0.005
-            return [start + 0.34 * index for index in range(count)]
-        for x in centres(x1, x2):
-            for y in centres(y1, y2):
-                self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def via(self, level, x, y, pad=0.0):
-        """One via from metal level to level + 1, with square pads where asked"""
-        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if pad:
-            self.box(METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-            self.box(METAL[level + 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
 def unit_origin(grid_column, grid_row):

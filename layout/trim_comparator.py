@@ -15,14 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from glassbias.layers import (ACTIV, CONT, CUTS, EXTBLOCK, GATPOLY, METALS, NWELL, POLYRES, PSD, SALBLOCK,  # noqa: E402
-                              THICKOX, pin, text)
+from glassbias.drawing import METAL, PIN, TEXT, VIA, Drawing as KitDrawing  # noqa: E402
+from glassbias.layers import ACTIV, EXTBLOCK, GATPOLY, NWELL, POLYRES, PSD, SALBLOCK, THICKOX  # noqa: E402
 
-CONDUCTORS = list(METALS)[:5]
-METAL = {level: METALS[name] for level, name in enumerate(CONDUCTORS, 1)}
-PIN = {level: pin(name) for level, name in enumerate(CONDUCTORS, 1)}
-TEXT = {level: text(name) for level, name in enumerate(CONDUCTORS, 1)}
-VIA = {level: CUTS[name][0] for level, name in enumerate(list(CUTS)[1:5], 1)}
 GRID = 0.005
 
 # Resistor row between its two dummies, left to right: F is an R_FS unit, R an
@@ -55,8 +50,6 @@ VDDA_M1 = 1.05  # the comparator's supply, 1 mA with margin
 VDDA_LINE = 0.7
 
 # Columns, in um along the row (x) and away from the row's source strip (s)
-CONTACT = 0.16
-ENCLOSE = 0.07
 DIFF = 0.40  # contacted diffusion beside a gate
 JOIN = 0.30  # uncontacted diffusion between two gates of one column
 STRIP = 0.50  # a rail row's source strip
@@ -82,46 +75,12 @@ RING = VSS_M1
 RING_TIE = (2.3, 2.9)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
+class Drawing(KitDrawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("trim_comparator")
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+        super().__init__("trim_comparator", grid=GRID, label_size=0.2)
 
     def region(self, layer, region):
         self.top.shapes(self.layout.layer(*layer)).insert(region)
-
-    def label(self, level, name, x, y, pin=False, size=(0.2, 0.2)):
-        self.top.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
-        if pin:
-            self.box(PIN[level], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
-
-    def contacts(self, x1, y1, x2, y2, inside=ENCLOSE, inside_y=None):
-        """Contacts at 0.34 um pitch inside a box"""
-        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-
-        def centres(low, high, margin):
-            count = max(1, int((high - low - 2 * margin - CONTACT) / 0.34 + 1e-6) + 1)
-            start = snap((low + high) / 2 - (count - 1) * 0.17)
-            return [start + 0.34 * index for index in range(count)]
-        for x in centres(x1, x2, inside):
-            for y in centres(y1, y2, inside if inside_y is None else inside_y):
-                self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def via(self, level, x, y, pad=0.0):
-        """One via from metal level to level + 1, with square pads where asked"""
-        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if pad:
-            for metal in (level, level + 1):
-                self.box(METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
     def vias(self, level, x, y, count, pad, pitch=0.41):
         """count by count vias centred on x, y, with pads on both metals"""
