@@ -79,14 +79,14 @@ tools:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 klayout==0.30.12 matplotlib==3.10.0
 
 # The Python tests, the rule check and the drawn blocks' runs are mostly
-# serial, so they run one after another beside the whole DAC's run, and their
-# reports follow it.
+# serial, so they run one after another on two cores beside the whole DAC's
+# run, and their reports follow it.
 test: all tools
 	rm -f build/side_failed; \
 	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 || echo pytest >> build/side_failed; \
 	  $(MAKE) -s rules > build/rules.log 2>&1 || echo rules >> build/side_failed; \
 	  for block in $(DRAWN); do \
-	    signoff run signoff/$$block.toml > build/$${block}_signoff.log 2>&1 || echo $$block >> build/side_failed; \
+	    signoff run -j 2 signoff/$$block.toml > build/$${block}_signoff.log 2>&1 || echo $$block >> build/side_failed; \
 	  done; } & side=$$!; \
 	signoff run signoff/glassbias.toml; glassbias=$$?; \
 	wait $$side; \
