@@ -170,10 +170,10 @@ SIGNOFF_RUN := build/signoff/glassbias/spec
 .PHONY: plots
 plots: tools
 	$(PYTHON) -m glassbias.plots \
-	  --linearity $(SIGNOFF_RUN)/linearity/$(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_2)/linearity.dat "DNL and INL, $(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_2), extracted array" \
-	  --settling $(SIGNOFF_RUN)/settling/tt_range_ma_1/settling.dat "Full-scale steps at 100 MS/s, tt, 1 mA, extracted array" \
+	  --linearity $(SIGNOFF_RUN)/linearity/$(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_4)/linearity.dat "DNL and INL, $(or $(WORST_SWEEP),ss_cold_range_ma_1_sample_4), extracted array and reference blocks" \
+	  --settling $(SIGNOFF_RUN)/settling/tt_range_ma_1/settling.dat "Full-scale steps at 100 MS/s, tt, 1 mA, extracted array and reference blocks" \
 	  --trim-steps build/trim_steps/spec/trim_steps "Full scale against trim code, tt, schematic bias, extracted array" \
-	  --spectrum $(SIGNOFF_RUN)/model/$(or $(WORST_MODEL),ff_hot_range_ma_1_sample_2)/model_record.txt "Model spectrum at 100 MS/s, $(or $(WORST_MODEL),ff_hot_range_ma_1_sample_2)"
+	  --spectrum $(SIGNOFF_RUN)/model/$(or $(WORST_MODEL),ff_hot_range_ma_1_sample_1)/model_record.txt "Model spectrum at 100 MS/s, $(or $(WORST_MODEL),ff_hot_range_ma_1_sample_1)"
 
 clean:
 	rm -rf build spec

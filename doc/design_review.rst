@@ -200,8 +200,8 @@ The plan of glassbias was reviewed before design work began, a second reading of
    * - 38
      - CI cost. The plan's own bounds for four drawn blocks need about 58 CPU-minutes of the 49 left under 170, before a DISABLE deck and five planted faults that would rerun their rows at every corner.
      - major
-     - Each gradient row costs at most 1 CPU-minute a corner, each block's planted fault is judged on its row at tt alone, and the drawn blocks' configurations run one after another beside the whole DAC's. A timed clean-clone run comes before landing.
-     - CI_RUN_FIGURES
+     - Each gradient row costs at most 1 CPU-minute a corner, each block's planted fault is judged on its row at tt alone, and the drawn blocks' configurations run one after another on two cores beside the whole DAC's. The model, trim, power and power-up benches were made cheaper (design notes). A timed clean-clone run comes before landing.
+     - Clean-clone runs of .ci/run with an empty HOME: 38.8 minutes and 220.2 CPU-minutes on commit ba6b814, where the model bench's static deck fell back to a transient operating point in every tt run and the leg fault was missed (design notes), then 28.1 minutes and 175.8 CPU-minutes on dd258ec, 29.6 and 181.4 on 1280e6a, and 28.1 and 173.4 on 223e01b. That is over 170, so the case stays open in signoff/pending. A gradient row takes well under a CPU-minute a corner, and each drawn block's whole configuration 1.5 to 3.5 minutes of wall time on two cores.
    * - 39
      - trim_dac's planned row, its steps with mismatch samples on a capacitance-only extraction at DC, cannot see a placement, so its planted layout fault could not be caught. The largest leg at one end of its group would move the step from code 15 to 16 by about 0.6% of I_M.
      - major
@@ -221,7 +221,7 @@ The plan of glassbias was reviewed before design work began, a second reading of
 CPU time
 --------
 
-The whole CI run on commit de44160, with the three ranges, took 129.4 CPU-minutes (row 34), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints, and after the cuts of row 34 a run of compliance takes 0.4 CPU-minutes at ss_cold, of trim 1.2 to 1.4 at tt and 1.9 to 2.1 at ss_cold, and of function 2.6 at tt and 2.8 at ss_cold (signoff sim on commit c68486e, one thread a run). Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
+In the CI run of commit 223e01b, with bias_mirror and trim_comparator extracted, the whole DAC's runs took these minutes, from the first to the last file of each run's folder and summed over the runs of a bench: trim 33.4 in 27 runs, linearity 31.7 in 36, model 31.7 in 12, settling 21.8 in 9, function 20.3 in 7, copy_match 10.5 in 2, power 7.2 in 2 and powerup 3.7 in 6, with under half a minute each for compliance, logic_sim and unit_match (row 38). The whole CI run on commit de44160, with the three ranges and the reference blocks as schematics, took 129.4 CPU-minutes (row 34), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints, and after the cuts of row 34 a run of compliance takes 0.4 CPU-minutes at ss_cold, of trim 1.2 to 1.4 at tt and 1.9 to 2.1 at ss_cold, and of function 2.6 at tt and 2.8 at ss_cold (signoff sim on commit c68486e, one thread a run). Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
 
 .. list-table::
    :header-rows: 1

@@ -29,24 +29,27 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-`doc/datasheet.md` gives every row on each range at each corner, the logic's figures, the mismatch and crossing runs, the production trim procedure and the main plots. The table below gives the worst of each binding row over tt, ss_cold and ff_hot, the three ranges and the mismatch samples, from the whole `signoff run` of `make test` on commit de44160 (a clean clone with an empty HOME). In every transistor row the array is its extraction from the drawn layout, while bias_mirror, switch_drivers, trim_dac and trim_comparator are schematics. SFDR and intermodulation come from the model with its parameters from the transistor run of the same corner and sample. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, which bound the 2 mA range, and the 2 mA range's function row runs at tt.
+`doc/datasheet.md` gives every row on each range at each corner, the logic's figures, the mismatch and crossing runs, the production trim procedure and the main plots. The table below gives the worst of each binding row over tt, ss_cold and ff_hot, the three ranges and the mismatch samples, from the whole `signoff run` of `make test` on commit 223e01b (a clean clone with an empty HOME). In every transistor row of the whole DAC the array, bias_mirror and trim_comparator are their extractions from the drawn layouts, while switch_drivers and trim_dac are schematics. SFDR and intermodulation come from the model with its parameters from the transistor run of the same corner and sample. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, which bound the 2 mA range, and the 2 mA range's function row runs at tt. The gradient rows of the drawn blocks come from each block's own configuration, on its extraction with its neighbours as schematics.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| DNL | at most 0.6 LSB | 0.374 LSB | ss_cold, 1 mA, sample 2 |
-| Endpoint INL | at most 1.0 LSB | 0.278 LSB | ss_cold, 1 mA, sample 2 |
-| Full-scale error after the search | within 3% | 0.653% | ff_hot, 2 mA, sample 3 |
-| Settling to 0.5 LSB | at most 8 ns | 2.80 ns | ss_cold, 1 mA |
+| DNL | at most 0.6 LSB | 0.202 LSB | ss_cold, 1 mA, sample 4 |
+| Endpoint INL | at most 1.0 LSB | 0.280 LSB | ss_cold, 1 mA, sample 4 |
+| Full-scale error after the search | within 3% | 0.817% | ss_cold, 1 mA, sample 1 |
+| Settling to 0.5 LSB | at most 8 ns | 2.81 ns | ss_cold, 1 mA |
 | Compliance droop, 4 mA | at most 1 LSB | 0.168 LSB | ss_cold |
-| Power less output current | at most 2 mW | 1.030 mW | tt, 4 mA |
-| SFDR, model | at least 52 dBc | 66.2 dBc | ss_cold, 1 mA, sample 1 |
-| Two-tone intermodulation, model | at least 52 dBc | 64.0 dBc | ss_cold, 1 mA, sample 2 |
-| Model INL against the transistors | within 0.2 LSB | 0.00003 LSB | ss_cold, 4 mA, sample 1 |
-| Model against the major carry, settled level | within 0.05 LSB | 0.034 LSB | tt, 1 mA, sample 2 |
+| Power less output current | at most 2 mW | 1.029 mW | tt, 4 mA |
+| SFDR, model | at least 52 dBc | 61.1 dBc | ff_hot, 1 mA, sample 1 |
+| Two-tone intermodulation, model | at least 52 dBc | 63.1 dBc | ss_cold, 1 mA, sample 2 |
+| Model INL against the transistors | within 0.2 LSB | 0.00004 LSB | ss_cold, 4 mA, sample 1 |
+| Model against the major carry, settled level | within 0.05 LSB | 0.028 LSB | tt, 1 mA, sample 1 |
 | Model against the major carry, glitch charge | within 30% or 0.01 pC | 0.84 of that | tt, 1 mA, sample 2 |
+| Spread of the IREF copy into R_REF | at most 0.5% | 0.33% | ss_cold, 1 mA, sample 2 |
 | DNL and INL under the threshold gradient | 0.6 and 1.0 LSB | 0.160 and 0.111 LSB | ss_cold, 1 mA (drawn array alone) |
+| Copy against IREF under the threshold gradient | at most 0.5% | 0.035% | ff_hot, 1 mA (drawn bias_mirror alone) |
+| Comparator trip under the threshold and resistor gradients | at most 0.25% | 0.127% | ss_cold, 1 mA (drawn trim_comparator alone) |
 
-Every row of the three ranges is met in that run, and both configurations ended SIGNOFF PASS with every planted fault caught, four in the whole DAC's configuration and one in the drawn array's. `signoff/pending` lists what stays open outside the sign-off with its reason.
+Every row of the three ranges is met in that run, and all four configurations ended SIGNOFF PASS with every planted fault caught, four in the whole DAC's configuration and one in each drawn block's. `signoff/pending` lists what stays open outside the sign-off with its reason, among it the CPU time of CI.
 
 ## Sign-off
 
@@ -64,7 +67,7 @@ This runs the Python tests, the project's own check of two layout rules and of t
 
     make test
 
-`make test` took 21.4 minutes of wall time and 129.4 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, so a 2-core machine needs at least 65 minutes. The planted faults took 2.2 of those minutes. The circuit faults are judged on the project's row function_typical_1ma and on function_2ma, the logic fault on logic_bench and the model fault on sfdr_typical, each the typical runs of a row, because a fault reruns its row alone after the sign-off.
+`make test` took 28.1 minutes of wall time and 173.4 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, over the 170 CPU-minutes the project allows its CI, so a 2-core machine needs at least 87 minutes. The planted faults took 2.9 of those minutes. The circuit faults are judged on the project's row function_typical_1ma and on function_2ma, the logic fault on logic_bench and the model fault on sfdr_typical, each the typical runs of a row, because a fault reruns its row alone after the sign-off. Each drawn block's layout fault is judged on its gradient row at tt.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
@@ -92,7 +95,7 @@ The static sweep can be rerun at ten times tighter tolerances with `signoff sim 
 | `model/` | the real-number SystemVerilog model of the analog blocks |
 | `flow/` | the script and settings that take dac_logic through the kit's OpenROAD flow |
 | `design/centroid.txt` | the unary placement and switching sequence |
-| `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum), the gradient reader of the drawn blocks, the layer map shared by the layout scripts, the rule check and the wiring model, and the datasheet's plots |
+| `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum), the gradient reader of the drawn blocks, the layer map of the layout scripts, the rule check and the wiring model, the drawing primitives of the layout scripts, and the datasheet's plots |
 | `layout/` | the klayout.db scripts of cell_array, bias_mirror and trim_comparator, and the project's own check of LU.b, wide-line spacing and current density |
 | `benches/` | the ngspice decks, the trim and gradient benches, and the configurations of the checks outside CI |
 | `tests/` | the Python tests, their inputs and the generator of the rule layouts in `tests/cases/`, and the planted faults in `tests/faults/` |

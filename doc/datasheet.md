@@ -97,35 +97,43 @@ In the application, after every reset, select each range in turn, wait two cycle
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit de44160, in a clean clone with an empty HOME. In every transistor row the array is simulated from its extraction from the drawn layout, and bias_mirror, switch_drivers, trim_dac and trim_comparator from their schematics. Rows with mismatch use the kit's fixed seeds. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn, each the worst of the row's samples at that corner, and a dash marks a range that the row does not run. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range, and the 2 mA range's function row runs at tt. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+The figures below come from the whole `signoff run` of `make test` on commit 223e01b, in a clean clone with an empty HOME. In every transistor row the array, bias_mirror and trim_comparator are simulated from their extractions from the drawn layouts, and switch_drivers and trim_dac from their schematics. Rows with mismatch use the kit's fixed seeds. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn, each the worst of the row's samples at that corner, and a dash marks a range that the row does not run. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range, and the 2 mA range's function row runs at tt. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
-| DNL (LSB) | at most 0.6 | 0.340 / 0.257 / 0.184 | 0.374 / 0.280 / 0.195 | 0.309 / 0.237 / 0.173 | 4 |
-| Endpoint INL (LSB) | at most 1.0 | 0.259 / 0.206 / 0.153 | 0.278 / 0.217 / 0.155 | 0.243 / 0.196 / 0.150 | 4 |
+| DNL (LSB) | at most 0.6 | 0.180 / 0.132 / 0.089 | 0.202 / 0.146 / 0.097 | 0.162 / 0.119 / 0.082 | 4 |
+| Endpoint INL (LSB) | at most 1.0 | 0.248 / 0.177 / 0.114 | 0.280 / 0.199 / 0.125 | 0.221 / 0.158 / 0.105 | 4 |
 | Monotonic | every step rises | yes / yes / yes | yes / yes / yes | yes / yes / yes | 4 |
-| Full-scale error before trim (%) | reported | 1.38 / 0.83 / 0.76 | 1.56 / 0.87 / 0.81 | 1.26 / 0.81 / 0.70 | 3 |
-| Full-scale error after the search (%) | within 3 | 0.441 / 0.226 / 0.276 | 0.237 / 0.362 / 0.361 | 0.363 / 0.653 / 0.283 | 3 |
-| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.40 / 2.12 / 1.71 | 2.80 / 2.47 / 2.15 | 2.21 / 1.96 / 1.50 | nominal |
+| Full-scale error before trim (%) | reported | 1.85 / 1.34 / 1.11 | 2.09 / 1.50 / 1.24 | 1.70 / 1.23 / 0.97 | 3 |
+| Full-scale error after the search (%) | within 3 | 0.673 / 0.555 / 0.628 | 0.817 / 0.671 / 0.784 | 0.491 / 0.413 / 0.466 | 3 |
+| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.42 / 2.14 / 1.71 | 2.81 / 2.51 / 2.15 | 2.22 / 1.96 / 1.67 | nominal |
 | Glitch charge of a full-scale step (pC) | reported | 0.077 / 0.076 / 0.075 | 0.068 / 0.067 / 0.067 | 0.087 / 0.086 / 0.085 | nominal |
 | Reversed peak of a full-scale step (mA) | reported | 0.31 / 0.31 / 0.33 | 0.26 / 0.26 / 0.29 | 0.37 / 0.37 / 0.37 | nominal |
-| Overshoot of a full-scale step, worst of up and down (% of full scale) | reported | 44.2 / 36.3 / 26.0 | 43.8 / 34.5 / 23.7 | 44.4 / 37.4 / 27.6 | nominal |
+| Overshoot of a full-scale step, worst of up and down (% of full scale) | reported | 44.4 / 36.5 / 26.1 | 43.9 / 34.5 / 23.9 | 44.5 / 37.6 / 27.9 | nominal |
 | Code errors at 100 MS/s | 0 | 0 / 0 / 0 | 0 / - / 0 | 0 / - / 0 | nominal |
-| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 / - / 0.076 | 0.264 / - / 0.067 | 0.265 / - / 0.066 | nominal |
-| Compliance droop from 0.5 V to 1.8 V, trim codes 0, 16 and 31 (LSB) | at most 1 | | - / - / 0.168 | | nominal |
-| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 1.027 / - / 1.030 | | | nominal |
-| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 66.6 / - / 68.7 | 66.2 / - / 69.2 | 66.8 / - / 68.4 | 2 |
-| Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 64.2 / - / 66.6 | 64.0 / - / 66.8 | 64.5 / - / 66.7 | 2 |
-| SNDR, model (dB) | reported | 50.13 / - / 50.50 | 50.42 / - / 50.76 | 49.98 / - / 50.37 | 2 |
-| THD, model (dB) | reported | -63.9 / - / -69.1 | -64.6 / - / -66.8 | -63.2 / - / -68.9 | 2 |
-| ENOB, model (bits) | reported | 8.04 / - / 8.10 | 8.09 / - / 8.15 | 8.02 / - / 8.08 | 2 |
+| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 / - / 0.076 | 0.265 / - / 0.066 | 0.268 / - / 0.067 | nominal |
+| Compliance droop from 0.5 V to 1.8 V, trim codes 0, 16 and 31 (LSB) | at most 1 |  | - / - / 0.168 |  | nominal |
+| Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 1.028 / - / 1.029 |  |  | nominal |
+| SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 61.8 / - / 68.6 | 63.5 / - / 69.2 | 61.1 / - / 68.4 | 2 |
+| Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 63.8 / - / 68.0 | 63.1 / - / 67.6 | 64.6 / - / 68.5 | 2 |
+| SNDR, model (dB) | reported | 50.12 / - / 50.60 | 50.51 / - / 50.93 | 49.96 / - / 50.44 | 2 |
+| THD, model (dB) | reported | -61.1 / - / -70.3 | -62.5 / - / -71.3 | -60.4 / - / -68.1 | 2 |
+| ENOB, model (bits) | reported | 8.04 / - / 8.12 | 8.10 / - / 8.17 | 8.01 / - / 8.09 | 2 |
 | Model maximum INL against the transistors (LSB) | at most 0.2 | under 0.0001 | under 0.0001 | under 0.0001 | 2 |
-| Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.034 / - / 0.020 | | | 2 |
-| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.84 / - / 0.80 | | | 2 |
-| Unit current spread, 1 mA (%) | at most 2.5 | | 2.12 / - / - | | 2 |
-| Spread of the IREF copy into R_REF, 1 mA (%) | at most 0.5 | | 0.43 / - / - | | 2 |
+| Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.028 / - / 0.019 |  |  | 2 |
+| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.84 / - / 0.77 |  |  | 2 |
+| Unit current spread, 1 mA (%) | at most 2.5 |  | 2.36 / - / - |  | 2 |
+| Spread of the IREF copy into R_REF, 1 mA (%) | at most 0.5 |  | 0.33 / - / - |  | 2 |
 
-The DNL stretch row of 0.3 LSB is missed in sample 2 on the 1 mA range at all three corners, at 0.309 LSB to 0.374 LSB, and holds in every other run. The SFDR stretch row of 58 dBc holds in every run. Power is 0.564 mW analog and 0.074 mW in the driver latches on the 4 mA range, and the routed logic adds 0.392 mW. The search's last trial leaves the comparator within 2.5 mV of balance in every run, and IOUTP carries at most 0.002 uA while CAL is high. An earlier run read 7.6 uA there once (ff_hot, 4 mA, sample 2), a scatter of the DC solution over the last points of a steer sweep whose cause was not found, and it did not come back in this run.
+The DNL stretch row of 0.3 LSB and the SFDR stretch row of 58 dBc hold in every run. Power is 0.564 mW analog and 0.073 mW in the driver latches on the 4 mA range, and the routed logic adds 0.392 mW. The search's last trial leaves the comparator within 3.6 mV of balance in every run, and IOUTP carries at most 0.002 uA while CAL is high. An earlier run read 7.6 uA there once (ff_hot, 4 mA, sample 2), a scatter of the DC solution over the last points of a steer sweep whose cause was not found, and it did not come back.
+
+Each drawn block is also signed off alone on its extraction, with its neighbours as schematics, under a stress gradient of the threshold (15 mV corner to corner at 30 degrees and 3 mV centre to corner) and, in trim_comparator, of the rppd units' length (2% and 0.5%), with no mismatch. The figures come from the same CI run.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| cell_array | DNL and INL, 1 mA (LSB) | 0.6 and 1.0 | 0.143 and 0.099 | 0.160 and 0.111 | 0.129 and 0.089 |
+| bias_mirror | copy of IREF against IREF, 1 mA (%) | at most 0.5 | 0.024 | 0.015 | 0.035 |
+| trim_comparator | CAL bus current at the trip against 10 x 2^RANGE times the copy, 1 mA and 4 mA (%) | at most 0.25 | 0.109 / 0.079 | 0.127 / 0.087 | 0.091 / 0.051 |
 
 ### Logic
 
@@ -138,7 +146,7 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 | Setup slack, slow and fast | 3.714 ns and 4.935 ns |
 | Hold slack, slow and fast | 0.333 ns and 0.116 ns |
 | Routing violations | 0 |
-| Logic bench, failures in 4787 checks | 0 |
+| Logic bench, failures in 4793 checks | 0 |
 | Unknown outputs after reset | 0 |
 
 `make trim-rtl` ran the production trim through d_cosim on the transistors at tt, the three ranges in turn under one CAL pulse, on commit 08a974d. It ends on code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits.
@@ -168,17 +176,17 @@ The model bench checks the model against the transistors on the major carry from
 
 ## Plots
 
-`make plots` draws these from the sign-off run on commit de44160 and from make trim-steps on commit 64aa5af (`glassbias/plots.py`).
+`make plots` draws these from the sign-off run on commit 223e01b and from make trim-steps on commit 64aa5af (`glassbias/plots.py`).
 
-DNL and INL against code at ss_cold on the 1 mA range, sample 2, the run with the worst INL (extracted array):
+DNL and INL against code at ss_cold on the 1 mA range, sample 4, the run with the worst INL (extracted array and reference blocks):
 
 ![DNL and INL](linearity.png)
 
-Spectrum of the model's output at 100 MS/s with the coherent sine at ss_cold on the 1 mA range, sample 1, the run with the lowest SFDR:
+Spectrum of the model's output at 100 MS/s with the coherent sine at ff_hot on the 1 mA range, sample 1, the run with the lowest SFDR:
 
 ![Spectrum](spectrum.png)
 
-Full-scale steps up and down at tt on the 1 mA range, as magnitudes of the two output currents (extracted array):
+Full-scale steps up and down at tt on the 1 mA range, as magnitudes of the two output currents (extracted array and reference blocks):
 
 ![Full-scale steps](settling.png)
 
