@@ -6,15 +6,16 @@ writes, in one ngspice run so that every step shares the sample's mismatch. The
 array's gates come from the static drivers of the linearity sweep. CAL high
 turns every cell onto the CAL bus and the comparator on. The search takes the
 bits MSB first and keeps a bit where CMP is low with the trial code applied, the
-rule of dac_logic, and full scale is read with CAL low at the code it ends on.
+rule of dac_logic, and full scale is read with the cells on IOUTP at the code it
+ends on.
 
-Each analysis of ngspice starts from nothing, and an operating point with CAL
-high at -40 C failed so in some samples and trial codes. Every trial code
-therefore starts with CAL low, which always converged, and a short DC sweep
-turns the switches to the CAL bus over eight steps, closing the CAL switches
-before the output switches open. The CAL pin steps at the
-first of them, because its level shifter holds one of two states and has no
-operating point to walk through between them.
+Each analysis of ngspice starts from nothing, and an operating point with the
+cells on the CAL bus at -40 C failed so in some samples and trial codes. Every
+trial code therefore starts with the cells on the outputs, which always
+converged, and a short DC sweep turns the switches to the CAL bus over eight
+steps, closing the CAL switches before the output switches open. The CAL pin is
+high from the first point, because its level shifter holds one of two states
+and a flip inside the sweep sent it back to gmin stepping.
 
 A sweep that stops short of its end, as at tt in one mismatch sample where
 Newton lost the step that half opens the output switches, is run again with half
