@@ -63,7 +63,7 @@ On a fresh machine with those tools, this builds everything and runs the main jo
 
     make main
 
-This runs the Python tests, the project's own check of two layout rules and of the current density on the three drawn blocks (LU.b, wide-line spacing and the current of every path of a listed net, `make rules`), and then the four sign-off runs, the three drawn blocks one after another beside the whole DAC's, which is the test command that CI runs:
+This runs the whole DAC's sign-off and, beside it on two cores, the Python tests, the project's own check of two layout rules and of the current density on the three drawn blocks (LU.b, wide-line spacing and the current of every path of a listed net, `make rules`) and the drawn blocks' sign-off runs one after another. It is the test command that CI runs:
 
     make test
 
