@@ -7,7 +7,7 @@ corner=${1:-tt}
 out=build/timing/$corner
 rm -rf "$out"
 mkdir -p "$out"
-benches="linearity compliance unit_match copy_match function settling power powerup trim model"
+benches="linearity compliance unit_match copy_match function settling power powerup trim balance model"
 
 for bench in $benches; do
     samples="--samples 0"

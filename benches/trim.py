@@ -50,8 +50,12 @@ def environment(name):
     return value
 
 
-def static_core():
-    """The linearity sweep's analog core with the trim bits as sources and CAL on the steer sweep"""
+def static_core(steer="VSTEER steer 0 0", cal="BCAL cal_source 0 V={vddd}"):
+    """The linearity sweep's analog core with the trim bits as sources and CAL on the steer sweep
+
+    steer and cal are the lines of the steer and CAL sources, which a transient
+    deck gives levels in time.
+    """
     core = (ROOT / "benches/static_core.spice").read_text()
     kept = [line for line in core.splitlines()
             if not re.match(r"(?i)^(\.param trim_code|VTRIM\d|RCAL|VSWC|\.include)", line)]
@@ -65,8 +69,7 @@ def static_core():
     sources = [f"VTRIM{bit} trim{bit}_source 0 0" for bit in range(BITS)]
     # CAL is high from the first point, since its shifter flipping inside a sweep
     # cost each sweep a restart in gmin stepping.
-    sources += ["VSTEER steer 0 0", "BCAL cal_source 0 V={vddd}",
-                "RCAL cal_source cal 2k", "BSWC swc_source 0 V={vdd}*max(1-2*v(steer), 0)"]
+    sources += [steer, cal, "RCAL cal_source cal 2k", "BSWC swc_source 0 V={vdd}*max(1-2*v(steer), 0)"]
     return "\n".join(kept + sources) + "\n" + gates
 
 
