@@ -93,6 +93,7 @@ BIAS_CURRENTS = [
 # R_FS takes the whole full scale from the CAL bus to VSS, and each of its units
 # 1.07 mA at trim code 31 on any range
 COMPARATOR_CURRENTS = [
+    ("vss", ("metal2", "metal3"), 0.05, "the grounded shields beside the reference, the only vss above Metal1, which carry no DC"),
     ("calbus|vss", ALL_METALS, FULL_SCALE_MA, "the whole full scale, 4.28 mA, with margin"),
     ("fs_top[1-4]", ALL_METALS, 1.25, "one R_FS unit, 1.07 mA, with margin"),
     ("vdda", ALL_METALS, 1.0, "the comparator's, mirror's and shifters' supply, about 0.4 mA, with margin"),

@@ -134,6 +134,13 @@ class Terminal:
 
 
 HEAVY = {"vdda"}
+# The comparator's inputs and the nets of the current paths that set them run
+# their tracks and buses as one group between grounded lines. Ordered by name
+# among the others, ref_top and then ref_mid ran beside second_out, whose
+# rail-to-rail swing kicked the reference through 34 fF and made CMP toggle
+# near balance.
+REFERENCE = ("fs_sense", "iref_copy", "p_mid", "pcas", "pgate", "ref_mid", "ref_top", "vbn", "vbnc")
+SHIELD = "shield"  # a grounded track
 
 
 def mirror_column(side, dummy=False):
@@ -547,13 +554,27 @@ PORTS = ["vdda", "vddd", "vss", "calbus", "range0", "range1", "cal", "vbn", "vbn
 
 
 def channel_nets(row_list, extra=()):
-    """Nets that the rows' terminals need in their shared channel, heavy first"""
+    """Nets that the rows' terminals need in their shared channel, heavy first, by name, the reference between shields"""
     nets = set(extra)
     for row in row_list:
         for column in row.columns:
             if not column.dummy:
                 nets.update(part[1] for part in column.parts if part[1] and not (part[0] == "diff" and part[2] > DIFF))
-    return sorted(nets, key=lambda net: (net not in HEAVY, net))
+    return grouped(sorted(nets, key=lambda net: (net not in HEAVY, net)))
+
+
+def grouped(names):
+    """The names with the reference nets together between two shields, where the first of them stands
+
+    There the group falls between first_out and second_out in the channels, so
+    the outputs of the two gain stages stay apart as well.
+    """
+    reference = [net for net in names if net in REFERENCE]
+    if not reference:
+        return names
+    place = names.index(reference[0])
+    others = [net for net in names if net not in REFERENCE]
+    return others[:place] + [SHIELD] + reference + [SHIELD] + others[place:]
 
 
 def stack_rows(builder, row_list, x_start, band_top):
@@ -587,29 +608,46 @@ def stack_rows(builder, row_list, x_start, band_top):
 
 
 def buses(channels, x):
-    """x of each bus line right of the rows: vdda, vddd, then each net in two channels or at a port"""
+    """x of each bus line right of the rows: vdda, vddd, then each net in two channels or at a port
+
+    Returns the places by net, the places of the shields on either side of the
+    reference and the right edge.
+    """
     seen = {}
     for number, (_, nets) in enumerate(channels):
         for net in nets:
-            seen.setdefault(net, []).append(number)
-    names = ["vdda", "vddd"] + sorted(net for net in seen if net not in ("vdda", "vddd") and (len(seen[net]) > 1 or net in PORTS))
-    places = {}
+            if net != SHIELD:
+                seen.setdefault(net, []).append(number)
+    names = ["vdda", "vddd"] + grouped(sorted(net for net in seen if net not in ("vdda", "vddd")
+                                              and (len(seen[net]) > 1 or net in PORTS)))
+    places, shields = {}, []
     for net in names:
         # the supplies' lines take their rails' via pads
         room = VDDA_M1 if net in ("vdda", "vddd") else 0.22
-        places[net] = x + room / 2
+        if net == SHIELD:
+            shields.append(x + room / 2)
+        else:
+            places[net] = x + room / 2
         x += room + (0.4 if net in ("vdda", "vddd") else BUS - 0.22)
-    return places, x
+    return places, shields, x
 
 
-def route(drawing, builder, channels, bus_x, top):
-    """Stubs from the terminals to their tracks, tracks to the buses, buses to the top edge at a port"""
-    track_y = {}
+def route(drawing, builder, channels, bus_x, shield_x, top, ground):
+    """Stubs from the terminals to their tracks, tracks to the buses, buses to the top edge at a port
+
+    The shields run from left of the reference's terminals to the last shield
+    bus, and the shield buses from the vss band at ground as high as the
+    reference's buses.
+    """
+    track_y, shields = {}, {}
     for number, (low, nets) in enumerate(channels):
         y = low + 0.3
         for net in nets:
             pitch = HEAVY_TRACK if net in HEAVY else TRACK
-            track_y[(number, net)] = y + pitch / 2 - 0.15
+            if net == SHIELD:
+                shields.setdefault(number, []).append(y + pitch / 2 - 0.15)
+            else:
+                track_y[(number, net)] = y + pitch / 2 - 0.15
             y += pitch
     spans = {}
     for terminal in builder.terminals:
@@ -645,6 +683,19 @@ def route(drawing, builder, channels, bus_x, top):
         drawing.box(METAL[2], x - line / 2, min(ys) - 0.3 if ys else high - 1.0, x + line / 2, high)
         if net in PORTS:
             drawing.label(2, net, x, high - 0.5, pin=True, size=(line, 1.0))
+    for number, ys in shields.items():
+        left = min(terminal.x for terminal in builder.terminals if terminal.channel == number and terminal.net in REFERENCE)
+        for y in ys:
+            drawing.box(METAL[3], left - 0.5, y - 0.11, max(shield_x) + 0.2, y + 0.11)
+            for x in shield_x:
+                drawing.via(2, x, y)
+    high = max(y for ys in shields.values() for y in ys) + 0.3
+    if any(net in PORTS for net in REFERENCE if net in bus_x):
+        high = top
+    for x in shield_x:
+        drawing.box(METAL[2], x - 0.11, ground - 0.6, x + 0.11, high)
+        for offset in (-0.3, 0.3):
+            drawing.via(1, x, ground + offset)
 
 
 def supplies(drawing, rails, well_tie, sources, bus_x, x_start, x_end, width):
@@ -711,11 +762,11 @@ def draw():
     channels, rails, well_tie = stack_rows(builder, row_list, x_start, band_top)
 
     x_end = max([row.x_end for row in row_list] + [x_start + 16 * RESISTOR_PITCH])
-    bus_x, bus_end = buses(channels, x_end + 2.5)
+    bus_x, shield_x, bus_end = buses(channels, x_end + 2.5)
     width = bus_end + 2.0 + RING
     logic_p = names["logic_p"]
     height = logic_p.base + VDDD_RAIL + NWELL_MARGIN + 2.0 + RING
-    route(drawing, builder, channels, bus_x, height)
+    route(drawing, builder, channels, bus_x, shield_x, height, (band_bottom + band_top) / 2)
     supplies(drawing, rails, well_tie, names["sources"], bus_x, x_start, x_end, width)
     drawing.box(METAL[1], 0, band_bottom, width, band_top)
     tie(drawing, x_start - 0.5, band_bottom + 2.3, x_end, band_bottom + 2.9, True)
