@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, a review of the finished design cases 25 to 31, a review of the plan for the two-tone check and the third range cases 32 to 35, and a review of the plan for the drawn blocks, DISABLE and the overshoot cases 36 to 40, with case 41 from a review of the repairs. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
+The plan of glassbias was reviewed before design work began, a second reading of the plan later added two cases, and a review of the first cut's netlists, benches and waveforms added cases 13 to 18. The crossings and the CI time then added cases 19 to 21, the search and the drawn array's power-up cases 22 to 24, a review of the finished design cases 25 to 31, a review of the plan for the two-tone check and the third range cases 32 to 35, and a review of the plan for the drawn blocks, DISABLE and the overshoot cases 36 to 40, with case 41 from a review of the repairs and case 42 from a CAL transient of the drawn trim_comparator. This table keeps each failing case, its severity, what was done about it and the run that covers it. Figures come from the runs named in the last column, which say whether the array was simulated from its schematic or from its extraction. The runs with mismatch use the kit's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - CI cost. The plan's own bounds for four drawn blocks need about 58 CPU-minutes of the 49 left under 170, before a DISABLE deck and five planted faults that would rerun their rows at every corner.
      - major
      - Each gradient row costs at most 1 CPU-minute a corner, each block's planted fault is judged on its row at tt alone, and the drawn blocks' configurations run one after another on two cores beside the whole DAC's. The model, trim, power and power-up benches were made cheaper (design notes). A timed clean-clone run comes before landing.
-     - Clean-clone runs of .ci/run with an empty HOME: 38.8 minutes and 220.2 CPU-minutes on commit ba6b814, where the model bench's static deck fell back to a transient operating point in every tt run and the leg fault was missed (design notes), then 28.1 minutes and 175.8 CPU-minutes on dd258ec, 29.6 and 181.4 on 1280e6a, and 28.1 and 173.4 on 223e01b. That is over 170, so the case stays open in signoff/pending. A gradient row takes well under a CPU-minute a corner, and each drawn block's whole configuration 1.5 to 3.5 minutes of wall time on two cores.
+     - Clean-clone runs of .ci/run with an empty HOME: 38.8 minutes and 220.2 CPU-minutes on commit ba6b814, where the model bench's static deck fell back to a transient operating point in every tt run and the leg fault was missed (design notes), then 28.1 minutes and 175.8 CPU-minutes on dd258ec, 29.6 and 181.4 on 1280e6a, and 28.1 and 173.4 on 223e01b, then 37.5 and 237.6 on 1e956a0 on a slower machine, where commit 223e01b's power runs cost as much as 1e956a0's. That is over 30 minutes and 170 CPU-minutes, so the case stays open in signoff/pending. A gradient row takes well under a CPU-minute a corner, and each drawn block's whole configuration 1.5 to 3.5 minutes of wall time on two cores.
    * - 39
      - trim_dac's planned row, its steps with mismatch samples on a capacitance-only extraction at DC, cannot see a placement, so its planted layout fault could not be caught. The largest leg at one end of its group would move the step from code 15 to 16 by about 0.6% of I_M.
      - major
@@ -217,11 +217,16 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - minor
      - The trim deck runs at reltol 1e-4 (design notes).
      - make crossings on commit bb13f35: code 15 and 0.438% at that crossing, and the other eleven crossings as before. The trim rows at tt, ss_cold and ff_hot on the three ranges with three samples, 27 runs of signoff sim at reltol 1e-6 and 1e-4 on the circuits of commit bb13f35: the same codes, decisions and figures to every printed digit.
+   * - 42
+     - Near balance in CAL, CMP of the drawn trim_comparator toggled every 110 ns, as ref_top ran beside second_out with 34 fF.
+     - minor
+     - The reference nets run between grounded lines (design notes).
+     - balance_reversals row, 0 at each corner, CI run of 1e956a0.
 
 CPU time
 --------
 
-In the CI run of commit 223e01b, with bias_mirror and trim_comparator extracted, the whole DAC's runs took these minutes, from the first to the last file of each run's folder and summed over the runs of a bench: trim 33.4 in 27 runs, linearity 31.7 in 36, model 31.7 in 12, settling 21.8 in 9, function 20.3 in 7, copy_match 10.5 in 2, power 7.2 in 2 and powerup 3.7 in 6, with under half a minute each for compliance, logic_sim and unit_match (row 38). The whole CI run on commit de44160, with the three ranges and the reference blocks as schematics, took 129.4 CPU-minutes (row 34), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints, and after the cuts of row 34 a run of compliance takes 0.4 CPU-minutes at ss_cold, of trim 1.2 to 1.4 at tt and 1.9 to 2.1 at ss_cold, and of function 2.6 at tt and 2.8 at ss_cold (signoff sim on commit c68486e, one thread a run). Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
+In the CI run of commit 1e956a0, with bias_mirror and trim_comparator extracted, the whole DAC's runs took these minutes, from the first to the last file of each run's folder and summed over the runs of a bench: trim 45.0 in 27 runs, linearity 42.2 in 36, model 40.0 in 12, settling 29.5 in 9, function 28.6 in 7, copy_match 15.6 in 2, power 8.1 in 2, powerup 5.1 in 6 and balance 3.7 in 3, with under half a minute each for compliance, logic_sim and unit_match (row 38). In the CI run of commit 223e01b, on a faster machine, the same benches took 33.4, 31.7, 31.7, 21.8, 20.3, 10.5, 7.2 and 3.7 minutes. On the machine of the later run the two power runs at tt took 531 CPU-seconds on commit 7e39570, whose circuits and benches are those of 223e01b, and 518 on 1e956a0, side by side (signoff sim), against 183 seconds a run on the earlier machine (design notes). The whole CI run on commit de44160, with the three ranges and the reference blocks as schematics, took 129.4 CPU-minutes (row 34), and the table below, from an earlier run, was not measured again. Since then the model bench takes 1.6 to 2.0 CPU-minutes a run, as it prints, and after the cuts of row 34 a run of compliance takes 0.4 CPU-minutes at ss_cold, of trim 1.2 to 1.4 at tt and 1.9 to 2.1 at ss_cold, and of function 2.6 at tt and 2.8 at ss_cold (signoff sim on commit c68486e, one thread a run). Each run is one ngspice thread. The table gives the mean minutes of a run in the CI run on commit d46d0ca, from the first to the last file of its folder, with the whole DAC's runs sharing 8 cores with the drawn array's run, so the figures are close to CPU time and a little above it. The sign-off runs took 144 such minutes in 19.4 minutes of wall time, and the three planted faults ran after them. Linearity is the extracted array with mismatch, copy_match and unit_match run at ss_cold alone, and power at tt alone. logic_sim and logic_flow take seconds, since the flow runs in the build, where it took 87 seconds.
 
 .. list-table::
    :header-rows: 1

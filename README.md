@@ -1,6 +1,6 @@
 # glassbias
 
-glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. Two range pins select 1 mA, 2 mA or 4 mA full scale in the bias mirror, so any current from 0.5 mA to 4 mA lies in the upper half of a range, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. Three blocks are drawn, each by a klayout.db script of its own under `layout/` with a ring of dummies around its matched devices, and every row of the whole DAC simulates their extractions. The array (`layout/cell_array.py`, 112.3 um by 93.8 um) feeds every unit from a TopMetal1 mesh on VDDA and sizes its outputs, CAL bus and VDDA for 5 mA at the kit's current densities. bias_mirror (`layout/bias_mirror.py`, 130.3 um by 115.4 um) draws its NMOS units in one group, with the copy of IREF that feeds R_REF interleaved with the input diode on a common centroid. trim_comparator (`layout/trim_comparator.py`, 208.9 um by 185.6 um) draws R_FS's 4 units and R_REF's 10 in one row on a common centroid with Kelvin taps at their heads, and its input pair and PMOS mirror each on a common centroid. Their pictures are in `doc/`. switch_drivers and trim_dac are schematics.
+glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and modulation current of a VCSEL. A 16 by 16 array of PMOS cascode units on the 3.3 V supply steers its current between IOUTP and IOUTN, each into 50 ohm with 1 pF, at up to 100 MS/s. Two range pins select 1 mA, 2 mA or 4 mA full scale in the bias mirror, so any current from 0.5 mA to 4 mA lies in the upper half of a range, and a five-bit trim of each range compares the array's current in an rppd resistor with the reference current IREF in a matched one. The 15 unary cells switch on in a centroid sequence that cancels linear and quadratic gradients, written once in `design/centroid.txt`, from which the RTL decoder, the array netlist, the drawn array and the static benches all take it. Three blocks are drawn, each by a klayout.db script of its own under `layout/` with a ring of dummies around its matched devices, and every row of the whole DAC simulates their extractions. The array (`layout/cell_array.py`, 112.3 um by 93.8 um) feeds every unit from a TopMetal1 mesh on VDDA and sizes its outputs, CAL bus and VDDA for 5 mA at the kit's current densities. bias_mirror (`layout/bias_mirror.py`, 130.3 um by 115.4 um) draws its NMOS units in one group, with the copy of IREF that feeds R_REF interleaved with the input diode on a common centroid. trim_comparator (`layout/trim_comparator.py`, 210.2 um by 188.6 um) draws R_FS's 4 units and R_REF's 10 in one row on a common centroid with Kelvin taps at their heads, and its input pair and PMOS mirror each on a common centroid, and runs the comparator's inputs and the nets of the reference path between grounded lines. Their pictures are in `doc/`. switch_drivers and trim_dac are schematics.
 
 ```
             VDDD 1.2 V                                           VDDA 3.3 V
@@ -29,13 +29,13 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 
 ## Results
 
-`doc/datasheet.md` gives every row on each range at each corner, the logic's figures, the mismatch and crossing runs, the production trim procedure and the main plots. The table below gives the worst of each binding row over tt, ss_cold and ff_hot, the three ranges and the mismatch samples, from the whole `signoff run` of `make test` on commit 223e01b (a clean clone with an empty HOME). In every transistor row of the whole DAC the array, bias_mirror and trim_comparator are their extractions from the drawn layouts, while switch_drivers and trim_dac are schematics. SFDR and intermodulation come from the model with its parameters from the transistor run of the same corner and sample. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, which bound the 2 mA range, and the 2 mA range's function row runs at tt. The gradient rows of the drawn blocks come from each block's own configuration, on its extraction with its neighbours as schematics.
+`doc/datasheet.md` gives every row on each range at each corner, the logic's figures, the mismatch and crossing runs, the production trim procedure and the main plots. The table below gives the worst of each binding row over tt, ss_cold and ff_hot, the three ranges and the mismatch samples, from the whole `signoff run` of `make test` on commit 1e956a0 (a clean clone with an empty HOME). In every transistor row of the whole DAC the array, bias_mirror and trim_comparator are their extractions from the drawn layouts, while switch_drivers and trim_dac are schematics. SFDR and intermodulation come from the model with its parameters from the transistor run of the same corner and sample. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, which bound the 2 mA range, and the 2 mA range's function row runs at tt. The gradient rows of the drawn blocks come from each block's own configuration, on its extraction with its neighbours as schematics.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | DNL | at most 0.6 LSB | 0.202 LSB | ss_cold, 1 mA, sample 4 |
 | Endpoint INL | at most 1.0 LSB | 0.280 LSB | ss_cold, 1 mA, sample 4 |
-| Full-scale error after the search | within 3% | 0.817% | ss_cold, 1 mA, sample 1 |
+| Full-scale error after the search | within 3% | 1.151% | tt, 1 mA, sample 1 |
 | Settling to 0.5 LSB | at most 8 ns | 2.81 ns | ss_cold, 1 mA |
 | Compliance droop, 4 mA | at most 1 LSB | 0.168 LSB | ss_cold |
 | Power less output current | at most 2 mW | 1.029 mW | tt, 4 mA |
@@ -44,10 +44,11 @@ glassbias is an 8-bit current-steering DAC in IHP SG13G2 that sets the bias and 
 | Model INL against the transistors | within 0.2 LSB | 0.00004 LSB | ss_cold, 4 mA, sample 1 |
 | Model against the major carry, settled level | within 0.05 LSB | 0.028 LSB | tt, 1 mA, sample 1 |
 | Model against the major carry, glitch charge | within 30% or 0.01 pC | 0.84 of that | tt, 1 mA, sample 2 |
-| Spread of the IREF copy into R_REF | at most 0.5% | 0.33% | ss_cold, 1 mA, sample 2 |
+| Spread of the IREF copy into R_REF | at most 0.5% | 0.32% | ss_cold, 1 mA, sample 2 |
+| CMP changes after its first with CAL held at the code nearest balance | 0 | 0 | each corner, 1 mA |
 | DNL and INL under the threshold gradient | 0.6 and 1.0 LSB | 0.160 and 0.111 LSB | ss_cold, 1 mA (drawn array alone) |
 | Copy against IREF under the threshold gradient | at most 0.5% | 0.035% | ff_hot, 1 mA (drawn bias_mirror alone) |
-| Comparator trip under the threshold and resistor gradients | at most 0.25% | 0.127% | ss_cold, 1 mA (drawn trim_comparator alone) |
+| Comparator trip under the threshold and resistor gradients | at most 0.25% | 0.117% | ss_cold, 1 mA (drawn trim_comparator alone) |
 
 Every row of the three ranges is met in that run, and all four configurations ended SIGNOFF PASS with every planted fault caught, four in the whole DAC's configuration and one in each drawn block's. `signoff/pending` lists what stays open outside the sign-off with its reason, among it the CPU time of CI.
 
@@ -67,7 +68,7 @@ This runs the whole DAC's sign-off and, beside it on two cores, the Python tests
 
     make test
 
-`make test` took 28.1 minutes of wall time and 173.4 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, over the 170 CPU-minutes the project allows its CI, so a 2-core machine needs at least 87 minutes. The planted faults took 2.9 of those minutes. The circuit faults are judged on the project's row function_typical_1ma and on function_2ma, the logic fault on logic_bench and the model fault on sfdr_typical, each the typical runs of a row, because a fault reruns its row alone after the sign-off. Each drawn block's layout fault is judged on its gradient row at tt.
+`make test` took 37.5 minutes of wall time and 237.6 CPU-minutes on 8 cores in that clean clone, as `.ci/run` prints them, over the 30 minutes and 170 CPU-minutes the project allows its CI, so a 2-core machine needs at least 119 minutes. The same runs took 28.1 minutes and 173.4 CPU-minutes on commit 223e01b on a faster machine (`signoff/pending`). The planted faults took 4.5 of those minutes. The circuit faults are judged on the project's row function_typical_1ma and on function_2ma, the logic fault on logic_bench and the model fault on sfdr_typical, each the typical runs of a row, because a fault reruns its row alone after the sign-off. Each drawn block's layout fault is judged on its gradient row at tt.
 
 These targets run outside CI and their results are recorded in `doc/design_review.rst`:
 
@@ -97,6 +98,6 @@ The static sweep can be rerun at ten times tighter tolerances with `signoff sim 
 | `design/centroid.txt` | the unary placement and switching sequence |
 | `glassbias/` | the centroid generator, stimulus, the measurement code (DNL, INL, code errors, settling, power, spectrum), the gradient reader of the drawn blocks, the layer map of the layout scripts, the rule check and the wiring model, the drawing primitives of the layout scripts, and the datasheet's plots |
 | `layout/` | the klayout.db scripts of cell_array, bias_mirror and trim_comparator, and the project's own check of LU.b, wide-line spacing and current density |
-| `benches/` | the ngspice decks, the trim and gradient benches, and the configurations of the checks outside CI |
+| `benches/` | the ngspice decks, the trim, balance and gradient benches, and the configurations of the checks outside CI |
 | `tests/` | the Python tests, their inputs and the generator of the rule layouts in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table and the design notes |

@@ -71,13 +71,13 @@ The corners of the results below are tt (typical MOS, resistors and capacitors, 
 
 After power-up, hold RST_N low until both supplies and IREF have settled. While VDDD is absent the switch shifters steer every cell to IOUTN, the trim shifters hold code 16, the range shifters hold the 1 mA range and the comparator stays off, and RST_N clears the driver latches to code 0, so IOUTP stays near zero. A RANGE code other than 0 at the pins when VDDD arrives moves the bias from 1 mA to its range at that moment, and IOUTN then passes full scale for about the bias's settling time. The analog blocks decode RANGE from the pins with no clock, so a change whose two bits arrive apart can pass code 0 or 3 for a moment, which dips full scale to 1 mA or holds it at 4 mA. The logic takes a RANGE code only once two samples in a row agree, so its trim register follows the pins two cycles later. A change of RANGE or of the trim code moves the bias of every cell, so codes taken just after it carry a full scale that is still settling. The search gives each trial code 64 cycles for this.
 
-While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range, 400 ohm on the 2 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high.
+While CAL is high both outputs carry nothing and the array's current flows through the CAL bus into R_FS, 800 ohm on the 1 mA range, 400 ohm on the 2 mA range and 200 ohm on the 4 mA range. The comparator sets CMP high when that voltage is above IREF times the range ratio in a matched resistor, so CMP high means full scale is too high. With CAL held, CMP holds its decision. At a code within about a millivolt of balance the comparator input is still settling several hundred nanoseconds after CAL rises, and CMP may change once in that time, as at ff_hot, where it changes 881 ns after CAL with the input at +0.65 mV.
 
 ## Layout and supply
 
 The array is drawn at 112.3 um by 93.8 um (picture in `doc/cell_array.png`). VDDA reaches the units through a TopMetal1 mesh, a 2 um strap over each row of units fed from 10 um bars on both sides and from bars at the top and bottom, with three via stacks from each unit's source up to its strap. The VDDA pin is the mesh's bottom bar. The level above must connect VDDA on TopMetal1 or TopMetal2 across that bar or the side bars, sized for 5 mA. The master of bias_mirror must take its VDDA from the same mesh, because the units' current follows their source-gate voltage against the master's, so a drop between the master and the array moves full scale by about 0.4% a millivolt.
 
-bias_mirror is drawn at 130.3 um by 115.4 um (`doc/bias_mirror.png`). Its NMOS units of one geometry, the input diode, the copy of IREF that feeds R_REF, the master legs and the VBC and VBNC bias units, form one group of 11 by 13 units in a ring of dummy units. The copy is the input diode turned 180 degrees about the group's centre, so the two share their centroid. trim_comparator is drawn at 208.9 um by 185.6 um (`doc/trim_comparator.png`). R_FS's 4 units and R_REF's 10 lie in one row on a common centroid with a dummy unit at each end and Kelvin taps at the resistor heads, and the comparator's input pair and its PMOS mirror are each drawn on a common centroid. switch_drivers and trim_dac are not drawn yet.
+bias_mirror is drawn at 130.3 um by 115.4 um (`doc/bias_mirror.png`). Its NMOS units of one geometry, the input diode, the copy of IREF that feeds R_REF, the master legs and the VBC and VBNC bias units, form one group of 11 by 13 units in a ring of dummy units. The copy is the input diode turned 180 degrees about the group's centre, so the two share their centroid. trim_comparator is drawn at 210.2 um by 188.6 um (`doc/trim_comparator.png`). R_FS's 4 units and R_REF's 10 lie in one row on a common centroid with a dummy unit at each end and Kelvin taps at the resistor heads, and the comparator's input pair and its PMOS mirror are each drawn on a common centroid. The comparator's inputs, the PMOS mirror into R_REF with its cascode gate, the IREF copy and the bias lines VBN and VBNC run as one group of tracks and buses between grounded lines, away from the comparator's second stage and inverters, whose rail-to-rail swing would otherwise reach R_REF. switch_drivers and trim_dac are not drawn yet.
 
 IOUTP, IOUTN and the CAL bus are Metal2 lines 2.6 um wide, with pins as wide as the lines. Every path of these nets and of VDDA is sized for 5 mA, and each cell's own paths for its current at trim code 31 on the 4 mA range, at the maximum current densities of the kit's SG13G2 Process Specification (section 2.15, 11 years at 105 C). `make rules` holds the drawn GDS to them.
 
@@ -97,7 +97,7 @@ In the application, after every reset, select each range in turn, wait two cycle
 
 ## Results
 
-The figures below come from the whole `signoff run` of `make test` on commit 223e01b, in a clean clone with an empty HOME. In every transistor row the array, bias_mirror and trim_comparator are simulated from their extractions from the drawn layouts, and switch_drivers and trim_dac from their schematics. Rows with mismatch use the kit's fixed seeds. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn, each the worst of the row's samples at that corner, and a dash marks a range that the row does not run. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range, and the 2 mA range's function row runs at tt. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
+The figures below come from the whole `signoff run` of `make test` on commit 1e956a0, in a clean clone with an empty HOME. In every transistor row the array, bias_mirror and trim_comparator are simulated from their extractions from the drawn layouts, and switch_drivers and trim_dac from their schematics. Rows with mismatch use the kit's fixed seeds. Each cell gives the 1 mA, 2 mA and 4 mA ranges in turn, each the worst of the row's samples at that corner, and a dash marks a range that the row does not run. The model's rows, power-up, power and compliance run on the 1 mA and 4 mA ranges, whose cells, switching and spurs bound the 2 mA range, and the 2 mA range's function row runs at tt. SFDR, intermodulation, SNDR, THD and ENOB come from the model with its parameters from the transistor run of the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
@@ -105,27 +105,30 @@ The figures below come from the whole `signoff run` of `make test` on commit 223
 | Endpoint INL (LSB) | at most 1.0 | 0.248 / 0.177 / 0.114 | 0.280 / 0.199 / 0.125 | 0.221 / 0.158 / 0.105 | 4 |
 | Monotonic | every step rises | yes / yes / yes | yes / yes / yes | yes / yes / yes | 4 |
 | Full-scale error before trim (%) | reported | 1.85 / 1.34 / 1.11 | 2.09 / 1.50 / 1.24 | 1.70 / 1.23 / 0.97 | 3 |
-| Full-scale error after the search (%) | within 3 | 0.673 / 0.555 / 0.628 | 0.817 / 0.671 / 0.784 | 0.491 / 0.413 / 0.466 | 3 |
-| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.42 / 2.14 / 1.71 | 2.81 / 2.51 / 2.15 | 2.22 / 1.96 / 1.67 | nominal |
+| Full-scale error after the search (%) | within 3 | 1.151 / 1.037 / 1.106 | 0.817 / 1.128 / 0.784 | 0.991 / 0.917 / 0.967 | 3 |
+| Settling of a full-scale step to 0.5 LSB (ns) | at most 8 | 2.41 / 2.14 / 1.70 | 2.81 / 2.50 / 2.14 | 2.23 / 1.96 / 1.67 | nominal |
 | Glitch charge of a full-scale step (pC) | reported | 0.077 / 0.076 / 0.075 | 0.068 / 0.067 / 0.067 | 0.087 / 0.086 / 0.085 | nominal |
 | Reversed peak of a full-scale step (mA) | reported | 0.31 / 0.31 / 0.33 | 0.26 / 0.26 / 0.29 | 0.37 / 0.37 / 0.37 | nominal |
-| Overshoot of a full-scale step, worst of up and down (% of full scale) | reported | 44.4 / 36.5 / 26.1 | 43.9 / 34.5 / 23.9 | 44.5 / 37.6 / 27.9 | nominal |
+| Overshoot of a full-scale step, worst of up and down (% of full scale) | reported | 44.6 / 36.5 / 26.1 | 44.0 / 34.6 / 23.9 | 44.4 / 37.6 / 27.9 | nominal |
 | Code errors at 100 MS/s | 0 | 0 / 0 / 0 | 0 / - / 0 | 0 / - / 0 | nominal |
-| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 / - / 0.076 | 0.265 / - / 0.066 | 0.268 / - / 0.067 | nominal |
+| IOUTP at power-up, VDDD late, RST_N low (LSB) | at most 1 | 0.304 / - / 0.076 | 0.265 / - / 0.066 | 0.269 / - / 0.067 | nominal |
 | Compliance droop from 0.5 V to 1.8 V, trim codes 0, 16 and 31 (LSB) | at most 1 |  | - / - / 0.168 |  | nominal |
 | Power less output current at 100 MS/s with a full-scale sine (mW) | at most 2 | 1.028 / - / 1.029 |  |  | nominal |
 | SFDR, model, 127 cycles in 4096 points at 100 MS/s (dBc) | at least 52 | 61.8 / - / 68.6 | 63.5 / - / 69.2 | 61.1 / - / 68.4 | 2 |
 | Two-tone intermodulation, model, 121 and 133 cycles in 4096 points (dBc) | at least 52 | 63.8 / - / 68.0 | 63.1 / - / 67.6 | 64.6 / - / 68.5 | 2 |
 | SNDR, model (dB) | reported | 50.12 / - / 50.60 | 50.51 / - / 50.93 | 49.96 / - / 50.44 | 2 |
 | THD, model (dB) | reported | -61.1 / - / -70.3 | -62.5 / - / -71.3 | -60.4 / - / -68.1 | 2 |
-| ENOB, model (bits) | reported | 8.04 / - / 8.12 | 8.10 / - / 8.17 | 8.01 / - / 8.09 | 2 |
+| ENOB, model (bits) | reported | 8.04 / - / 8.12 | 8.11 / - / 8.17 | 8.01 / - / 8.09 | 2 |
 | Model maximum INL against the transistors (LSB) | at most 0.2 | under 0.0001 | under 0.0001 | under 0.0001 | 2 |
 | Model against the transistors, settled level after the major carry (LSB) | at most 0.05 | 0.028 / - / 0.019 |  |  | 2 |
-| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.84 / - / 0.77 |  |  | 2 |
+| Model against the transistors, glitch charge of the major carry, share of its allowance | at most 1 | 0.84 / - / 0.78 |  |  | 2 |
 | Unit current spread, 1 mA (%) | at most 2.5 |  | 2.36 / - / - |  | 2 |
-| Spread of the IREF copy into R_REF, 1 mA (%) | at most 0.5 |  | 0.33 / - / - |  | 2 |
+| Spread of the IREF copy into R_REF, 1 mA (%) | at most 0.5 |  | 0.32 / - / - |  | 2 |
+| CMP changes after its first, CAL held at the code nearest balance, 400 ns to 1 us after CAL | 0 | 0 / - / - | 0 / - / - | 0 / - / - | nominal |
+| CMP changes over the same window | reported | 0 / - / - | 0 / - / - | 1 / - / - | nominal |
+| Comparator input, peak to peak over the same window (mV) | reported | 1.426 / - / - | 1.515 / - / - | 1.524 / - / - | nominal |
 
-The DNL stretch row of 0.3 LSB and the SFDR stretch row of 58 dBc hold in every run. Power is 0.564 mW analog and 0.073 mW in the driver latches on the 4 mA range, and the routed logic adds 0.392 mW. The search's last trial leaves the comparator within 3.6 mV of balance in every run, and IOUTP carries at most 0.002 uA while CAL is high. An earlier run read 7.6 uA there once (ff_hot, 4 mA, sample 2), a scatter of the DC solution over the last points of a steer sweep whose cause was not found, and it did not come back.
+The DNL stretch row of 0.3 LSB and the SFDR stretch row of 58 dBc hold in every run. Power is 0.564 mW analog and 0.073 mW in the driver latches on the 4 mA range, and the routed logic adds 0.392 mW. The search's last trial leaves the comparator within 5.3 mV of balance in every run, and IOUTP carries at most 0.002 uA while CAL is high. An earlier run read 7.6 uA there once (ff_hot, 4 mA, sample 2), a scatter of the DC solution over the last points of a steer sweep whose cause was not found, and it did not come back.
 
 Each drawn block is also signed off alone on its extraction, with its neighbours as schematics, under a stress gradient of the threshold (15 mV corner to corner at 30 degrees and 3 mV centre to corner) and, in trim_comparator, of the rppd units' length (2% and 0.5%), with no mismatch. The figures come from the same CI run.
 
@@ -133,7 +136,7 @@ Each drawn block is also signed off alone on its extraction, with its neighbours
 |---|---|---|---|---|---|
 | cell_array | DNL and INL, 1 mA (LSB) | 0.6 and 1.0 | 0.143 and 0.099 | 0.160 and 0.111 | 0.129 and 0.089 |
 | bias_mirror | copy of IREF against IREF, 1 mA (%) | at most 0.5 | 0.024 | 0.015 | 0.035 |
-| trim_comparator | CAL bus current at the trip against 10 x 2^RANGE times the copy, 1 mA and 4 mA (%) | at most 0.25 | 0.109 / 0.079 | 0.127 / 0.087 | 0.091 / 0.051 |
+| trim_comparator | CAL bus current at the trip against 10 x 2^RANGE times the copy, 1 mA and 4 mA (%) | at most 0.25 | 0.109 / 0.069 | 0.117 / 0.077 | 0.091 / 0.051 |
 
 ### Logic
 
@@ -176,7 +179,7 @@ The model bench checks the model against the transistors on the major carry from
 
 ## Plots
 
-`make plots` draws these from the sign-off run on commit 223e01b and from make trim-steps on commit 64aa5af (`glassbias/plots.py`).
+`make plots` draws these from the sign-off run on commit 1e956a0 and from make trim-steps on commit 64aa5af (`glassbias/plots.py`).
 
 DNL and INL against code at ss_cold on the 1 mA range, sample 4, the run with the worst INL (extracted array and reference blocks):
 
