@@ -15,7 +15,6 @@ comparator's second stage stays linear, so a comparator that decides may do so
 once, late. Only a transition after the first one undoes a decision.
 """
 
-import re
 import resource
 import subprocess
 import sys
@@ -66,39 +65,15 @@ def deck(range_ma, vddd):
     # the time functions raise CAL and steer the cells in the transient
     steer = f"VSTEER steer 0 dc 0 PWL(0 0 {CAL_NS}n 0 {CAL_NS + STEER_NS}n 1)"
     cal = f"VCAL cal_source 0 dc {{vddd}} PWL(0 0 {CAL_NS}n 0 {CAL_NS + 0.1:g}n {{vddd}})"
-    return f"""balance bench
-.include {trim.environment('SIGNOFF_HEADER')}
-.param range_ma={range_ma}
-.include {trim.environment('SIGNOFF_NETLIST')}
-{trim.static_core(steer, cal)}
-.include {ROOT / 'benches/output_loads.spice'}
-
-* Code 255 at the pins
-VCODE code 0 255
-
-* the trim deck's tolerances
-.option reltol=1e-4 abstol=1e-12 vntol=1e-8 klu rshunt=1e12 gminfactor=100
-.control
-{control(vddd)}
-.endc
-.end
-"""
+    return trim.deck(range_ma, vddd, "balance bench", control(vddd), steer, cal)
 
 
 def read(text):
     """Inputs at the two codes, the code held, and the count of steer sweeps that stopped short"""
-    values, sweeps = {}, {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+) = (\S+)(?: (\S+))?\s*$", line)
-        if not match:
-            continue
-        name, first, second = match.groups()
-        if name.startswith("sweep_"):
-            if second is None:
-                raise BenchError(f"no steer level in '{line}'")
-            sweeps.setdefault(name, []).append(float(second))
-        else:
-            values[name] = float(first)
+    values, _, sweeps = trim.echoes(text)
+    unread = [name for name, levels in sweeps.items() if None in levels]
+    if unread:
+        raise BenchError(f"no steer level in a line of {unread[0]}")
     needed = [f"input_at_{code}" for code in CODES] + ["balance_code"]
     missing = [name for name in needed if name not in values]
     if missing:

@@ -135,12 +135,13 @@ def control(vddd):
     return "\n".join(lines)
 
 
-def deck(range_ma, vddd):
-    return f"""trim bench
+def deck(range_ma, vddd, title="trim bench", lines=None, steer="VSTEER steer 0 0", cal="BCAL cal_source 0 V={vddd}"):
+    """The trim deck, or another deck of the same core and tolerances with its own control lines and sources"""
+    return f"""{title}
 .include {environment('SIGNOFF_HEADER')}
 .param range_ma={range_ma}
 .include {environment('SIGNOFF_NETLIST')}
-{static_core()}
+{static_core(steer, cal)}
 .include {ROOT / 'benches/output_loads.spice'}
 
 * Code 255 at the pins
@@ -156,18 +157,16 @@ VCODE code 0 255
 * longer at ss_cold in steps of ten.
 .option reltol=1e-4 abstol=1e-12 vntol=1e-8 klu rshunt=1e12 gminfactor=100
 .control
-{control(vddd)}
+{control(vddd) if lines is None else lines}
 .endc
 .end
 """
 
 
-def read(text):
-    """Named values from the echo lines
+def echoes(text):
+    """Named values, the CMP of each trial and the steer levels of each sweep's attempts, from the echo lines
 
-    The search's trial lines carry the trial code and CMP, and each attempt of a
-    steer sweep carries its step and the steer level it reached. Returns the
-    values, the trials and the count of attempts that stopped short.
+    A sweep line without its level gives None.
     """
     values, trials, sweeps = {}, [], {}
     for line in text.splitlines():
@@ -178,11 +177,23 @@ def read(text):
         if name.startswith("cmp_trial_"):
             trials.append((int(round(float(first))), float(second)))
         elif name.startswith("sweep_"):
-            if second is None:
-                sys.exit(f"trim: no steer level in '{line}'")
-            sweeps.setdefault(name, []).append(float(second))
+            sweeps.setdefault(name, []).append(None if second is None else float(second))
         else:
             values[name] = float(first)
+    return values, trials, sweeps
+
+
+def read(text):
+    """Named values from the echo lines
+
+    The search's trial lines carry the trial code and CMP, and each attempt of a
+    steer sweep carries its step and the steer level it reached. Returns the
+    values, the trials and the count of attempts that stopped short.
+    """
+    values, trials, sweeps = echoes(text)
+    unread = [name for name, levels in sweeps.items() if None in levels]
+    if unread:
+        sys.exit(f"trim: no steer level in a line of {unread[0]}")
     needed = ("full_scale_untrimmed", "comparator_input_mv", "ioutp_during_cal", "final_code", "full_scale_trimmed")
     missing = [name for name in needed if name not in values]
     if missing or len(trials) != BITS:
