@@ -201,7 +201,7 @@ The plan of glassbias was reviewed before design work began, a second reading of
      - CI cost. The plan's own bounds for four drawn blocks need about 58 CPU-minutes of the 49 left under 170, before a DISABLE deck and five planted faults that would rerun their rows at every corner.
      - major
      - Each gradient row costs at most 1 CPU-minute a corner, each block's planted fault is judged on its row at tt alone, and the drawn blocks' configurations run one after another on two cores beside the whole DAC's. The model, trim, power and power-up benches were made cheaper (design notes). A timed clean-clone run comes before landing.
-     - Clean-clone runs of .ci/run with an empty HOME: 38.8 minutes and 220.2 CPU-minutes on commit ba6b814, where the model bench's static deck fell back to a transient operating point in every tt run and the leg fault was missed (design notes), then 28.1 minutes and 175.8 CPU-minutes on dd258ec, 29.6 and 181.4 on 1280e6a, and 28.1 and 173.4 on 223e01b, then 37.5 and 237.6 on 1e956a0 on a slower machine, where commit 223e01b's power runs cost as much as 1e956a0's. That is over 30 minutes and 170 CPU-minutes, so the case stays open in signoff/pending. A gradient row takes well under a CPU-minute a corner, and each drawn block's whole configuration 1.5 to 3.5 minutes of wall time on two cores.
+     - Clean-clone runs of .ci/run with an empty HOME: 38.8 minutes and 220.2 CPU-minutes on commit ba6b814, where the model bench's static deck fell back to a transient operating point in every tt run and the leg fault was missed (design notes), then 28.1 minutes and 175.8 CPU-minutes on dd258ec, 29.6 and 181.4 on 1280e6a, and 28.1 and 173.4 on 223e01b, then 37.5 and 237.6 on 1e956a0 and 39.1 and 229.5 on a6e2405, with the same figures, on a slower machine, where commit 223e01b's power runs cost as much as 1e956a0's. That is over 30 minutes and 170 CPU-minutes, so the case stays open in signoff/pending. A gradient row takes well under a CPU-minute a corner, and each drawn block's whole configuration 1.5 to 3.5 minutes of wall time on two cores.
    * - 39
      - trim_dac's planned row, its steps with mismatch samples on a capacitance-only extraction at DC, cannot see a placement, so its planted layout fault could not be caught. The largest leg at one end of its group would move the step from code 15 to 16 by about 0.6% of I_M.
      - major
