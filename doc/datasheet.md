@@ -152,7 +152,7 @@ dac_logic was taken through the kit's stock OpenROAD flow in the same CI run, at
 | Logic bench, failures in 4793 checks | 0 |
 | Unknown outputs after reset | 0 |
 
-`make trim-rtl` ran the production trim through d_cosim on the transistors at tt, the three ranges in turn under one CAL pulse, on commit 08a974d. It ends on code 15 on each range with the same CMP at every bit as the trim bench with nominal devices on the same circuits.
+`make trim-rtl` ran the production trim through d_cosim on the transistors at tt, the three ranges in turn under one CAL pulse, on the circuits of commit 1e956a0 with the array, bias_mirror and trim_comparator extracted. It ends on code 16 on the 1 mA range and on code 15 on the 2 mA and 4 mA ranges, where the trim bench with nominal devices ends on 15 on each range. On the 2 mA and 4 mA ranges CMP agrees with the trim bench at every bit. On the 1 mA range the first trial reads CMP low at code 16, whose input lies 0.28 mV above balance and is still settling when CMP is read 610 ns after CAL, and code 16 leaves full scale nearer IREF's than code 15 does.
 
 ### Mismatch and crossings
 

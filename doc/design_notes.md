@@ -239,6 +239,6 @@ The power and power-up benches kept the trtol of 1 that ngspice sets in a deck w
 ## CMP near balance on the drawn trim_comparator
 With CAL held high at the trim code nearest balance, CMP on the drawn trim_comparator toggled about every 110 ns while the comparator input swung 77.5 mV (balance bench at tt), where the schematic comparator in the same deck made no transition. The channel tracks and bus lines were ordered by net name, so ref_top, the 8 kohm head of R_REF, ran at minimum pitch beside second_out, whose rail-to-rail swing kicked it through 34.1 fF. Shielding ref_top and fs_sense alone did not help, because ref_mid then stood beside second_out with 33.6 fF, and its charge reaches ref_top through the cascode. Every net of the reference side, the two inputs, the PMOS mirror with its cascode gate, the IREF copy, vbn and vbnc, now runs as one group of tracks and buses between grounded lines, and second_out couples 0.34 fF into ref_top and 0.22 fF into ref_mid. At the end of each channel the group left first_out beside second_out with 30 fF, so it stands where its first net stands by name, between the two. The project's current check holds vss on Metal2 and Metal3, which is the shields alone, to 0.05 mA.
 
-Within a millivolt of balance the comparator's second stage stays linear while its input still settles after CAL, so a comparator that does not toggle can still decide once, late. The drawn block does so at ff_hot 881 ns after CAL, and the schematic comparator with drawn neighbours at ss_cold 579 ns after CAL. The balance row therefore bounds the transitions of CMP after its first.
+Within a millivolt of balance the comparator's second stage stays linear while its input still settles after CAL, so a comparator that does not toggle can still decide once, late. The drawn block does so at ff_hot 881 ns after CAL, and the schematic comparator with drawn neighbours at ss_cold 579 ns after CAL. The balance row therefore bounds the transitions of CMP after its first. The production search through the logic at tt (make trim-rtl on the circuits of commit 1e956a0) reads the first trial 610 ns after CAL and ends on code 16 on the 1 mA range, where the trim bench's operating points give 15 (signoff/pending).
 
 Magic lists the mended block's devices in another order, and the kit draws mismatch in netlist order, so every fixed-seed sample gives the comparator other offsets than before. The worst error after the search moved from 0.817% to 1.151% (tt, 1 mA, sample 1, where the search ends 5.3 mV below balance), while the figures before trim stayed the same to every printed digit (CI run of commit 1e956a0).
